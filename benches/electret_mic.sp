@@ -1,0 +1,23 @@
+* Electret microphone bench model: capsule, gate bias, JFET buffer, pin and board
+* The values are fixed for every bench; imic sets the JFET's drain current.
+
+.subckt electret_mic drain source acoustic imic=10u
+ccapsule gate acoustic 2p
+rbias gate source 10G
+j1 drain gate source njf_electret
+cpin drain source 10p
+.model njf_electret njf vto=-0.25 beta={imic/0.0625} lambda=0.02 cgs=1p cgd=0.3p
+.ends electret_mic
+
+* Noiseless variant for .noise: the same small-signal circuit at the same bias, with the
+* JFET's drain current as a noiseless behavioural source of the same law (tanh(20 Vds)
+* only keeps it at zero for Vds <= 0 and is flat at the bias) and noiseless resistors.
+* The junction capacitances are taken at Vgs = 0 and Vgd = -vmic.
+.subckt electret_mic_quiet drain source acoustic imic=10u vmic=0.64
+ccapsule gate acoustic 2p
+rbias gate source 10G noisy=0
+bjfet drain source i={imic/0.0625}*(v(gate,source)+0.25)^2*(1+0.02*v(drain,source))*tanh(20*v(drain,source))
+cgs gate source 1p
+cgd gate drain {0.3p/sqrt(1+vmic)}
+cpin drain source 10p
+.ends electret_mic_quiet

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Figures of the preamplifier benches, computed from the tables that the decks write.
+
+Each deck writes its vectors with ngspice's wrdata (wr_singlescale, wr_vecnames) into its
+run folder; `measure.py BENCH` reads them there and prints `name = number` lines. Any
+missing file, column or unparsable line is an error, never a zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata tables
+
+def read_table(path):
+    """Return {name: real or complex array} from a wrdata file with vector names."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    header, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {header[0].lower(): data[:, 0]}
+    column = 1
+    while column < len(header):
+        name = header[column].lower()
+        if column + 1 < len(header) and header[column + 1].lower() == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
+def transient(table, path):
+    """Time axis of a transient table, checked against the stop time the deck asked for."""
+    time = column(table, "time", path)
+    stop = float(column(table, "tstop", path)[0])
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ended at {time[-1]:.4g} s, short of {stop:.4g} s")
+    return time
+
+
+def trapezoid(values, grid):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+
+
+def time_average(time, signal, start, stop):
+    """Mean of a piecewise-linear signal over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return trapezoid(np.interp(grid, time, signal), grid) / (stop - start)
+
+
+# Fourier terms
+
+def fourier_term(time, signal, frequency, start, stop):
+    """Complex amplitude (peak) of `frequency` in signal over [start, stop], a whole number of periods."""
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError("Fourier window is not a whole number of periods")
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
+        raise MeasureError("Fourier window lies outside the run")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    points = int(round(periods)) * 256
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, signal)
+    return 2.0 / points * np.sum(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+def thd_percent(time, signal, frequency, start, stop, harmonics=range(2, 10)):
+    fundamental = abs(fourier_term(time, signal, frequency, start, stop))
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(fourier_term(time, signal, k * frequency, start, stop)) ** 2 for k in harmonics)
+    return 100.0 * math.sqrt(power) / fundamental
+
+
+# frequency responses
+
+def value_at(frequency, response, at):
+    """Log-frequency interpolation of a real response."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at} Hz lies outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(frequency), response))
+
+
+def band_edges(frequency, magnitude_db, reference=1e3, drop=3.0):
+    """-3 dB corners around the reference frequency: (reference dB, low Hz, high Hz)."""
+    level = value_at(frequency, magnitude_db, reference) - drop
+    logf = np.log10(frequency)
+    below = np.where(frequency < reference)[0]
+    above = np.where(frequency > reference)[0]
+
+    low = None
+    for k in below[::-1]:
+        if magnitude_db[k] < level:
+            t = (level - magnitude_db[k]) / (magnitude_db[k + 1] - magnitude_db[k])
+            low = 10 ** (logf[k] + t * (logf[k + 1] - logf[k]))
+            break
+    high = None
+    for k in above:
+        if magnitude_db[k] < level:
+            t = (magnitude_db[k - 1] - level) / (magnitude_db[k - 1] - magnitude_db[k])
+            high = 10 ** (logf[k - 1] + t * (logf[k] - logf[k - 1]))
+            break
+    if low is None or high is None:
+        raise MeasureError("a -3 dB corner lies outside the sweep")
+    return level + drop, low, high
+
+
+def integrated_rms(frequency, density, low, high):
+    """rms of a noise density (per root hertz) from low to high, trapezoidal in power."""
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise MeasureError("the noise band lies outside the sweep")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    power = np.interp(np.log10(grid), np.log10(frequency), np.abs(density) ** 2)
+    return math.sqrt(trapezoid(power, grid))
+
+
+def worst_ratio_db(frequency, wanted, unwanted, low, high):
+    """Least of |wanted| / |unwanted| in dB over [low, high]."""
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points in the band")
+    ratio = 20 * np.log10(np.abs(wanted[inside])) - 20 * np.log10(np.abs(unwanted[inside]))
+    return float(np.min(ratio))
+
+
+# loop gain by double injection
+
+def loop_gain(voltage_run, current_run):
+    """Loop gain from a probe of a series source V (a to b) and a shunt source I into b.
+
+    voltage_run is v(b) with V at 1 and I at 0; current_run is the current through V
+    (a to b) with V at 0 and I at 1. Negative feedback gives a positive real value at DC.
+    """
+    return (current_run - voltage_run) / (voltage_run - current_run - 1)
+
+
+def phase_margin(frequency, gain):
+    """(crossover Hz, phase margin deg) at the first fall of |T| through 1."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossings = np.where((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if len(crossings) == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    k = crossings[0]
+    t = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    crossover = frequency[k] * (frequency[k + 1] / frequency[k]) ** t
+    at_cross = phase[k] + t * (phase[k + 1] - phase[k])
+    margin = 180.0 + at_cross
+    margin = (margin + 180.0) % 360.0 - 180.0
+    return crossover, margin
+
+
+# settling
+
+def settle_time(time, signal, final, tolerance):
+    """Last time the signal lies farther than tolerance from final (the start if never)."""
+    outside = np.where(np.abs(signal - final) > tolerance)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    k = outside[-1]
+    if k + 1 >= len(time):
+        return float(time[-1])
+    return float(time[k + 1])
+
+
+# benches
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: no run folder")
+    return folder
+
+
+def load(name):
+    path = os.path.join(run_dir(), name)
+    return read_table(path), path
+
+
+def bench_function():
+    table, path = load("function.txt")
+    time = transient(table, path)
+    out = column(table, "out", path)
+    drain = column(table, "jfet", path)
+    stop = time[-1]
+    start = stop - 2e-3
+    ratio = abs(fourier_term(time, out, 1e3, start, stop)) / abs(fourier_term(time, drain, 1e3, start, stop))
+    return {"transimpedance_db": 20 * math.log10(ratio)}
+
+
+def bench_ac():
+    table, path = load("ac.txt")
+    frequency = column(table, "frequency", path)
+    out = column(table, "out", path)
+    reference, low, high = band_edges(frequency, 20 * np.log10(np.abs(out)))
+    return {"transimpedance_db": reference, "low_corner_hz": low, "high_corner_hz": high}
+
+
+def bench_noise():
+    table, path = load("noise.txt")
+    frequency = column(table, "frequency", path)
+    density = column(table, "inoise", path)
+    return {"input_noise_pa": integrated_rms(frequency, density, 100.0, 10e3) * 1e12}
+
+
+def bench_thd():
+    table, path = load("thd.txt")
+    time = transient(table, path)
+    out = column(table, "out", path)
+    stop = time[-1]
+    return {"thd_pct": thd_percent(time, out, 1e3, stop - 2e-3, stop)}
+
+
+def bench_psrr():
+    wanted_table, wanted_path = load("psrr_signal.txt")
+    unwanted_table, unwanted_path = load("psrr_supply.txt")
+    frequency = column(wanted_table, "frequency", wanted_path)
+    if not np.allclose(frequency, column(unwanted_table, "frequency", unwanted_path)):
+        raise MeasureError("the two sweeps differ")
+    wanted = column(wanted_table, "out", wanted_path)
+    unwanted = column(unwanted_table, "out", unwanted_path)
+    return {"psrr_min_db": worst_ratio_db(frequency, wanted, unwanted, 100.0, 10e3)}
+
+
+def bench_idle():
+    table, path = load("idle.txt")
+    time = transient(table, path)
+    stop = float(time[-1])
+    start = stop / 2
+    supply = time_average(time, column(table, "supply", path), start, stop)
+    microphone = time_average(time, column(table, "jfet", path), start, stop)
+    volts = time_average(time, column(table, "vdd", path), start, stop)
+    mic = time_average(time, column(table, "mic", path), start, stop)
+    out = time_average(time, column(table, "out", path), start, stop)
+    reference = time_average(time, column(table, "vref", path), start, stop)
+    return {
+        "power_uw": volts * (supply - microphone) * 1e6,
+        "mic_v": mic,
+        "out_v": out,
+        "out_offset_mv": (out - reference) * 1e3,
+    }
+
+
+def bench_stability():
+    figures = {}
+    for probe, name in (("fb", "tia_pm_deg"), ("y", "fvf_pm_deg"), ("sense", "servo_pm_deg")):
+        table, path = load(f"loop_{probe}.txt")
+        frequency = column(table, "frequency", path)
+        gain = loop_gain(column(table, "v1", path), column(table, "i2", path))
+        crossover, margin = phase_margin(frequency, gain)
+        figures[name] = margin
+        figures[f"{probe}_crossover_hz"] = crossover
+    return figures
+
+
+def bench_startup(name="startup.txt"):
+    table, path = load(name)
+    time = transient(table, path)
+    out = column(table, "out", path)
+    mic = column(table, "mic", path)
+    final = float(column(table, "out_op", path)[0])
+    origin = float(column(table, "origin", path)[0])
+    settled = settle_time(time, out, final, 10e-3)
+    if mic[-1] < 0.6:
+        settled = float(time[-1])
+    return {"settle_ms": (settled - origin) * 1e3, "mic_end_v": float(mic[-1]), "out_end_offset_mv": (out[-1] - final) * 1e3}
+
+
+BENCHES = {
+    "function": bench_function,
+    "ac": bench_ac,
+    "noise": bench_noise,
+    "thd": bench_thd,
+    "psrr": bench_psrr,
+    "idle": bench_idle,
+    "stability": bench_stability,
+    "startup": bench_startup,
+    "startup_slow": lambda: bench_startup("startup_slow.txt"),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,35 @@
+* Preamplifier supply rejection: capsule to out against vdd to out, 100 Hz to 10 kHz
+.include benches/electret_mic.sp
+.include spice/tia_core.sp
+.include spice/preamp.sp
+.include benches/nodeset.inc
+.param imic=10u
+
+vsupply supply 0 dc {vdd} ac 0
+rsupply supply vdd 1
+ven enable 0 {vdd}
+ren enable en 10k
+xdut vdd 0 en mic out preamp
+cout out 0 5p
+xmic mic 0 acoustic electret_mic imic={imic}
+vacoustic acoustic 0 dc 0 ac 1
+
+.options method=gear reltol=1e-4 cshunt=1e-15
+.control
+set num_threads=1
+* a failed operating point falls back to a power-up transient long enough for the
+* JFET gate (10 GOhm, 33 ms) to settle, in 1 us steps for the bias timer's latch
+optran 1 1 1 1u 60m 0
+set wr_singlescale
+set wr_vecnames
+save out
+ac dec 20 100 10k
+let out = v(out)
+wrdata psrr_signal.txt out
+alter @vacoustic[acmag]=0
+alter @vsupply[acmag]=1
+ac dec 20 100 10k
+let out = v(out)
+wrdata psrr_supply.txt out
+.endc
+.end

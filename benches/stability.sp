@@ -1,0 +1,71 @@
+* Preamplifier loop stability: double-injection probes at fb, y and sense, one at a time
+* The blocks are wired here so that each probe can break its loop at a block pin.
+.include benches/electret_mic.sp
+.include benches/nodeset_blocks.inc
+.param imic=10u
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 10k
+xbias vdd 0 en nbias pbias vcasn vcasp vb_fvf vref itail acquire bias_gen
+xfvf vdd 0 mic y_fvf vb_fvf nbias fvf_sense
+xamp vdd 0 y_amp mic fb out nbias pbias vcasn vcasp current_amp
+xservo vdd 0 sense vref mic itail acquire en y_fvf dc_servo
+cout out 0 5p
+xmic mic 0 acoustic electret_mic imic={imic}
+vacoustic acoustic 0 0
+
+* probes: series source from the driving side, shunt source into the driven side
+vprobe_fb fb mic dc 0 ac 0
+iprobe_fb 0 mic dc 0 ac 0
+vprobe_y y_fvf y_amp dc 0 ac 0
+iprobe_y 0 y_amp dc 0 ac 0
+vprobe_sense out sense dc 0 ac 0
+iprobe_sense 0 sense dc 0 ac 0
+
+.options method=gear reltol=1e-4 cshunt=1e-15
+.control
+set num_threads=1
+* a failed operating point falls back to a power-up transient long enough for the
+* JFET gate (10 GOhm, 33 ms) to settle, in 1 us steps for the bias timer's latch
+optran 1 1 1 1u 60m 0
+set wr_singlescale
+set wr_vecnames
+save mic y_amp sense vprobe_fb#branch vprobe_y#branch vprobe_sense#branch
+
+* fb: transimpedance loop through Rf
+alter @vprobe_fb[acmag]=1
+ac dec 20 0.1 100meg
+let v1 = v(mic)
+alter @vprobe_fb[acmag]=0
+alter @iprobe_fb[acmag]=1
+ac dec 20 0.1 100meg
+let i2 = i(vprobe_fb)
+let v1 = ac1.v1
+wrdata loop_fb.txt v1 i2
+alter @iprobe_fb[acmag]=0
+
+* y: gate line of M2 and M3, both gates driven
+alter @vprobe_y[acmag]=1
+ac dec 20 0.1 100meg
+let v1 = v(y_amp)
+alter @vprobe_y[acmag]=0
+alter @iprobe_y[acmag]=1
+ac dec 20 0.1 100meg
+let i2 = i(vprobe_y)
+let v1 = ac3.v1
+wrdata loop_y.txt v1 i2
+alter @iprobe_y[acmag]=0
+
+* sense: servo loop
+alter @vprobe_sense[acmag]=1
+ac dec 20 0.1 100meg
+let v1 = v(sense)
+alter @vprobe_sense[acmag]=0
+alter @iprobe_sense[acmag]=1
+ac dec 20 0.1 100meg
+let i2 = i(vprobe_sense)
+let v1 = ac5.v1
+wrdata loop_sense.txt v1 i2
+.endc
+.end

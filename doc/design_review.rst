@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it by
+hand. A second set of cases came from reading the plan and the specification again, without
+simulation. Each case below is kept with its severity, what was done about it, and the run that
+shows it. Figures come from the schematic runs named in the last column; the corner runs are
+those of ``signoff run signoff/preamp.toml`` and ``make corners``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering run
+   * - 1
+     - The FVF compensated alone leaves the combined loop at ``y`` (gain (1 + alpha) gm2 / s Cy)
+       at 4 to 6 degrees with 23 dB of peaking.
+     - blocker
+     - Miller capacitor Cc = 5 pF (cap_cmim) from ``y`` to ``out``; no capacitor from ``y`` to
+       vdd. The third-order loop is worked in the design notes.
+     - stability bench: tia_pm_deg and fvf_pm_deg at every corner, 5 and 15 uA
+   * - 2
+     - A probe on M2's gate alone returns about 1/alpha and never crosses 0 dB.
+     - major
+     - The stability bench breaks ``y`` between fvf_sense and current_amp, so M2 and M3 are
+       driven together.
+     - stability bench, fvf_pm_deg
+   * - 3
+     - The diode-connected preset stores the wrong current and can not charge the integrator in
+       0.2 ms.
+     - major
+     - No preset. ``acquire`` raises the servo tail about 100 times for a few ms after the bias
+       starts and after each rising ``en``, and a rescue in dc_servo pulls the servo gate down
+       while M1 is off.
+     - startup bench at every corner, 5 and 15 uA; restart of ``en`` in the startup_slow and
+       idle runs
+   * - 4
+     - With ``vref`` copied from ``mic`` the output has no room at the slow corner (10 % THD).
+     - major
+     - ``vref`` is a ground-referenced level of its own near 0.57 V; Rf's DC current goes into
+       M2 and M3.
+     - thd bench at slow; idle bench prints mic_v, out_v and out_offset_mv
+   * - 5
+     - The servo needs about 2 nF for its low corner, and the OTA noise grows as f_low Gs / C.
+     - major
+     - Real cap_cmim of some hundreds of pF on the servo gate. The kit's gate tunnelling made a
+       tail below 1 nA impossible (see the design notes), so the tail is a few nA and the low
+       corner is higher than planned.
+     - noise bench at every corner; idle bench at fast (out_offset_mv); low_corner row
+   * - 6
+     - Any voltage on ``mic`` reaches ``out`` one to one, so ``vb_fvf`` ripple and M1's flicker
+       refer to the input through 1/Rm.
+     - major
+     - ``vb_fvf`` and ``vref`` are RC-filtered to vss in bias_gen; M1 has 400 um2 of gate.
+     - psrr and noise benches at every corner
+   * - 7
+     - The noise budget left out the flicker of Rs and of the servo PMOS gate.
+     - major
+     - Rs is at least 4 um wide; the servo PMOS is sized against both its flicker and its gate
+       leakage (design notes).
+     - noise bench at every corner; noise_stretch row printed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering run
+   * - 1
+     - The servo has a stable dead state: the integrator holds the PMOS off, the JFET pulls
+       ``mic`` to 0.03 V, M1 is off and ``out`` sits near 0.28 V, which the OTA reads as too
+       much current. A solver finds this state from an operating point too.
+     - blocker
+     - dc_servo watches ``y``. While M1 is off (``y`` near vss) it pulls the servo gate down with
+       a bounded current larger than the OTA can oppose, until ``mic`` is regulated again.
+     - startup bench from vdd = 0 (``uic``, so ``mic`` starts at 0 V) at every corner and both
+       currents
+   * - 2
+     - The startup row passed a preamplifier that never starts, since settling was measured
+       against the run's own last value.
+     - major
+     - settle_ms is measured against ``out`` at the working operating point, and is the whole
+       window when ``mic`` ends below 0.6 V.
+     - startup bench; tests/test_measure.py (dead-state case)
+   * - 3
+     - A 50 ms supply ramp uses up the acquire window before the servo reaches its bias point.
+     - major
+     - The rescue acts whenever ``mic`` collapses, whatever acquire does, and a 50 ms ramp is a
+       bench of its own.
+     - startup_slow bench, row startup_slow_ramp
+   * - 4
+     - The fixed microphone model's gate charge (CGD lifts the gate by about 50 mV as ``mic``
+       rises) decays with 33 ms, and a 40 Hz servo lags it by more than 10 mV at 20 ms.
+     - major
+     - The microphone model is fixed and is not changed. The servo's low corner is raised to
+       the 100 Hz range, which shortens the lag.
+     - startup bench at 15 uA
+   * - 5
+     - Reference filters below 10 Hz can not settle in the 0.5 ms given to the bias.
+     - major
+     - bias_gen bypasses both filter resistors while acquire is asserted and releases them
+       before the servo's tail drops.
+     - startup bench

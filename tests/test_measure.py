@@ -1,0 +1,249 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# tables
+
+def test_table_reads_real_and_complex(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "out", "out", "gain"], [[1.0, 2.0], [3.0, 4.0], [-1.0, 0.5], [7.0, 8.0]])
+    table = measure.read_table(str(path))
+    assert table["out"][0] == 3 - 1j
+    assert table["gain"][1] == 8.0
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.txt"))
+
+
+def test_table_garbled_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time out\n0.0 1.0\n1e-3 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_table_short_row_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time out\n0.0 1.0\n1e-3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+# Fourier terms
+
+def sampled(function, stop=3e-3, points=3001):
+    time = np.linspace(0, stop, points)
+    return time, function(time)
+
+
+def test_fourier_amplitude_and_sign():
+    time, signal = sampled(lambda t: 0.2 + 0.3 * np.cos(2 * math.pi * 1e3 * t) - 0.1 * np.sin(2 * math.pi * 1e3 * t))
+    term = measure.fourier_term(time, signal, 1e3, 1e-3, 3e-3)
+    assert term.real == pytest.approx(0.3, abs=1e-3)
+    assert term.imag == pytest.approx(0.1, abs=1e-3)
+
+
+def test_fourier_rejects_broken_window():
+    time, signal = sampled(lambda t: np.sin(2 * math.pi * 1e3 * t))
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_term(time, signal, 1e3, 1e-3, 2.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_term(time, signal, 1e3, 2e-3, 4e-3)
+
+
+def test_thd_known_harmonics():
+    def wave(t):
+        w = 2 * math.pi * 1e3 * t
+        return np.sin(w) + 0.01 * np.sin(2 * w) + 0.005 * np.cos(3 * w)
+    time, signal = sampled(wave, points=30001)
+    assert measure.thd_percent(time, signal, 1e3, 1e-3, 3e-3) == pytest.approx(math.hypot(1, 0.5), rel=1e-2)
+
+
+# frequency responses
+
+def bandpass(frequency, low, high):
+    s = 1j * frequency
+    return (s / low) / ((1 + s / low) * (1 + s / high))
+
+
+def exact_corners(low, high):
+    fine = np.logspace(0, 7, 700001)
+    magnitude = 20 * np.log10(np.abs(bandpass(fine, low, high)))
+    level = 20 * np.log10(abs(bandpass(np.array([1e3]), low, high)[0])) - 3
+    inside = fine[magnitude >= level]
+    return inside[0], inside[-1]
+
+
+def test_band_edges_known_bandpass():
+    frequency = np.logspace(0, 6, 241)
+    magnitude = 20 * np.log10(np.abs(bandpass(frequency, 50.0, 40e3)))
+    reference, low, high = measure.band_edges(frequency, magnitude)
+    want_low, want_high = exact_corners(50.0, 40e3)
+    assert low == pytest.approx(want_low, rel=0.02)
+    assert high == pytest.approx(want_high, rel=0.02)
+    assert reference == pytest.approx(20 * math.log10(abs(bandpass(np.array([1e3]), 50.0, 40e3)[0])), abs=0.01)
+
+
+def test_band_edges_missing_corner_fails():
+    frequency = np.logspace(2, 6, 161)
+    magnitude = 20 * np.log10(np.abs(bandpass(frequency, 50.0, 40e3)))
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges(frequency, magnitude)
+
+
+def test_integrated_white_and_pink():
+    frequency = np.logspace(1, 5, 401)
+    white = np.full_like(frequency, 1e-12)
+    assert measure.integrated_rms(frequency, white, 100, 10e3) == pytest.approx(1e-12 * math.sqrt(9900), rel=1e-3)
+    pink = 1e-12 * np.sqrt(1e3 / frequency)
+    assert measure.integrated_rms(frequency, pink, 100, 10e3) == pytest.approx(1e-12 * math.sqrt(1e3 * math.log(100)), rel=1e-3)
+
+
+def test_integrated_band_outside_fails():
+    frequency = np.logspace(3, 5, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_rms(frequency, np.ones_like(frequency), 100, 10e3)
+
+
+@pytest.mark.parametrize("peak_at", [300.0, 5e3])
+def test_worst_ratio_in_both_orders(peak_at):
+    frequency = np.logspace(1, 5, 401)
+    wanted = np.ones_like(frequency) * 2.0
+    unwanted = 0.002 + 0.198 * np.exp(-((np.log10(frequency) - math.log10(peak_at)) / 0.05) ** 2)
+    assert measure.worst_ratio_db(frequency, wanted, unwanted, 100, 10e3) == pytest.approx(20.0, abs=0.05)
+
+
+# loop gain
+
+def probe_runs(frequency, gain, source_resistance, load):
+    """Probe results of a loop: VCVS of gain -A with output resistance Ro driving load Zl."""
+    voltage_run = -1 / (1 + gain + source_resistance / load)
+    node = 1 / (1 / load + (1 + gain) / source_resistance)
+    current_run = -(1 + gain) / source_resistance * node
+    return voltage_run, current_run
+
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_loop_gain_matches_return_ratio():
+    frequency = np.logspace(1, 7, 61)
+    gain = two_pole(frequency, 1000, 1e3, 1e6)
+    load = 1 / (1 / 50e3 + 1j * 2 * math.pi * frequency * 2e-12)
+    voltage_run, current_run = probe_runs(frequency, gain, 20e3, load)
+    expected = gain * load / (20e3 + load)
+    assert np.allclose(measure.loop_gain(voltage_run, current_run), expected, rtol=1e-9)
+
+
+def test_phase_margin_two_pole():
+    frequency = np.logspace(1, 8, 1401)
+    gain = two_pole(frequency, 1000, 1e3, 1e6)
+    crossover, margin = measure.phase_margin(frequency, gain)
+    # exact: |T| = 1 solved by bisection
+    lo, hi = 1e3, 1e8
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(two_pole(mid, 1000, 1e3, 1e6)) > 1 else (lo, mid)
+    exact = 180 + math.degrees(-math.atan(lo / 1e3) - math.atan(lo / 1e6))
+    assert crossover == pytest.approx(lo, rel=1e-2)
+    assert margin == pytest.approx(exact, abs=0.5)
+
+
+def test_phase_margin_sign_of_feedback():
+    frequency = np.logspace(1, 8, 1401)
+    negative = measure.phase_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))[1]
+    positive = measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))[1]
+    assert negative > 45
+    assert positive < -45
+
+
+def test_phase_margin_needs_crossing():
+    frequency = np.logspace(1, 8, 141)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_exponential(sign):
+    time = np.linspace(0, 10e-3, 100001)
+    signal = 0.57 + sign * 0.2 * np.exp(-time / 1e-3)
+    settled = measure.settle_time(time, signal, 0.57, 0.01)
+    assert settled == pytest.approx(1e-3 * math.log(20), rel=1e-3)
+
+
+def test_settle_time_never():
+    time = np.linspace(0, 10e-3, 101)
+    assert measure.settle_time(time, np.full_like(time, 0.3), 0.57, 0.01) == pytest.approx(10e-3)
+
+
+def test_time_average_uneven_steps():
+    time = np.array([0.0, 1e-3, 1.5e-3, 4e-3])
+    signal = 2 * time
+    assert measure.time_average(time, signal, 1e-3, 4e-3) == pytest.approx(5e-3)
+
+
+# whole benches from files
+
+def run_cli(bench, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_cli_function_known_transimpedance(tmp_path):
+    time = np.linspace(0, 5e-3, 5001)
+    jfet = 10e-6 + 0.5e-6 * np.sin(2 * math.pi * 1e3 * time)
+    out = 0.57 + 0.05 * np.sin(2 * math.pi * 1e3 * time)
+    write_table(tmp_path / "function.txt", ["time", "out", "jfet", "tstop"], [time, out, jfet, np.full_like(time, 5e-3)])
+    result = run_cli("function", tmp_path)
+    assert result.returncode == 0
+    assert "transimpedance_db = 100" in result.stdout
+
+
+def test_cli_cut_short_run_fails(tmp_path):
+    time = np.linspace(0, 3e-3, 3001)
+    jfet = 10e-6 + 0.5e-6 * np.sin(2 * math.pi * 1e3 * time)
+    out = 0.57 + 0.05 * np.sin(2 * math.pi * 1e3 * time)
+    write_table(tmp_path / "function.txt", ["time", "out", "jfet", "tstop"], [time, out, jfet, np.full_like(time, 12e-3)])
+    result = run_cli("function", tmp_path)
+    assert result.returncode == 1
+
+
+def test_cli_missing_input_fails(tmp_path):
+    result = run_cli("function", tmp_path)
+    assert result.returncode == 1
+    assert "transimpedance_db" not in result.stdout
+
+
+def test_cli_startup_dead_state_fails(tmp_path):
+    time = np.linspace(0, 40e-3, 4001)
+    out = np.full_like(time, 0.28)
+    mic = np.full_like(time, 0.03)
+    write_table(tmp_path / "startup.txt", ["time", "out", "mic", "out_op", "origin", "tstop"],
+                [time, out, mic, np.full_like(time, 0.28), np.zeros_like(time), np.full_like(time, 40e-3)])
+    result = run_cli("startup", tmp_path)
+    assert result.returncode == 0
+    assert "settle_ms = 40" in result.stdout

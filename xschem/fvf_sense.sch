@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -240 0 0 {name=p3 lab=mic}
+C {opin.sym} -300 -210 0 0 {name=p4 lab=y}
+C {ipin.sym} -300 -180 0 0 {name=p5 lab=vb_fvf}
+C {ipin.sym} -300 -150 0 0 {name=p6 lab=nbias}
+T {Flipped voltage follower input cell} -300 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=mic}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=vb_fvf}
+C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=y}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=mic}
+T {400 um2 gate: flicker reaches out one to one
+weak inversion at 0.5 uA, own n-well on mic
+one finger, as the replica in bias_gen} 60 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIb l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l5 lab=y}
+C {lab_pin.sym} -20 60 0 0 {name=l6 lab=nbias}
+C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
+T {one nbias unit, 0.5 uA
+long and low gm for noise} 60 40 0 0 0.2 0.2 {}
+C {capa.sym} 300 -100 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=mic}
+C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=vss}
+C {capa.sym} 300 60 0 0 {name=Cw2 value=8f}
+C {lab_pin.sym} 300 30 0 1 {name=l11 lab=y}
+C {lab_pin.sym} 300 90 0 1 {name=l12 lab=vss}
+C {capa.sym} 400 -100 0 0 {name=Cw3 value=10f}
+C {lab_pin.sym} 400 -130 0 1 {name=l13 lab=vb_fvf}
+C {lab_pin.sym} 400 -70 0 1 {name=l14 lab=vss}
+T {wire loads} 300 130 0 0 0.2 0.2 {}
