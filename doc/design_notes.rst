@@ -48,3 +48,153 @@ and a larger microphone current makes ``out`` rise.
    * - Rf
      - rppd 1 um by 483 um
      - 125 kOhm including its heads; 1 um wide so its flicker stays small
+
+The third-order loop
+--------------------
+
+Node ``y`` drives M2 and M3 together, so the FVF loop (``y``, M2, ``mic``, M1) and the
+transimpedance loop (``y``, M3, ``out``, Rf, ``mic``, M1) share M1 and ``y``. With the
+microphone current leaving ``mic`` as the input, the nodal equations are
+
+.. math::
+
+   (sC_m + g_{m1} + 1/R_f)\,v_m - v_o/R_f + g_{m2} v_y &= -i_{in} \\
+   -v_m/R_f + (s(C_o + C_c) + 1/R_f + g_o)\,v_o + (\alpha g_{m2} - sC_c)\,v_y &= 0 \\
+   -g_{m1} v_m - sC_c v_o + (s(C_y + C_c) + g_y)\,v_y &= 0
+
+The built sizes give, at typical and 10 uA (operating point of the idle bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - source
+   * - gm1 (M1 at 0.48 uA)
+     - 10.4 uS
+     - operating point
+   * - gm2 (M2 at 0.57 uA)
+     - 8.1 uS
+     - operating point
+   * - C_m at ``mic``
+     - about 12 pF
+     - 10 pF pin and board, M1's source and well, the servo drain
+   * - C_y at ``y``
+     - 2.1 pF
+     - gates of M2 and M3 (0.41 pF each), wiring
+   * - C_o at ``out``
+     - 5.05 pF
+     - load and wiring
+   * - C_c
+     - 5 pF
+     - cap_cmim
+   * - g_y
+     - 1/(10.3 MOhm)
+     - output conductance of Ib and M1
+
+Solved for its poles, the loop has one real pole near 790 kHz and a complex pair at
+-106 +/- j141 kHz, a natural frequency of 176 kHz with a damping of 0.6. The pair sets the
+high corner, and the simulated ac bench gives 159 kHz, 13 times the 12 kHz that the
+specification asks. A damping of 0.6 corresponds to about 60 degrees of margin; the
+stability bench measures 68 degrees at ``y`` (crossover 93 kHz) and 82 degrees at ``fb``
+(crossover 66 kHz). Without C_c the same equations put the pair in the right half-plane at
++47 +/- j422 kHz, so the core would oscillate near 425 kHz, which is the failure that the
+design review found for an FVF compensated on its own.
+
+DC servo
+--------
+
+The servo sources the microphone current plus about 1.7 uA for the core (Ib through M1, M2
+and Rf) into ``mic``. A 1000 um by 1 um sg13_lv_pmos in weak inversion sits under an
+11.7 kOhm rppd source resistor (4 um wide, 0.21 V at 16 uA at the wcs corner), and its gate is
+the integrating node, held to vdd by 485 pF of cap_cmim. A subthreshold five-transistor OTA
+compares ``sense`` (``out``) with ``vref``. When ``out`` rises above ``vref`` the OTA pulls the
+gate down and the servo sources more, which lowers M2's share and brings ``out`` back.
+
+Each OTA input passes through an NMOS source follower first. At the slow corner the servo
+gate sits near 0.28 V, and without the shift the input device on the output side runs out of
+drain voltage, so the OTA can not pull the gate down far enough.
+
+``acquire`` switches 99 more units into the tail for a few ms after start-up, which puts the
+loop at a kHz-range corner while the bias and the microphone settle.
+
+The collapsed-``mic`` rescue watches ``y``. A narrow NMOS with its gate on ``y`` holds the
+node ``detect`` low against a 3 nA pull-up while M1 conducts. When M1 turns off, ``y`` falls
+to vss, ``detect`` rises and a 200-unit sink (about 0.7 uA) pulls the servo gate down, more
+than the OTA can oppose even in acquire, until ``mic`` is regulated and ``y`` returns. The
+detector trips at ``y`` from 0.06 V (fast) to 0.25 V (slow), below the lowest ``y`` seen with a
+1 uA peak signal at each corner (0.18 V and 0.31 V).
+
+Bias generator
+--------------
+
+A subthreshold beta multiplier (K = 8, rppd) makes a master current of about 50 nA, cascoded
+on both sides. Every line is a copy of the master with the geometry of its master device,
+scaled with m, because these models shift the threshold with finger width. The nbias and
+pbias lines come from stacks of ten core unit devices in series at 50 nA, which have the
+current density of one unit at 0.5 uA, so the core mirrors them exactly. vcasn and vcasp are
+ten cascode units over a PTAT drop of about 0.19 V. ``vb_fvf`` is the gate of a replica of M1
+(ten 40 um by 10 um fingers in series at 50 nA, hence M1 is a single 40 um finger too) whose
+source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
+on the same level. Both lines pass through a subthreshold NMOS pseudo-resistor into cap_cmim
+to vss (48 pF and 38 pF), bypassed while the timer runs.
+
+The timer is two ramps charged with 2 nA each and compared with the level. The shorter one
+releases the filter bypass at two thirds of the window, the longer one ends ``acquire``
+(4.4 ms at typical, 6.0 ms slow, 4.2 ms fast). The bias schematic is written by
+``xschem/bias_gen_sch.py`` from its device table.
+
+Departures from the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - plan
+     - built
+     - reason
+   * - servo OTA tail below 1 nA, leakage into the integrating node below 50 pA
+     - tail of about 3 nA, low corner near 80 Hz
+     - The kit's thin-oxide PMOS tunnels through its gate: a 1000 um2 servo PMOS leaks 0.5 nA
+       at typical and 1.2 nA at ff/70 C, and a device of several thousand um2 leaks tens of
+       nA. No sg13_lv servo device that meets its flicker budget stays under 50 pA, so the
+       tail must exceed the leakage. The idle offset of ``out`` grows to about 36 mV at the
+       fast corner.
+   * - dc_servo pins vdd vss sense vref mic itail acquire en
+     - ``y`` added
+     - the rescue needs to know when M1 is off
+   * - M1 with any finger count
+     - M1 as one 40 um finger
+     - the replica in bias_gen tracks M1 only at the same finger width
+   * - ``out`` pulled to vss by the core when disabled
+     - the pull-down sits in dc_servo, on ``sense``
+     - current_amp has no ``en`` pin, and dc_servo has both ``en`` and ``sense``
+
+Design failures met on the way
+------------------------------
+
+Each entry is a failure seen in simulation, its cause and the fix.
+
+- **Dead state found by the operating point.** With an ideal current-source servo the first
+  operating point of the core had ``mic`` at 0.01 V and ``out`` at 0.14 V. Cause: the dead
+  state of the second design review is a true DC solution. Fix: the rescue in dc_servo, and
+  the start-up bench from vdd = 0.
+- **Output load in triode.** A cascode gate 0.45 V below vdd left the load devices 0.09 V of
+  Vsd, and the load carried about half its 2 uA. Fix: vcasp from bias_gen leaves 0.19 V across
+  the unit below.
+- **Servo gate leakage.** A 5000 um2 servo PMOS leaked 21 nA at ff/70 C into a node fed by a
+  1 nA OTA. Fix: 1000 um2 in weak inversion and a 3 nA tail (see the departures above).
+- **Bias-line noise.** With the bias generator in place the input noise at typical rose from
+  about 240 pA (ideal bias lines) to 810 pA. Cause: the pbias and nbias lines carry about
+  100 uV and 60 uV rms from 100 Hz to 10 kHz, mostly flicker of the 50 nA master mirrored up
+  ten times into the output load and Ib. Not fixed yet; the noise row is open.
+- **Simulator stalls at the bias timer.** Transients stopped with 'timestep too small' at the
+  instant the timer latch flipped or ``acquire`` fell, with ngspice blaming the JFET. Cause: the
+  latch nodes had only a few fF, so the flip was too fast for the step control. Fix: 50 to
+  100 fF on the latch nodes, a 1 us step limit in the start-up benches and 1 fF (``cshunt``) on
+  every node.
+- **Operating point at the slow corner.** ngspice's gmin and source stepping do not find the
+  working state of bias_gen at ss/1.08 V/0 C, and its default 10 us pseudo-transient leaves
+  the bias dead. Fix in the benches: nodesets taken from settled start-ups at each corner
+  (``tools/nodeset.py``) and a 60 ms power-up transient as the last fallback, long enough for
+  the JFET gate to settle.

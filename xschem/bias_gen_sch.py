@@ -97,8 +97,8 @@ def stack(prefix, kind, top, gate, bottom, count, w, l, reason, bulk):
 
 
 group("nbias: 10 unit sinks in series at 50 nA")
-pcopy("Mnbias_src", "nbias", "nbias_mid", 2, "master copy 50 nA")
-stack("nbias_unit", "n", "nbias", "nbias", "vss", 10, "1u", "20u", "core unit, 10 in series", "vss")
+pcopy("Mnbias_src", "nbias_raw", "nbias_mid", 2, "master copy 50 nA")
+stack("nbias_unit", "n", "nbias_raw", "nbias_raw", "vss", 10, "1u", "20u", "core unit, 10 in series", "vss")
 
 group("pbias: 10 unit sources in series at 50 nA")
 ncopy("Mpbias_snk", "pbias", 2, "master copy 50 nA")
@@ -140,6 +140,14 @@ nmos("Mfvf_bias", "fvf_gate", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resist
 nmos("Mfvf_res", "vb_fvf", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor")
 nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge injection")
 cmim("Cfvf", "vb_fvf", "60u", 9, "48 pF, kT/C in band")
+
+group("nbias filter: the master's flicker would reach the input through Ib")
+pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "0.5u", "200u", "about 30 pA")
+nmos("Mnbf_bias", "nbias_gate", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor replica")
+nmos("Mnbf_res", "nbias", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor, Ib's gate leak only")
+nmos("Mnbf_bypass", "nbias", "bypass", "nbias_raw", "1u", "0.5u", "shorted while the timer runs")
+cmim("Cnbias_gate", "nbias_gate", "60u", 1, "quiets pseudo-resistor gate", bottom="nbias_raw")
+cmim("Cnbias", "nbias", "60u", 4, "22 pF, corner a few Hz")
 
 group("vref filter")
 pmos("Mref_bias_src", "ref_gate", "psmall", "vdd", "0.5u", "200u", "about 30 pA")
@@ -195,7 +203,7 @@ for node, value in [
     ("psmall", "20f"), ("ntimer", "10f"), ("ramp_a", "10f"), ("ramp_b", "10f"), ("trip_a", "50f"), ("trip_b", "50f"),
     ("hold_a", "100f"), ("hold_b", "100f"), ("bypass", "10f"), ("bypass_b", "10f"),
     ("master_res", "10f"), ("vcasn_foot", "10f"), ("vcasp_head", "10f"), ("level_foot", "10f"),
-    ("p1_mid", "5f"), ("p2_mid", "5f"), ("nbias_mid", "5f"), ("vcasn_mid", "5f"), ("level_mid", "5f"),
+    ("p1_mid", "5f"), ("p2_mid", "5f"), ("nbias_mid", "5f"), ("nbias_raw", "10f"), ("nbias_gate", "5f"), ("vcasn_mid", "5f"), ("level_mid", "5f"),
     ("n2_mid", "5f"), ("n2_drain", "5f"), ("Mpbias_snk_n1", "5f"), ("Mpbias_snk_n2", "5f"),
     ("Mvcasp_snk_n1", "5f"), ("Mvcasp_snk_n2", "5f"), ("small_n1", "5f"), ("small_n2", "5f"),
     ("tail_a", "5f"), ("tail_b", "5f"), ("comp_a", "5f"), ("comp_b", "5f"),
