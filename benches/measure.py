@@ -297,6 +297,16 @@ def bench_startup(name="startup.txt"):
     return {"settle_ms": (settled - origin) * 1e3, "mic_end_v": float(mic[-1]), "out_end_offset_mv": (out[-1] - final) * 1e3}
 
 
+def bench_restart():
+    figures = bench_startup("restart.txt")
+    table, path = load("restart.txt")
+    time = transient(table, path)
+    origin = float(column(table, "origin", path)[0])
+    supply = column(table, "supply", path)
+    figures["off_current_na"] = time_average(time, supply, origin - 1.5e-3, origin - 0.1e-3) * 1e9
+    return figures
+
+
 BENCHES = {
     "function": bench_function,
     "ac": bench_ac,
@@ -307,6 +317,7 @@ BENCHES = {
     "stability": bench_stability,
     "startup": bench_startup,
     "startup_slow": lambda: bench_startup("startup_slow.txt"),
+    "restart": bench_restart,
 }
 
 

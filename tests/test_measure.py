@@ -247,3 +247,18 @@ def test_cli_startup_dead_state_fails(tmp_path):
     result = run_cli("startup", tmp_path)
     assert result.returncode == 0
     assert "settle_ms = 40" in result.stdout
+
+
+def test_cli_restart_settles_from_the_rising_edge(tmp_path):
+    time = np.linspace(0, 25e-3, 25001)
+    on = time >= 3e-3
+    out = np.where(on, 0.57 + 0.2 * np.exp(-(time - 3e-3) / 1e-3), 0.0)
+    mic = np.where(on, 0.64, 0.0)
+    supply = np.where((time > 1e-3) & (time < 3e-3), 8e-9, 14e-6)
+    write_table(tmp_path / "restart.txt", ["time", "out", "mic", "out_op", "origin", "tstop", "supply"],
+                [time, out, mic, np.full_like(time, 0.57), np.full_like(time, 3e-3), np.full_like(time, 25e-3), supply])
+    result = run_cli("restart", tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ms"]) == pytest.approx(math.log(20), rel=1e-2)
+    assert float(figures["off_current_na"]) == pytest.approx(8.0, rel=1e-2)

@@ -142,7 +142,7 @@ nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge i
 cmim("Cfvf", "vb_fvf", "60u", 9, "48 pF, kT/C in band")
 
 group("nbias filter: the master's flicker would reach the input through Ib")
-pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "0.5u", "200u", "about 30 pA")
+pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "80u", "about 0.3 nA, 10x Ib's gate leak")
 nmos("Mnbf_bias", "nbias_gate", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mnbf_res", "nbias", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor, Ib's gate leak only")
 nmos("Mnbf_bypass", "nbias", "bypass", "nbias_raw", "1u", "0.5u", "shorted while the timer runs")
@@ -150,7 +150,7 @@ cmim("Cnbias_gate", "nbias_gate", "60u", 1, "quiets pseudo-resistor gate", botto
 cmim("Cnbias", "nbias", "60u", 4, "22 pF, corner a few Hz")
 
 group("vref filter")
-pmos("Mref_bias_src", "ref_gate", "psmall", "vdd", "0.5u", "200u", "about 30 pA")
+pmos("Mref_bias_src", "ref_gate", "psmall", "vdd", "2u", "8u", "3 nA: settles in 1 ms, no leak drift")
 nmos("Mref_bias", "ref_gate", "ref_gate", "tap", "1u", "10u", "pseudo-resistor replica")
 nmos("Mref_res", "vref", "ref_gate", "tap", "1u", "10u", "pseudo-resistor")
 nmos("Mref_bypass_n", "vref", "bypass", "tap", "1u", "0.5u", "small charge injection")
