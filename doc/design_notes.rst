@@ -184,10 +184,24 @@ Each entry is a failure seen in simulation, its cause and the fix.
   the unit below.
 - **Servo gate leakage.** A 5000 um2 servo PMOS leaked 21 nA at ff/70 C into a node fed by a
   1 nA OTA. Fix: 1000 um2 in weak inversion and a 3 nA tail (see the departures above).
-- **Bias-line noise.** With the bias generator in place the input noise at typical rose from
-  about 240 pA (ideal bias lines) to 810 pA. Cause: the pbias and nbias lines carry about
-  100 uV and 60 uV rms from 100 Hz to 10 kHz, mostly flicker of the 50 nA master mirrored up
-  ten times into the output load and Ib. Not fixed yet; the noise row is open.
+- **Bias-line noise.** With the bias generator in place the input noise at typical and 10 uA
+  rose from 277 pA (nbias and pbias of the core driven from quiet sources at the same DC) to
+  810 pA. Cause: the pbias and nbias lines carry about 100 uV and 60 uV rms from 100 Hz to
+  10 kHz, mostly flicker of the 50 nA master mirrored up ten times into the output load and
+  Ib; nbias alone adds about 630 pA, pbias about 260 pA. Fix so far: nbias passes through a
+  pseudo-resistor into 22 pF, bypassed while the timer runs (385 pA at typical and 10 uA with a
+  30 pA pseudo-resistor bias, about 440 pA at 15 uA with the 0.3 nA bias kept, see the next
+  entry). pbias is not filtered, because the four load PMOS leak 0.1 to 1 nA through their
+  gates and a filter resistor of the size needed would move their current by tens of
+  percent. The noise row stays open.
+- **Slow drift after the filter bypass is released.** The first start-up runs under sign-off
+  had ``out`` within 10 mV from 2 ms to 20 ms and then drifting 18 mV away by 40 ms. Cause:
+  ``vref``'s pseudo-resistor was biased at 30 pA, about 1 GOhm, and the servo's input leakage
+  moved ``vref`` by tens of mV over seconds once the bypass opened; ``out`` follows ``vref``. The
+  nbias filter at 30 pA drifted the same way. Fix: 3 nA of pseudo-resistor bias on ``vref``
+  (it settles within about 1 ms and its corner is still far below the servo's band) and 0.3 nA
+  on nbias. The same change let ngspice's gmin stepping find the operating point at the slow
+  corner.
 - **Simulator stalls at the bias timer.** Transients stopped with 'timestep too small' at the
   instant the timer latch flipped or ``acquire`` fell, with ngspice blaming the JFET. Cause: the
   latch nodes had only a few fF, so the flip was too fast for the step control. Fix: 50 to

@@ -39,8 +39,8 @@ First review
      - No preset. ``acquire`` raises the servo tail about 100 times for a few ms after the bias
        starts and after each rising ``en``, and a rescue in dc_servo pulls the servo gate down
        while M1 is off.
-     - startup bench at every corner, 5 and 15 uA; restart of ``en`` in the startup_slow and
-       idle runs
+     - startup bench at every corner, 5 and 15 uA; restart bench (``en`` low for 2 ms while
+       powered), row restart
    * - 4
      - With ``vref`` copied from ``mic`` the output has no room at the slow corner (10 % THD).
      - major
@@ -111,6 +111,8 @@ Second review
    * - 5
      - Reference filters below 10 Hz can not settle in the 0.5 ms given to the bias.
      - major
-     - bias_gen bypasses both filter resistors while acquire is asserted and releases them
-       before the servo's tail drops.
-     - startup bench
+     - bias_gen bypasses both filter resistors while the timer runs and releases them at two
+       thirds of the acquire window, before the servo's tail drops. ``vref``'s pseudo-resistor
+       is biased at 3 nA, so it settles within about 1 ms of the release instead of drifting
+       for seconds.
+     - startup and restart benches
