@@ -25,7 +25,34 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/preamp.toml` on the transistor schematics (no
+layout is drawn yet), at the three corners of the specification (typ: tt, 1.2 V, 27 C; slow:
+ss, wcs resistors and capacitors, 1.08 V, 0 C; fast: ff, bcs, 1.32 V, 70 C) and at 5 and 15 uA
+of microphone current. The range is the least and greatest value over those runs.
+
+| row | limit | schematic, range | status |
+|---|---|---|---|
+| transimpedance at 1 kHz, transient from the capsule, typical | 97 to 103 dBOhm | 99.9 | met |
+| the same at every corner | 97 to 103 dBOhm | 98.8 to 100.7 | met |
+| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | 98.8 to 100.7 | met |
+| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | 98.8 to 100.7 | met |
+| low corner | at most 150 Hz | 62 to 95 | met |
+| high corner into 5 pF | at least 12 kHz | 105 to 187 kHz | met |
+| input noise, 100 Hz to 10 kHz | at most 300 pA rms | 350 to 765 | missed, open |
+| THD, 1 uA peak at 1 kHz | at most 1 % | 0.23 to 1.72 | missed at fast 15 uA, open |
+| supply rejection, 100 Hz to 10 kHz | at least 36 dB | 38.7 to 49.5 | met (stretch 50 dB missed) |
+| power at idle, typical | at most 12 uW | 4.25 to 4.37 | met |
+| mic node | at least 0.6 V | 0.62 to 0.67 | met |
+| transimpedance loop margin (``fb``) | at least 55 deg | 74.8 to 86.7 | met |
+| loop margin at ``y`` | at least 55 deg | 59.9 to 74.2 | met |
+| servo loop margin | at least 60 deg | 90.2 to 91.3 | met |
+| settling after a 1 ms supply ramp | at most 20 ms | 2.8 to 40 | missed at 15 uA (typ, slow), open |
+| settling after a 50 ms supply ramp, from its end | at most 20 ms | -9.5 to 9.5 | met |
+| settling after ``en`` low for 2 ms | at most 20 ms | 1.0 to 5.9 | met |
+| model against transistors | at most 0.5 dB | no model yet | open |
+
+The open rows, with their reasons, are in `signoff/pending`. The design and the reasons for
+the sizes are in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`.
 
 ## Use
 
@@ -52,7 +79,13 @@ the list of open items in `signoff/pending`, which CI prints.
 | benches/ | the microphone model, one ngspice deck per bench, measure.py for the figures |
 | signoff/ | preamp.toml, the locked limits and the list of open items |
 | tests/ | tests of measure.py and the planted faults |
-| tools/ | bench.py, which runs one bench at one corner outside sign-off |
+| tools/ | bench.py, which runs one bench at one corner outside sign-off; nodeset.py, which writes the nodesets the decks include |
 | doc/ | design notes and the design review |
 
-RUN_TIMES
+## Run time
+
+On this machine (8 cores, several runs at once) the whole `signoff run signoff/preamp.toml`
+took 760 s, of which the planted fault took 165 s. The longest single runs are the start-up
+benches with their 1 us step limit: about 95 s for the 40 ms run after a 1 ms ramp and about
+180 to 190 s for the 75 ms run with a 50 ms ramp, which misses the 2 minute aim per bench. The
+wall time of the whole CI run is given in the closing line of `.ci/run`.
