@@ -207,8 +207,33 @@ Each entry is a failure seen in simulation, its cause and the fix.
   latch nodes had only a few fF, so the flip was too fast for the step control. Fix: 50 to
   100 fF on the latch nodes, a 1 us step limit in the start-up benches and 1 fF (``cshunt``) on
   every node.
-- **Operating point at the slow corner.** ngspice's gmin and source stepping do not find the
-  working state of bias_gen at ss/1.08 V/0 C, and its default 10 us pseudo-transient leaves
-  the bias dead. Fix in the benches: nodesets taken from settled start-ups at each corner
+- **Operating point at the slow corner.** ngspice's gmin and source stepping did not find the
+  working state of bias_gen at ss/1.08 V/0 C, and its default 10 us pseudo-transient left the
+  bias dead, so the JFET was off in the ac runs and supply rejection read -18 dB. Fix: the
+  faster ``vref`` filter of the next entry, after which gmin stepping converges at every
+  corner; the benches also carry nodesets taken from settled start-ups at each corner
   (``tools/nodeset.py``) and a 60 ms power-up transient as the last fallback, long enough for
   the JFET gate to settle.
+- **Distortion at the fast corner.** THD reaches 1.72 % at ff/1.32 V/70 C and 15 uA, with the
+  second harmonic dominant, while every other point stays at or below 0.34 %. ``mic`` swings
+  about 4 mV peak to peak there for a 1 uA peak input, and that swing reaches ``out`` one to
+  one. Two Ib units (1 uA in M1) were tried: the operating point at typical then moved to a
+  wrong state (``mic`` near 1 V) and the change was taken back. Still open.
+- **Start-up at 15 uA.** After a 1 ms ramp the output is within 10 mV at 2.8 to 19.5 ms for
+  5 uA and at the fast corner, but at 15 uA it drifts back out and is 9 to 10 mV low at 40 ms
+  (37 ms typical, 40 ms slow). Cause: the fixed microphone model's gate charge, a case of the
+  second review. Still open.
+
+Budgets the blocks miss
+-----------------------
+
+These are block budgets of the plan, not rows of the specification, and the rows they feed
+are met; they are kept here so that the next revision starts from them.
+
+- The servo's output resistance is 6 to 12 MOhm at 15 uA against the 20 MOhm budget, and it
+  passes 90 to 220 nA/V of supply ripple into ``mic`` against 50 nA/V. A cascode raised the
+  output resistance past 200 MOhm but doubled the gate leakage at the fast corner. Supply
+  rejection measures 38.7 to 49.5 dB against 36 dB.
+- The cascoded output load passes 5 nA/V of ripple per unit at 100 Hz but 31 nA/V at 1 kHz and
+  122 nA/V at 10 kHz, because the bias master follows vdd at audio frequencies.
+- ``vb_fvf`` and ``vref`` carry about 8 uV rms of noise at the fast corner against 3 uV.

@@ -105,9 +105,11 @@ Second review
      - The fixed microphone model's gate charge (CGD lifts the gate by about 50 mV as ``mic``
        rises) decays with 33 ms, and a 40 Hz servo lags it by more than 10 mV at 20 ms.
      - major
-     - The microphone model is fixed and is not changed. The servo's low corner is raised to
-       the 100 Hz range, which shortens the lag.
-     - startup bench at 15 uA
+     - Still open. The microphone model is fixed and is not changed. The servo's low corner
+       sits at 60 to 95 Hz, above the planned 40 Hz, which shortens the lag, but at 15 uA the
+       output is still about 10 mV behind at 40 ms and the startup row misses (37 ms at
+       typical, 40 ms at slow). A servo fast enough would need a low corner above 150 Hz.
+     - startup bench at 15 uA; open in the list of open items
    * - 5
      - Reference filters below 10 Hz can not settle in the 0.5 ms given to the bias.
      - major
