@@ -28,7 +28,7 @@ and a larger microphone current makes ``out`` rise.
      - size
      - reason
    * - M1
-     - sg13_lv_pmos 40u/10u, 4 fingers
+     - sg13_lv_pmos 40u/10u, one finger
      - 400 um2 of gate, since its flicker reaches ``out`` one to one; weak inversion at 0.5 uA
    * - Ib
      - sg13_lv_nmos 1u/20u
@@ -62,7 +62,8 @@ microphone current leaving ``mic`` as the input, the nodal equations are
    -v_m/R_f + (s(C_o + C_c) + 1/R_f + g_o)\,v_o + (\alpha g_{m2} - sC_c)\,v_y &= 0 \\
    -g_{m1} v_m - sC_c v_o + (s(C_y + C_c) + g_y)\,v_y &= 0
 
-The built sizes give, at typical and 10 uA (operating point of the idle bench, schematic):
+The built sizes give, at typical and 10 uA (operating point of the idle bench run by
+``tools/bench.py``, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -94,10 +95,10 @@ The built sizes give, at typical and 10 uA (operating point of the idle bench, s
 
 Solved for its poles, the loop has one real pole near 790 kHz and a complex pair at
 -106 +/- j141 kHz, a natural frequency of 176 kHz with a damping of 0.6. The pair sets the
-high corner, and the simulated ac bench gives 159 kHz, 13 times the 12 kHz that the
-specification asks. A damping of 0.6 corresponds to about 60 degrees of margin; the
-stability bench measures 68 degrees at ``y`` (crossover 93 kHz) and 82 degrees at ``fb``
-(crossover 66 kHz). Without C_c the same equations put the pair in the right half-plane at
+high corner, and the ac bench at typical and 10 uA (``tools/bench.py ac``, schematic) gives
+158 kHz, 13 times the 12 kHz that the specification asks. A damping of 0.6 corresponds to
+about 60 degrees of margin; the stability bench in the same conditions measures 68 degrees
+at ``y`` (crossover 91 kHz) and 81 degrees at ``fb`` (crossover 65 kHz). Without C_c the same equations put the pair in the right half-plane at
 +47 +/- j422 kHz, so the core would oscillate near 425 kHz, which is the failure that the
 design review found for an FVF compensated on its own.
 
@@ -121,9 +122,11 @@ loop at a kHz-range corner while the bias and the microphone settle.
 The collapsed-``mic`` rescue watches ``y``. A narrow NMOS with its gate on ``y`` holds the
 node ``detect`` low against a 3 nA pull-up while M1 conducts. When M1 turns off, ``y`` falls
 to vss, ``detect`` rises and a 200-unit sink (about 0.7 uA) pulls the servo gate down, more
-than the OTA can oppose even in acquire, until ``mic`` is regulated and ``y`` returns. The
-detector trips at ``y`` from 0.06 V (fast) to 0.25 V (slow), below the lowest ``y`` seen with a
-1 uA peak signal at each corner (0.18 V and 0.31 V).
+than the OTA can oppose even in acquire, until ``mic`` is regulated and ``y`` returns. On the
+block's own bench (a behavioural stand-in for the core) the detector trips at ``y`` of 0.06 V
+at the fast corner and 0.25 V at the slow one. In the thd bench of the whole preamplifier at
+the fast corner and 15 uA, ``y`` stays between 0.17 V and 0.24 V and ``detect`` below 12 mV,
+so the rescue does not act on a 1 uA peak signal there.
 
 Bias generator
 --------------
