@@ -218,7 +218,8 @@ Each entry is a failure seen in simulation, its cause and the fix.
   (``tools/nodeset.py``) and a 60 ms power-up transient as the last fallback, long enough for
   the JFET gate to settle.
 - **Distortion at the fast corner.** THD reaches 1.72 % at ff/1.32 V/70 C and 15 uA, with the
-  second harmonic dominant, while every other point stays at or below 0.34 %. ``mic`` swings
+  second harmonic dominant, and 0.83 % at 5 uA, while typical and slow stay between 0.23 %
+and 0.47 % (sign-off run). ``mic`` swings
   about 4 mV peak to peak there for a 1 uA peak input, and that swing reaches ``out`` one to
   one. Two Ib units (1 uA in M1) were tried: the operating point at typical then moved to a
   wrong state (``mic`` near 1 V) and the change was taken back. Still open.
