@@ -17,12 +17,13 @@ C {ipin.sym} -400 -130 0 0 {name=p10 lab=vcasp}
 T {Scaled cascode mirror with feedback resistor} -400 -480 0 0 0.4 0.4 {}
 
 T {input side, M2 and its cascode} 0 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=n2}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=y}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {64 um2 for flicker, moderate inversion at 0.6 uA} 60 215 0 0 0.2 0.2 {}
+T {W/L 1/8 keeps y high enough for Ib at the fast corner
+32 um2 for flicker} 60 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l5 lab=mic}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=vcasn}
@@ -31,22 +32,22 @@ C {lab_pin.sym} 20 80 0 1 {name=l8 lab=vss}
 T {cascode unit, holds M2 near 0.2 V} 60 95 0 0 0.2 0.2 {}
 
 T {output side, four units of M2 and of its cascode} 400 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3A l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3A l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l9 lab=n3}
 C {lab_pin.sym} 380 200 0 0 {name=l10 lab=y}
 C {lab_pin.sym} 420 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=M3B l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=M3B l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 170 0 1 {name=l13 lab=n3}
 C {lab_pin.sym} 530 200 0 0 {name=l14 lab=y}
 C {lab_pin.sym} 570 230 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 570 200 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M3C l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M3C l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l17 lab=n3}
 C {lab_pin.sym} 680 200 0 0 {name=l18 lab=y}
 C {lab_pin.sym} 720 230 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 720 200 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=M3D l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=M3D l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 170 0 1 {name=l21 lab=n3}
 C {lab_pin.sym} 830 200 0 0 {name=l22 lab=y}
 C {lab_pin.sym} 870 230 0 1 {name=l23 lab=vss}
