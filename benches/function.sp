@@ -13,7 +13,8 @@ cout out 0 5p
 xmic mic 0 acoustic electret_mic imic={imic}
 vacoustic acoustic 0 dc 0 sin(0 10m 1k)
 
-.options method=gear reltol=1e-4 cshunt=1e-15
+* reltol 1e-3: at 1e-4 Newton did not settle on the operating point at the slow corner
+.options method=gear reltol=1e-3 cshunt=1e-15
 .control
 set num_threads=1
 * a failed operating point falls back to a power-up transient long enough for the

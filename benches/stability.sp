@@ -23,7 +23,8 @@ iprobe_y 0 y_amp dc 0 ac 0
 vprobe_sense out sense dc 0 ac 0
 iprobe_sense 0 sense dc 0 ac 0
 
-.options method=gear reltol=1e-4 cshunt=1e-15
+* reltol 1e-3: at 1e-4 Newton did not settle on the operating point at the slow corner
+.options method=gear reltol=1e-3 cshunt=1e-15
 .control
 set num_threads=1
 * a failed operating point falls back to a power-up transient long enough for the

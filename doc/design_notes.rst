@@ -34,8 +34,9 @@ and a larger microphone current makes ``out`` rise.
      - sg13_lv_nmos 1u/20u
      - one nbias unit (0.5 uA), long and of low gm for noise
    * - M2, M3 (4 units)
-     - sg13_lv_nmos 4u/16u each
-     - 64 um2 each for flicker; moderate inversion near 0.5 uA, ``y`` near 0.25 V
+     - sg13_lv_nmos 2u/16u each
+     - W/L of 1/8 puts ``y`` near 0.35 V at typical and 0.27 V at the fast corner, so Ib
+       stays saturated; 32 um2 each for flicker
    * - cascodes
      - sg13_lv_nmos 4u/1u, one per unit
      - same density on both sides so that M2 and M3 see the same drain voltage
@@ -71,18 +72,18 @@ The built sizes give, at typical and 10 uA (operating point of the idle bench ru
    * - quantity
      - value
      - source
-   * - gm1 (M1 at 0.48 uA)
-     - 10.4 uS
+   * - gm1 (M1 at 0.47 uA)
+     - 10.2 uS
      - operating point
-   * - gm2 (M2 at 0.57 uA)
-     - 8.1 uS
+   * - gm2 (M2 at 0.54 uA)
+     - 5.9 uS
      - operating point
    * - C_m at ``mic``
      - about 12 pF
      - 10 pF pin and board, M1's source and well, the servo drain
    * - C_y at ``y``
-     - 2.1 pF
-     - gates of M2 and M3 (0.41 pF each), wiring
+     - 1.2 pF
+     - gates of M2 and M3 (0.23 pF each), wiring
    * - C_o at ``out``
      - 5.05 pF
      - load and wiring
@@ -90,17 +91,18 @@ The built sizes give, at typical and 10 uA (operating point of the idle bench ru
      - 5 pF
      - cap_cmim
    * - g_y
-     - 1/(10.3 MOhm)
+     - 1/(12.3 MOhm)
      - output conductance of Ib and M1
 
-Solved for its poles, the loop has one real pole near 790 kHz and a complex pair at
--106 +/- j141 kHz, a natural frequency of 176 kHz with a damping of 0.6. The pair sets the
+Solved for its poles, the loop has one real pole near 770 kHz and a complex pair at
+-96 +/- j138 kHz, a natural frequency of 168 kHz with a damping of 0.57. The pair sets the
 high corner, and the ac bench at typical and 10 uA (``tools/bench.py ac``, schematic) gives
-158 kHz, 13 times the 12 kHz that the specification asks. A damping of 0.6 corresponds to
-about 60 degrees of margin; the stability bench in the same conditions measures 68 degrees
-at ``y`` (crossover 91 kHz) and 81 degrees at ``fb`` (crossover 65 kHz). Without C_c the same equations put the pair in the right half-plane at
-+47 +/- j422 kHz, so the core would oscillate near 425 kHz, which is the failure that the
-design review found for an FVF compensated on its own.
+163 kHz, 13 times the 12 kHz that the specification asks. A damping of 0.57 corresponds to
+about 57 degrees of margin; the stability bench in the same conditions measures 67 degrees
+at ``y`` (crossover 89 kHz) and 80 degrees at ``fb`` (crossover 64 kHz). Without C_c the same
+equations put the pair in the right half-plane at +57 +/- j463 kHz, so the core would
+oscillate near 470 kHz, which is the failure that the design review found for an FVF
+compensated on its own.
 
 DC servo
 --------
@@ -213,16 +215,38 @@ Each entry is a failure seen in simulation, its cause and the fix.
 - **Operating point at the slow corner.** ngspice's gmin and source stepping did not find the
   working state of bias_gen at ss/1.08 V/0 C, and its default 10 us pseudo-transient left the
   bias dead, so the JFET was off in the ac runs and supply rejection read -18 dB. Fix: the
-  faster ``vref`` filter of the next entry, after which gmin stepping converges at every
-  corner; the benches also carry nodesets taken from settled start-ups at each corner
-  (``tools/nodeset.py``) and a 60 ms power-up transient as the last fallback, long enough for
-  the JFET gate to settle.
-- **Distortion at the fast corner.** THD reaches 1.72 % at ff/1.32 V/70 C and 15 uA, with the
-  second harmonic dominant, and 0.83 % at 5 uA, while typical and slow stay between 0.23 %
-and 0.47 % (sign-off run). ``mic`` swings
-  about 4 mV peak to peak there for a 1 uA peak input, and that swing reaches ``out`` one to
-  one. Two Ib units (1 uA in M1) were tried: the operating point at typical then moved to a
-  wrong state (``mic`` near 1 V) and the change was taken back. Still open.
+  faster ``vref`` filter of the entry on slow drift above, after which gmin stepping converged
+  at every corner at that time; the benches also carry nodesets taken from settled start-ups
+  at each corner (``tools/nodeset.py``) and a 60 ms power-up transient as the last fallback.
+- **Operating points found by the fallback transient.** After M2 and M3 went to 2u/16u,
+  mismatch sample 9 at the slow corner gave no ac figure in the sign-off run: gmin and source
+  stepping failed, and the 60 ms power-up transient that ngspice falls back to stopped with
+  'timestep too small'. Looking further, 8 or 9 of the 20 slow mismatch samples, with or
+  without nodesets, and the slow runs of the function, noise, distortion, idle and stability
+  benches had reached their operating point only through that transient, and its end is not
+  the DC solution: the JFET gate and ``vb_fvf`` were still 6 to 7 mV from their final values
+  at 60 ms, and those samples gave high corners of 67 to 72 kHz, one of 7.6 kHz, against 133
+  to 135 kHz for the samples solved at DC. Sample 9 solved at DC from its own transient state
+  gave 134 kHz again (the sign-off deck of that sample, schematic). Ramping the supplies in
+  the fallback made ngspice's following ac analyses return a loop gain of zero, so that was
+  taken back. Cause: at reltol 1e-4 Newton's iterations did not settle at the slow corner; at
+  1e-3 every slow sample solved at DC with no nodesets, and the distortion at slow 15 uA moved
+  only from 0.338647 % to 0.338635 % (thd bench, schematic). Fix: reltol 1e-3 in the decks
+  that solve an operating point; the power-up and restart benches keep 1e-4 and their
+  nodesets, since their transients stalled at the ``en`` edge with 1e-3 and their reference
+  operating point fell back to the transient without nodesets. The ac bench, which also runs
+  the mismatch samples, carries no nodesets, since the nominal corner's state was a worse
+  start for a mismatched sample than none.
+- **Distortion at the fast corner.** THD reached 1.72 % at ff/1.32 V/70 C and 15 uA, with the
+  second harmonic dominant, and 0.83 % at 5 uA, while typical and slow stayed between 0.23 %
+  and 0.47 % (sign-off run). ``mic`` swung about 4 mV peak to peak there for a 1 uA peak
+  input, and that swing reaches ``out`` one to one. Two Ib units (1 uA in M1) were tried
+  first: the operating point at typical then moved to a wrong state (``mic`` near 1 V) and the
+  change was taken back. Cause: with M2 and M3 at 4u/16u, ``y`` sat at 0.22 V at the fast
+  corner, below the 0.24 V that Ib (1u/20u) needs, so Ib's output conductance rose to 0.28 uS
+  and the gain at ``y`` fell four times. Fix: M2 and M3 at 2u/16u, which lifts ``y`` by about
+  50 mV; THD at the fast corner and 15 uA fell to 0.86 % (``tools/bench.py thd``, schematic),
+  and the sign-off run gives 0.24 to 0.86 % over the three corners and both currents.
 - **Start-up at 15 uA.** After a 1 ms ramp the output is within 10 mV at 2.8 to 19.5 ms for
   5 uA and at the fast corner, but at 15 uA it drifts back out and is 9 to 10 mV low at 40 ms
   (37 ms typical, 40 ms slow). Cause: the fixed microphone model's gate charge, a case of the

@@ -33,21 +33,21 @@ of microphone current. The range is the least and greatest value over those runs
 | row | limit | schematic, range | status |
 |---|---|---|---|
 | transimpedance at 1 kHz, transient from the capsule, typical | 97 to 103 dBOhm | 99.9 | met |
-| the same at every corner | 97 to 103 dBOhm | 98.8 to 100.7 | met |
-| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | 98.8 to 100.7 | met |
-| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | 98.8 to 100.7 | met |
-| low corner | at most 150 Hz | 62 to 95 | met |
-| high corner into 5 pF | at least 12 kHz | 105 to 187 kHz | met |
-| input noise, 100 Hz to 10 kHz | at most 300 pA rms | 350 to 765 | missed, open |
-| THD, 1 uA peak at 1 kHz | at most 1 % | 0.23 to 1.72 | missed at fast 15 uA, open |
-| supply rejection, 100 Hz to 10 kHz | at least 36 dB | 38.7 to 49.5 | met (stretch 50 dB missed) |
-| power at idle, typical | at most 12 uW | 4.25 to 4.37 | met |
+| the same at every corner | 97 to 103 dBOhm | 99.0 to 100.7 | met |
+| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | 99.0 to 100.7 | met |
+| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | 99.0 to 100.7 | met |
+| low corner | at most 150 Hz | 62 to 97 | met |
+| high corner into 5 pF | at least 12 kHz | 108 to 193 kHz | met |
+| input noise, 100 Hz to 10 kHz | at most 300 pA rms | 351 to 760 | missed, open |
+| THD, 1 uA peak at 1 kHz | at most 1 % | 0.24 to 0.86 | met |
+| supply rejection, 100 Hz to 10 kHz | at least 36 dB | 38.8 to 49.5 | met (stretch 50 dB missed) |
+| power at idle, typical | at most 12 uW | 4.28 to 4.40 | met |
 | mic node | at least 0.6 V | 0.62 to 0.67 | met |
-| transimpedance loop margin (``fb``) | at least 55 deg | 74.8 to 86.7 | met |
-| loop margin at ``y`` | at least 55 deg | 59.9 to 74.2 | met |
+| transimpedance loop margin (``fb``) | at least 55 deg | 72.5 to 85.9 | met |
+| loop margin at ``y`` | at least 55 deg | 57.7 to 73.2 | met |
 | servo loop margin | at least 60 deg | 90.2 to 91.3 | met |
 | settling after a 1 ms supply ramp | at most 20 ms | 2.8 to 40 | missed at 15 uA (typ, slow), open |
-| settling after a 50 ms supply ramp, from its end | at most 20 ms | -9.5 to 9.5 | met |
+| settling after a 50 ms supply ramp, from its end | at most 20 ms | -9.4 to 9.4 | met |
 | settling after ``en`` low for 2 ms | at most 20 ms | 1.0 to 5.9 | met |
 | model against transistors | at most 0.5 dB | no model yet | open |
 
