@@ -84,9 +84,10 @@ the list of open items in `signoff/pending`, which CI prints.
 
 ## Run time
 
-On this machine (8 cores, several runs at once) the whole `signoff run signoff/preamp.toml`
-took 760 s, of which the planted fault took 165 s. The longest single runs are the start-up
-benches with their 1 us step limit: about 95 s for the 40 ms run after a 1 ms ramp and about
-180 to 190 s for the 75 ms run with a 50 ms ramp, which misses the 2 minute aim per bench.
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME, installs included) took
-745 s, within the 30 minute aim; `.ci/run` prints its own wall time as its last line.
+On this machine (8 cores, several runs at once), in the CI run named below, `signoff run
+signoff/preamp.toml` took about 300 s: 283 s for the rows and 15 s for the planted fault. The
+longest single runs are the start-up benches with their 1 us step limit: about 90 s for the 40
+ms run after a 1 ms ramp and 140 to 175 s for the 75 ms run with a 50 ms ramp, which misses
+the 2 minute aim per bench. The whole CI run (`.ci/run` in a fresh clone with an empty HOME,
+installs included) took 350 s, within the 30 minute aim; `.ci/run` prints its own wall time as
+its last line.
