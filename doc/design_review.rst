@@ -106,7 +106,7 @@ Second review
        rises) decays with 33 ms, and a 40 Hz servo lags it by more than 10 mV at 20 ms.
      - major
      - Still open. The microphone model is fixed and is not changed. The servo's low corner
-       sits at 60 to 95 Hz, above the planned 40 Hz, which shortens the lag, but at 15 uA the
+       sits at 62 to 97 Hz, above the planned 40 Hz, which shortens the lag, but at 15 uA the
        output is still about 10 mV behind at 40 ms and the startup row misses (37 ms at
        typical, 40 ms at slow). A servo fast enough would need a low corner above 150 Hz.
      - startup bench at 15 uA; open in the list of open items
