@@ -130,6 +130,8 @@ at the fast corner and 0.25 V at the slow one. In the thd bench of the whole pre
 the fast corner and 15 uA, ``y`` stays between 0.17 V and 0.24 V and ``detect`` below 12 mV,
 so the rescue does not act on a 1 uA peak signal there.
 
+The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
+
 Bias generator
 --------------
 

@@ -220,3 +220,4 @@ C {capa.sym} 1520 1350 0 0 {name=CW12 value=10f}
 C {lab_pin.sym} 1520 1320 0 1 {name=l135 lab=enable_n}
 C {lab_pin.sym} 1520 1380 0 1 {name=l136 lab=vss}
 T {wire loads} 200 1400 0 0 0.2 0.2 {}
+T {Written by xschem/dc_servo_sch.py from its device table; edit the script, not this file} -400 -480 0 0 0.2 0.2 {}

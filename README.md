@@ -74,7 +74,7 @@ the list of open items in `signoff/pending`, which CI prints.
 
 | folder | contents |
 |---|---|
-| xschem/ | the four leaf blocks: fvf_sense, current_amp, dc_servo, bias_gen |
+| xschem/ | the four leaf blocks: fvf_sense, current_amp, dc_servo, bias_gen; dc_servo.sch and bias_gen.sch are written by dc_servo_sch.py and bias_gen_sch.py from their device tables |
 | spice/ | tia_core.sp (the drawn core, not drawn yet) and preamp.sp (the top level) |
 | benches/ | the microphone model, one ngspice deck per bench, measure.py for the figures |
 | signoff/ | preamp.toml, the locked limits and the list of open items |
