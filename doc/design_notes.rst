@@ -35,8 +35,8 @@ and a larger microphone current makes ``out`` rise.
      - one nbias unit (0.5 uA), long and of low gm for noise
    * - M2, M3 (4 units)
      - sg13_lv_nmos 2u/16u each
-     - W/L of 1/8 puts ``y`` near 0.35 V at typical and 0.27 V at the fast corner, so Ib
-       stays saturated; 32 um2 each for flicker
+     - W/L of 1/8 puts ``y`` near 0.35 V at typical and 0.27 V at the fast corner (idle
+       bench by ``tools/bench.py``, schematic), so Ib stays saturated; 32 um2 each for flicker
    * - cascodes
      - sg13_lv_nmos 4u/1u, one per unit
      - same density on both sides so that M2 and M3 see the same drain voltage
@@ -125,10 +125,12 @@ The collapsed-``mic`` rescue watches ``y``. A narrow NMOS with its gate on ``y``
 node ``detect`` low against a 3 nA pull-up while M1 conducts. When M1 turns off, ``y`` falls
 to vss, ``detect`` rises and a 200-unit sink (about 0.7 uA) pulls the servo gate down, more
 than the OTA can oppose even in acquire, until ``mic`` is regulated and ``y`` returns. On the
-block's own bench (a behavioural stand-in for the core) the detector trips at ``y`` of 0.06 V
-at the fast corner and 0.25 V at the slow one. In the thd bench of the whole preamplifier at
-the fast corner and 15 uA, ``y`` stays between 0.17 V and 0.24 V and ``detect`` below 12 mV,
-so the rescue does not act on a 1 uA peak signal there.
+block's own development bench (a behavioural stand-in for the core, schematic, not
+committed) the detector trips at ``y`` of 0.06 V at the fast corner and 0.25 V at the slow
+one. In the thd bench of the whole preamplifier at the fast corner and 15 uA, with ``y`` and
+``detect`` saved (``tools/bench.py thd``, schematic, M2 and M3 at 2u/16u), ``y`` stays
+between 0.22 V and 0.32 V and ``detect`` below 8 mV, so the rescue does not act on a 1 uA
+peak signal there.
 
 The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
 
@@ -148,7 +150,8 @@ to vss (48 pF and 38 pF), bypassed while the timer runs.
 
 The timer is two ramps charged with 2 nA each and compared with the level. The shorter one
 releases the filter bypass at two thirds of the window, the longer one ends ``acquire``
-(4.4 ms at typical, 6.0 ms slow, 4.2 ms fast). The bias schematic is written by
+(4.4 ms at typical, 6.0 ms slow, 4.2 ms fast, from the bias generator's development bench,
+schematic, not committed and not rerun since the filters were last changed). The bias schematic is written by
 ``xschem/bias_gen_sch.py`` from its device table.
 
 Departures from the plan
@@ -161,12 +164,12 @@ Departures from the plan
      - built
      - reason
    * - servo OTA tail below 1 nA, leakage into the integrating node below 50 pA
-     - tail of about 3 nA, low corner near 80 Hz
+     - tail of about 3 nA, low corner 62 to 97 Hz (sign-off run, schematic)
      - The kit's thin-oxide PMOS tunnels through its gate: a 1000 um2 servo PMOS leaks 0.5 nA
        at typical and 1.2 nA at ff/70 C, and a device of several thousand um2 leaks tens of
-       nA. No sg13_lv servo device that meets its flicker budget stays under 50 pA, so the
-       tail must exceed the leakage. The idle offset of ``out`` grows to about 36 mV at the
-       fast corner.
+       nA (operating points of dc_servo's development bench, schematic). No sg13_lv servo device that meets its flicker budget stays under 50 pA, so the
+       tail must exceed the leakage. The idle offset of ``out`` grows to about 35 mV at the
+       fast corner and 15 uA (idle bench in the sign-off run, schematic).
    * - dc_servo pins vdd vss sense vref mic itail acquire en
      - ``y`` added
      - the rescue needs to know when M1 is off
@@ -187,13 +190,13 @@ Each entry is a failure seen in simulation, its cause and the fix.
   state of the second design review is a true DC solution. Fix: the rescue in dc_servo, and
   the start-up bench from vdd = 0.
 - **Output load in triode.** A cascode gate 0.45 V below vdd left the load devices 0.09 V of
-  Vsd, and the load carried about half its 2 uA. Fix: vcasp from bias_gen leaves 0.19 V across
+  Vsd, and the load carried about half its 2 uA (operating point of the idle bench, schematic). Fix: vcasp from bias_gen leaves 0.19 V across
   the unit below.
 - **Servo gate leakage.** A 5000 um2 servo PMOS leaked 21 nA at ff/70 C into a node fed by a
-  1 nA OTA. Fix: 1000 um2 in weak inversion and a 3 nA tail (see the departures above).
+  1 nA OTA (operating point of dc_servo's development bench, schematic). Fix: 1000 um2 in weak inversion and a 3 nA tail (see the departures above).
 - **Bias-line noise.** With the bias generator in place the input noise at typical and 10 uA
   rose from 277 pA (nbias and pbias of the core driven from quiet sources at the same DC) to
-  810 pA. Cause: the pbias and nbias lines carry about 100 uV and 60 uV rms from 100 Hz to
+  810 pA (noise bench by ``tools/bench.py``, schematic). Cause: the pbias and nbias lines carry about 100 uV and 60 uV rms from 100 Hz to
   10 kHz, mostly flicker of the 50 nA master mirrored up ten times into the output load and
   Ib; nbias alone adds about 630 pA, pbias about 260 pA. Fix so far: nbias passes through a
   pseudo-resistor into 22 pF, bypassed while the timer runs (385 pA at typical and 10 uA with a
@@ -249,10 +252,10 @@ Each entry is a failure seen in simulation, its cause and the fix.
   and the gain at ``y`` fell four times. Fix: M2 and M3 at 2u/16u, which lifts ``y`` by about
   50 mV; THD at the fast corner and 15 uA fell to 0.86 % (``tools/bench.py thd``, schematic),
   and the sign-off run gives 0.24 to 0.86 % over the three corners and both currents.
-- **Start-up at 15 uA.** After a 1 ms ramp the output is within 10 mV at 2.8 to 19.5 ms for
-  5 uA and at the fast corner, but at 15 uA it drifts back out and is 9 to 10 mV low at 40 ms
-  (37 ms typical, 40 ms slow). Cause: the fixed microphone model's gate charge, a case of the
-  second review. Still open.
+- **Start-up at 15 uA.** After a 1 ms ramp the output is within 10 mV at 2.8 to 19.5 ms for 5
+  uA and at the fast corner, but at 15 uA it drifts back out and is 9 to 10 mV low at 40 ms
+  (37 ms typical, 40 ms slow; sign-off run, schematic). Cause: the fixed microphone model's
+  gate charge, a case of the second review. Still open.
 
 Budgets the blocks miss
 -----------------------
@@ -261,9 +264,12 @@ These are block budgets of the plan, not rows of the specification, and the rows
 are met; they are kept here so that the next revision starts from them.
 
 - The servo's output resistance is 6 to 12 MOhm at 15 uA against the 20 MOhm budget, and it
-  passes 90 to 220 nA/V of supply ripple into ``mic`` against 50 nA/V. A cascode raised the
+  passes 90 to 220 nA/V of supply ripple into ``mic`` against 50 nA/V (ac runs of dc_servo's
+  development bench, schematic). A cascode raised the
   output resistance past 200 MOhm but doubled the gate leakage at the fast corner. Supply
-  rejection measures 38.7 to 49.5 dB against 36 dB.
+  rejection measures 38.8 to 49.5 dB against 36 dB (sign-off run, schematic).
 - The cascoded output load passes 5 nA/V of ripple per unit at 100 Hz but 31 nA/V at 1 kHz and
-  122 nA/V at 10 kHz, because the bias master follows vdd at audio frequencies.
-- ``vb_fvf`` and ``vref`` carry about 8 uV rms of noise at the fast corner against 3 uV.
+  122 nA/V at 10 kHz, because the bias master follows vdd at audio frequencies (ac runs of the bias generator's
+  development bench, schematic).
+- ``vb_fvf`` and ``vref`` carry about 8 uV rms of noise at the fast corner against 3 uV (noise
+  runs of the bias generator's development bench, schematic).
