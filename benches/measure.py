@@ -8,6 +8,7 @@ missing file, column or unparsable line is an error, never a zero.
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -154,6 +155,105 @@ def worst_ratio_db(frequency, wanted, unwanted, low, high):
     return float(np.min(ratio))
 
 
+# ngspice raw files
+
+def read_raw(path):
+    """Return (names, data) from an ngspice raw file of one real plot, binary or ascii."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such raw file")
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = blob.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: no data section")
+        line = blob[position:end].decode("ascii", "replace")
+        position = end + 1
+        if line.startswith("Variables:"):
+            try:
+                count = int(header["No. Variables"])
+                points = int(header["No. Points"])
+            except (KeyError, ValueError):
+                raise MeasureError(f"{path}: no variable or point count") from None
+            for _ in range(count):
+                end = blob.find(b"\n", position)
+                words = blob[position:end].decode("ascii", "replace").split()
+                position = end + 1
+                if len(words) < 2:
+                    raise MeasureError(f"{path}: garbled variable list")
+                names.append(words[1])
+            continue
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip()] = value.strip()
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path}: complex plots are not read here")
+    if not names or points < 1:
+        raise MeasureError(f"{path}: empty plot")
+    if line.startswith("Binary:"):
+        size = count * points * 8
+        if len(blob) - position < size:
+            raise MeasureError(f"{path}: data cut short")
+        data = np.frombuffer(blob[position:position + size], dtype="<f8").reshape(points, count)
+    else:
+        words = blob[position:].decode("ascii", "replace").split()
+        try:
+            values = [float(word) for index, word in enumerate(words) if index % (count + 1)]
+        except ValueError as error:
+            raise MeasureError(f"{path}: unparsable value ({error})") from None
+        if len(values) != count * points:
+            raise MeasureError(f"{path}: data cut short")
+        data = np.array(values).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return names, data
+
+
+# input-referred noise by block and device
+
+BLOCKS = {"xbias": "bias_gen", "xservo": "dc_servo", "xcore": "core"}
+
+
+def noise_shares(names, data, low=100.0, high=10e3):
+    """Input-referred rms of every noise source from 100 Hz to 10 kHz, by device and by block.
+
+    Takes the noise1 plot of a .noise run with a summary at every point: each source's
+    output density is divided by the transimpedance |onoise / inoise| and integrated.
+    """
+    index = {name: k for k, name in enumerate(names)}
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in index:
+            raise MeasureError(f"no vector {needed}")
+    frequency = data[:, index["frequency"]]
+    gain = data[:, index["onoise_spectrum"]] / data[:, index["inoise_spectrum"]]
+    special = {"onoise_spectrum", "onoise_total", "inoise_spectrum", "inoise_total"}
+    sources = {name for name in names if name.startswith("onoise_") and name not in special}
+    # a source's parts (flicker, thermal, ...) are named after it with a suffix
+    totals = [name for name in sources
+              if not any(name[:k] in sources for k in range(len(name)) if name[k] == "_" and k > 7)]
+    if not totals:
+        raise MeasureError("no noise source in the plot (no summary points?)")
+    devices = {}
+    for name in totals:
+        path = name[len("onoise_"):]
+        if re.match(r"[a-z]\.", path):
+            path = path[2:].rsplit(".", 1)[0]
+        power = integrated_rms(frequency, data[:, index[name]] / gain, low, high) ** 2
+        devices[path] = devices.get(path, 0.0) + power
+    blocks = {}
+    for device, power in devices.items():
+        parts = device.split(".")
+        block = BLOCKS.get(parts[1], "bench") if parts[0] == "xdut" and len(parts) > 2 else "bench"
+        blocks[block] = blocks.get(block, 0.0) + power
+    return ({name: math.sqrt(power) for name, power in devices.items()},
+            {name: math.sqrt(power) for name, power in blocks.items()})
+
+
 # loop gain by double injection
 
 def loop_gain(voltage_run, current_run):
@@ -227,11 +327,20 @@ def bench_ac():
     return {"transimpedance_db": reference, "low_corner_hz": low, "high_corner_hz": high}
 
 
-def bench_noise():
+def bench_noise(largest=8):
     table, path = load("noise.txt")
     frequency = column(table, "frequency", path)
     density = column(table, "inoise", path)
-    return {"input_noise_pa": integrated_rms(frequency, density, 100.0, 10e3) * 1e12}
+    figures = {"input_noise_pa": integrated_rms(frequency, density, 100.0, 10e3) * 1e12}
+    names, data = read_raw(os.path.join(run_dir(), "noise_sources.raw"))
+    devices, blocks = noise_shares(names, data)
+    for block in ("bias_gen", "dc_servo", "core", "bench"):
+        figures[f"{block}_pa"] = blocks.get(block, 0.0) * 1e12
+    ranked = sorted(devices.items(), key=lambda item: -item[1])[:largest]
+    for device, value in ranked:
+        label = re.sub(r"^xdut\.", "", device.lower())
+        figures["source_" + re.sub(r"[^a-z0-9]+", "_", label) + "_pa"] = value * 1e12
+    return figures
 
 
 def bench_thd():

@@ -23,10 +23,12 @@ set num_threads=1
 optran 1 1 1 1u 60m 0
 set wr_singlescale
 set wr_vecnames
-noise v(out) iinject dec 50 100 10k
+noise v(out) iinject dec 50 100 10k 1
 setplot noise1
 let inoise = inoise_spectrum
 wrdata noise.txt inoise
+* every source's output density, for the input-referred shares
+write noise_sources.raw
 setplot noise2
 print inoise_total onoise_total
 .endc
