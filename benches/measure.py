@@ -294,6 +294,48 @@ def settle_time(time, signal, final, tolerance):
     return float(time[k + 1])
 
 
+# saturation margins
+
+MARGIN_GROUPS = {"m2": ["m2"], "m3": ["m3a", "m3b", "m3c", "m3d"], "load": ["ml1", "ml2", "ml3", "ml4"]}
+
+
+def saturation_margins(table, path, start=None):
+    """Least Vds - Vdsat of each device group (mV) from its vds_<device> and vdss_<device> columns.
+
+    PSP prints both as magnitudes for either type, so the margin is |vds| - |vdss|, and the
+    least over the window [start, end] counts.
+    """
+    time = table.get("time")
+    keep = slice(None) if start is None or time is None else time >= start
+    figures = {}
+    for group, devices in MARGIN_GROUPS.items():
+        worst = None
+        for device in devices:
+            vds = column(table, f"vds_{device}", path)[keep]
+            vdss = column(table, f"vdss_{device}", path)[keep]
+            if len(vds) == 0:
+                raise MeasureError(f"{path}: no samples in the margin window")
+            least = float(np.min(np.abs(vds) - np.abs(vdss)))
+            worst = least if worst is None else min(worst, least)
+        figures[f"margin_{group}_mv"] = worst * 1e3
+    return figures
+
+
+# mode changes
+
+def mode_end(time, signal, name="mode"):
+    """Time at which a logic signal last falls through half its high level."""
+    high = float(np.max(signal))
+    if high <= 0.3:
+        raise MeasureError(f"{name} never went high")
+    level = high / 2
+    if signal[-1] >= level:
+        raise MeasureError(f"{name} is still high at the end of the run")
+    k = np.where(signal >= level)[0][-1]
+    t = (signal[k] - level) / (signal[k] - signal[k + 1])
+    return float(time[k] + t * (time[k + 1] - time[k]))
+
+
 # benches
 
 def run_dir():
@@ -348,7 +390,9 @@ def bench_thd():
     time = transient(table, path)
     out = column(table, "out", path)
     stop = time[-1]
-    return {"thd_pct": thd_percent(time, out, 1e3, stop - 2e-3, stop)}
+    figures = {"thd_pct": thd_percent(time, out, 1e3, stop - 2e-3, stop)}
+    figures.update(saturation_margins(table, path, stop - 2e-3))
+    return figures
 
 
 def bench_psrr():
@@ -373,12 +417,14 @@ def bench_idle():
     mic = time_average(time, column(table, "mic", path), start, stop)
     out = time_average(time, column(table, "out", path), start, stop)
     reference = time_average(time, column(table, "vref", path), start, stop)
-    return {
+    figures = {
         "power_uw": volts * (supply - microphone) * 1e6,
         "mic_v": mic,
         "out_v": out,
         "out_offset_mv": (out - reference) * 1e3,
     }
+    figures.update(saturation_margins(table, path, start))
+    return figures
 
 
 def bench_stability():
@@ -393,17 +439,27 @@ def bench_stability():
     return figures
 
 
-def bench_startup(name="startup.txt"):
+def bench_startup(name="startup.txt", least_run=60e-3, after_last_mode=20e-3):
     table, path = load(name)
     time = transient(table, path)
     out = column(table, "out", path)
     mic = column(table, "mic", path)
     final = float(column(table, "out_op", path)[0])
     origin = float(column(table, "origin", path)[0])
+    ends = {mode: mode_end(time, column(table, mode, path), mode) for mode in ("acquire", "bypass")}
+    if time[-1] - time[0] < least_run:
+        raise MeasureError(f"{path}: the run covers {(time[-1] - time[0]) * 1e3:.1f} ms, short of {least_run * 1e3:g} ms")
+    last = max(ends.values())
+    if time[-1] - last < after_last_mode:
+        raise MeasureError(f"{path}: the run ends {(time[-1] - last) * 1e3:.1f} ms after the last mode change")
     settled = settle_time(time, out, final, 10e-3)
     if mic[-1] < 0.6:
         settled = float(time[-1])
-    return {"settle_ms": (settled - origin) * 1e3, "mic_end_v": float(mic[-1]), "out_end_offset_mv": (out[-1] - final) * 1e3}
+    figures = {"settle_ms": (settled - origin) * 1e3, "mic_end_v": float(mic[-1]),
+               "out_end_offset_mv": (out[-1] - final) * 1e3}
+    for mode, end in ends.items():
+        figures[f"{mode}_end_ms"] = (end - origin) * 1e3
+    return figures
 
 
 def bench_restart():

@@ -238,27 +238,248 @@ def test_cli_missing_input_fails(tmp_path):
     assert "transimpedance_db" not in result.stdout
 
 
+def mode_pulse(time, start, end, high=1.2):
+    return np.where((time >= start) & (time < end), high, 0.0)
+
+
+def write_startup(path, time, out, mic, final, origin, stop, acquire, bypass, extra=None):
+    names = ["time", "out", "mic", "out_op", "origin", "tstop", "acquire", "bypass"]
+    columns = [time, out, mic, np.full_like(time, final), np.full_like(time, origin), np.full_like(time, stop),
+               acquire, bypass]
+    for name, values in (extra or {}).items():
+        names.append(name)
+        columns.append(values)
+    write_table(path, names, columns)
+
+
 def test_cli_startup_dead_state_fails(tmp_path):
-    time = np.linspace(0, 40e-3, 4001)
+    time = np.linspace(0, 60e-3, 6001)
     out = np.full_like(time, 0.28)
     mic = np.full_like(time, 0.03)
-    write_table(tmp_path / "startup.txt", ["time", "out", "mic", "out_op", "origin", "tstop"],
-                [time, out, mic, np.full_like(time, 0.28), np.zeros_like(time), np.full_like(time, 40e-3)])
+    write_startup(tmp_path / "startup.txt", time, out, mic, 0.28, 0.0, 60e-3,
+                  mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3.5e-3))
     result = run_cli("startup", tmp_path)
     assert result.returncode == 0
-    assert "settle_ms = 40" in result.stdout
+    assert "settle_ms = 60" in result.stdout
+
+
+def test_cli_startup_reports_mode_ends(tmp_path):
+    time = np.linspace(0, 60e-3, 60001)
+    out = 0.57 + 0.2 * np.exp(-time / 2e-3)
+    write_startup(tmp_path / "startup.txt", time, out, np.full_like(time, 0.64), 0.57, 0.0, 60e-3,
+                  mode_pulse(time, 0.5e-3, 5.2e-3), mode_pulse(time, 0.5e-3, 3.4e-3))
+    result = run_cli("startup", tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ms"]) == pytest.approx(2 * math.log(20), rel=1e-2)
+    assert float(figures["acquire_end_ms"]) == pytest.approx(5.2, abs=0.01)
+    assert float(figures["bypass_end_ms"]) == pytest.approx(3.4, abs=0.01)
+
+
+def test_cli_startup_short_run_fails(tmp_path):
+    time = np.linspace(0, 40e-3, 4001)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  40e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3))
+    assert run_cli("startup", tmp_path).returncode == 1
+
+
+@pytest.mark.parametrize("late", ["acquire", "bypass"])
+def test_cli_startup_ends_too_soon_after_a_mode_change(tmp_path, late):
+    time = np.linspace(0, 60e-3, 6001)
+    modes = {"acquire": mode_pulse(time, 0.5e-3, 5e-3), "bypass": mode_pulse(time, 0.5e-3, 3e-3)}
+    modes[late] = mode_pulse(time, 0.5e-3, 45e-3)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  60e-3, modes["acquire"], modes["bypass"])
+    result = run_cli("startup", tmp_path)
+    assert result.returncode == 1
+    assert "after the last mode change" in result.stderr
+
+
+def test_cli_startup_mode_still_on_fails(tmp_path):
+    time = np.linspace(0, 60e-3, 6001)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  60e-3, mode_pulse(time, 0.5e-3, 1.0), mode_pulse(time, 0.5e-3, 3e-3))
+    assert run_cli("startup", tmp_path).returncode == 1
+
+
+def test_cli_startup_without_mode_columns_fails(tmp_path):
+    time = np.linspace(0, 60e-3, 6001)
+    write_table(tmp_path / "startup.txt", ["time", "out", "mic", "out_op", "origin", "tstop"],
+                [time, np.full_like(time, 0.57), np.full_like(time, 0.64), np.full_like(time, 0.57),
+                 np.zeros_like(time), np.full_like(time, 60e-3)])
+    assert run_cli("startup", tmp_path).returncode == 1
 
 
 def test_cli_restart_settles_from_the_rising_edge(tmp_path):
-    time = np.linspace(0, 25e-3, 25001)
+    time = np.linspace(0, 60e-3, 60001)
     on = time >= 3e-3
     out = np.where(on, 0.57 + 0.2 * np.exp(-(time - 3e-3) / 1e-3), 0.0)
     mic = np.where(on, 0.64, 0.0)
     supply = np.where((time > 1e-3) & (time < 3e-3), 8e-9, 14e-6)
-    write_table(tmp_path / "restart.txt", ["time", "out", "mic", "out_op", "origin", "tstop", "supply"],
-                [time, out, mic, np.full_like(time, 0.57), np.full_like(time, 3e-3), np.full_like(time, 25e-3), supply])
+    write_startup(tmp_path / "restart.txt", time, out, mic, 0.57, 3e-3, 60e-3,
+                  mode_pulse(time, 3e-3, 8e-3), mode_pulse(time, 3e-3, 6e-3), {"supply": supply})
     result = run_cli("restart", tmp_path)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["settle_ms"]) == pytest.approx(math.log(20), rel=1e-2)
+    assert float(figures["acquire_end_ms"]) == pytest.approx(5.0, abs=0.01)
     assert float(figures["off_current_na"]) == pytest.approx(8.0, rel=1e-2)
+
+
+# mode changes
+
+def test_mode_end_interpolates_the_last_fall():
+    time = np.array([0.0, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
+    signal = np.array([0.0, 1.2, 1.2, 0.0, 1.2, 0.3])
+    assert measure.mode_end(time, signal) == pytest.approx(4e-3 + 0.6 / 0.9 * 1e-3)
+
+
+def test_mode_end_never_high_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mode_end(time, np.zeros_like(time))
+
+
+# saturation margins
+
+def margin_table(values, time=None):
+    table = {}
+    for device, (vds, vdss) in values.items():
+        table[f"vds_{device}"] = np.atleast_1d(np.asarray(vds, dtype=float))
+        table[f"vdss_{device}"] = np.atleast_1d(np.asarray(vdss, dtype=float))
+    if time is not None:
+        table["time"] = time
+    return table
+
+
+def all_units(vds, vdss):
+    return {device: (vds, vdss) for devices in measure.MARGIN_GROUPS.values() for device in devices}
+
+
+@pytest.mark.parametrize("worst", ["m3a", "m3d"])
+def test_margins_take_the_worst_unit_in_both_orders(worst):
+    values = all_units(0.30, 0.20)
+    values[worst] = (0.25, 0.22)
+    figures = measure.saturation_margins(margin_table(values), "t")
+    assert figures["margin_m3_mv"] == pytest.approx(30.0)
+    assert figures["margin_m2_mv"] == pytest.approx(100.0)
+
+
+def test_margins_of_pmos_magnitudes_and_triode_sign():
+    values = all_units(0.30, 0.20)
+    values["ml2"] = (-0.19, -0.29)
+    figures = measure.saturation_margins(margin_table(values), "t")
+    assert figures["margin_load_mv"] == pytest.approx(-100.0)
+
+
+def test_margins_only_inside_the_window():
+    time = np.array([0.0, 1e-3, 2e-3, 3e-3])
+    values = all_units(np.array([0.30, 0.30, 0.30, 0.30]), np.full(4, 0.2))
+    values["m2"] = (np.array([0.10, 0.30, 0.26, 0.30]), np.full(4, 0.2))
+    figures = measure.saturation_margins(margin_table(values, time), "t", start=1.5e-3)
+    assert figures["margin_m2_mv"] == pytest.approx(60.0)
+
+
+def test_margins_missing_device_fails():
+    values = all_units(0.30, 0.20)
+    del values["ml4"]
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margins(margin_table(values), "t")
+
+
+# noise sources
+
+def write_raw(path, names, data, binary=True):
+    points, count = data.shape
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {count}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        if binary:
+            handle.write(("\n".join(header) + "\nBinary:\n").encode())
+            handle.write(np.ascontiguousarray(data, dtype="<f8").tobytes())
+        else:
+            handle.write(("\n".join(header) + "\nValues:\n").encode())
+            for row_index, row in enumerate(data):
+                handle.write(f" {row_index}".encode())
+                for value in row:
+                    handle.write(f"\t{value:.15e}\n".encode())
+
+
+def noise_plot(order=("bias", "core")):
+    """Known sources behind a flat 100 kOhm transimpedance, white from 100 Hz to 10 kHz."""
+    frequency = np.logspace(2, 4, 81)
+    gain = 1e5
+    density = {"bias": 2e-12, "core": 1e-12}
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    columns = [frequency, None, None]
+    sources = {
+        "bias": ["onoise_n.xdut.xbias.xmmaster.nsg13_lv_pmos", "onoise_n.xdut.xbias.xmmaster.nsg13_lv_pmos_flicker"],
+        "core": ["onoise_n.xdut.xcore.xfvf.xm1.nsg13_lv_pmos", "onoise_n.xdut.xcore.xfvf.xm1.nsg13_lv_pmos_idid"],
+    }
+    total = np.zeros_like(frequency)
+    for key in order:
+        whole, part = sources[key]
+        names += [whole, part]
+        columns += [np.full_like(frequency, density[key] * gain), np.full_like(frequency, 0.6 * density[key] * gain)]
+        total += (density[key] * gain) ** 2
+    names.append("onoise_ren")
+    columns.append(np.full_like(frequency, 1e-15 * gain))
+    total += (1e-15 * gain) ** 2
+    columns[1] = np.sqrt(total) / gain
+    columns[2] = np.sqrt(total)
+    return names, np.column_stack(columns)
+
+
+@pytest.mark.parametrize("order", [("bias", "core"), ("core", "bias")])
+def test_noise_shares_known_sources(order):
+    names, data = noise_plot(order)
+    devices, blocks = measure.noise_shares(names, data)
+    band = math.sqrt(9900)
+    assert blocks["bias_gen"] == pytest.approx(2e-12 * band, rel=1e-3)
+    assert blocks["core"] == pytest.approx(1e-12 * band, rel=1e-3)
+    assert devices["xdut.xbias.xmmaster"] == pytest.approx(2e-12 * band, rel=1e-3)
+    assert blocks["bench"] == pytest.approx(1e-15 * band, rel=1e-3)
+    assert "dc_servo" not in blocks
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    names, data = noise_plot()
+    write_raw(tmp_path / "n.raw", names, data, binary)
+    read_names, read_data = measure.read_raw(str(tmp_path / "n.raw"))
+    assert read_names == names
+    assert np.allclose(read_data, data, rtol=1e-12)
+
+
+def test_raw_cut_short_fails(tmp_path):
+    names, data = noise_plot()
+    write_raw(tmp_path / "n.raw", names, data)
+    blob = (tmp_path / "n.raw").read_bytes()
+    (tmp_path / "n.raw").write_bytes(blob[:-16])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "n.raw"))
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "absent.raw"))
+
+
+def test_cli_noise_prints_block_shares(tmp_path):
+    names, data = noise_plot(("core", "bias"))
+    write_raw(tmp_path / "noise_sources.raw", names, data)
+    frequency = data[:, 0]
+    write_table(tmp_path / "noise.txt", ["frequency", "inoise"], [frequency, data[:, 1]])
+    result = run_cli("noise", tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["input_noise_pa"]) == pytest.approx(math.sqrt(5) * math.sqrt(9900), rel=1e-3)
+    assert float(figures["bias_gen_pa"]) == pytest.approx(2 * math.sqrt(9900), rel=1e-3)
+    assert list(figures).index("source_xbias_xmmaster_pa") < list(figures).index("source_xcore_xfvf_xm1_pa")
+
+
+def test_cli_noise_without_sources_fails(tmp_path):
+    frequency = np.logspace(2, 4, 81)
+    write_table(tmp_path / "noise.txt", ["frequency", "inoise"], [frequency, np.full_like(frequency, 1e-12)])
+    assert run_cli("noise", tmp_path).returncode == 1
