@@ -10,9 +10,12 @@ CORNER ?= typ
 TEMP ?=
 VDD ?=
 SEED ?= 7
+SAMPLES ?= 5
 IMIC ?= 10u
 
-corner_args = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) --param imic=$(IMIC)
+# Benches run through signoff sim, so that the corners live only in the locked limits.
+SIM := signoff sim signoff/preamp.toml
+corner_args = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at imic=$(IMIC)
 
 .PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex model-check datasheet clean
 
@@ -28,19 +31,16 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
 
 typ: netlists
-	$(PYTHON) tools/bench.py function --corner typ
-	$(PYTHON) tools/bench.py ac --corner typ
-	$(PYTHON) tools/bench.py idle --corner typ
+	$(SIM) function ac idle --corner typ --at imic=$(IMIC) --samples 0 --out build/sim/typ
 
 corners: netlists
-	@for bench in function ac noise thd psrr idle stability startup; do \
-	  $(PYTHON) tools/bench.py $$bench $(corner_args) || exit 1; done
+	$(SIM) function ac noise thd psrr idle stability startup $(corner_args) --samples 0 --out build/sim/corners
 
 noise: netlists
-	$(PYTHON) tools/bench.py noise $(corner_args)
+	$(SIM) noise $(corner_args) --samples 0 --out build/sim/noise
 
 mc: netlists
-	$(PYTHON) tools/bench.py ac $(corner_args) --seed $(SEED)
+	$(SIM) ac $(corner_args) --samples $(SAMPLES) --seed $(SEED) --out build/sim/mc
 
 unit:
 	$(PYTHON) -m pytest -q tests
