@@ -16,21 +16,27 @@ vacoustic acoustic 0 0
 .options method=gear reltol=1e-4 cshunt=1e-15
 .control
 set num_threads=1
-* a failed operating point falls back to a power-up transient long enough for the
-* JFET gate (10 GOhm, 33 ms) to settle, in 1 us steps for the bias timer's latch
-optran 1 1 1 1u 60m 0
 set wr_singlescale
 set wr_vecnames
-* working point with vdd at its final value, the reference for settling
+* working point with vdd at its final value, the reference for settling. The transient
+* fallback is off, so that an operating point that fails at DC ends the run. Newton does
+* not settle at reltol 1e-4 at the slow corner, and at 15 uA there only source stepping
+* after spice3 gmin stepping converges, hence reltol 1e-3 and gminsteps=100 for the op.
+optran 1 1 1 0 0 0
+option reltol=1e-3
+option gminsteps=100
 op
 let out_op = v(out)
-save v(out) v(mic)
-tran 1u 40m 0 1u uic
+option reltol=1e-4
+save v(out) v(mic) v(xdut.acquire) v(xdut.xbias.bypass)
+tran 1u 60m 0 1u uic
 let out = v(out)
 let mic = v(mic)
+let acquire = v(xdut.acquire)
+let bypass = v(xdut.xbias.bypass)
 let out_op = 0*out + op1.out_op
 let origin = 0*out
-let tstop = 0*out + 40m
-wrdata startup.txt out mic out_op origin tstop
+let tstop = 0*out + 60m
+wrdata startup.txt out mic out_op origin tstop acquire bypass
 .endc
 .end

@@ -108,29 +108,118 @@ DC servo
 --------
 
 The servo sources the microphone current plus about 1.7 uA for the core (Ib through M1, M2
-and Rf) into ``mic``. A 1000 um by 1 um sg13_lv_pmos in weak inversion sits under an
-11.7 kOhm rppd source resistor (4 um wide, 0.21 V at 16 uA at the wcs corner), and its gate is
-the integrating node, held to vdd by 485 pF of cap_cmim. A subthreshold five-transistor OTA
-compares ``sense`` (``out``) with ``vref``. When ``out`` rises above ``vref`` the OTA pulls the
-gate down and the servo sources more, which lowers M2's share and brings ``out`` back.
+and Rf) into ``mic``. A 1000 um by 1 um sg13_lv_pmos (MS) in weak inversion sits under an
+11.7 kOhm rppd source resistor (4 um wide, 0.21 V at 16 uA at the wcs corner). Its gate is
+held to vdd by 485 pF of cap_cmim (CI). When ``out`` rises above ``vref`` the gate is pulled
+down and the servo sources more, which brings ``out`` back.
 
-Each OTA input passes through an NMOS source follower first. At the slow corner the servo
-gate sits near 0.28 V, and without the shift the input device on the output side runs out of
-drain voltage, so the OTA can not pull the gate down far enough.
+The loop is of type 2. Both OTA inputs pass through NMOS source followers (gain a_f of about
+0.89), because at the slow corner the servo gate sits near 0.26 V and the OTA outputs need
+the lower common mode. Two subthreshold OTAs share the followers:
 
-``acquire`` switches 99 more units into the tail for a few ms after start-up, which puts the
-loop at a kHz-range corner while the bias and the microphone settle.
+- the proportional path, a five-transistor OTA (gm_p, one itail unit of tail) whose output
+  is the servo gate;
+- the integral path, an OTA with mirrored outputs (gm_1, one unit) integrating on 88 pF of
+  cap_cmim (CINT). Its output drives MG2, a long NMOS that sinks current from the servo
+  gate through a diode (MG2D) and a 10-unit limiter (MG2L).
 
-The collapsed-``mic`` rescue watches ``y``. A narrow NMOS with its gate on ``y`` holds the
-node ``detect`` low against a 3 nA pull-up while M1 conducts. When M1 turns off, ``y`` falls
-to vss, ``detect`` rises and a 200-unit sink (about 0.7 uA) pulls the servo gate down, more
-than the OTA can oppose even in acquire, until ``mic`` is regulated and ``y`` returns. On the
-block's own development bench (a behavioural stand-in for the core, schematic, not
-committed) the detector trips at ``y`` of 0.06 V at the fast corner and 0.25 V at the slow
-one. In the thd bench of the whole preamplifier at the fast corner and 15 uA, with ``y`` and
-``detect`` saved (``tools/bench.py thd``, schematic, M2 and M3 at 2u/16u), ``y`` stays
-between 0.22 V and 0.32 V and ``detect`` below 8 mV, so the rescue does not act on a 1 uA
-peak signal there.
+In steady state MG2 carries exactly the gate leakage of MS and whatever else flows into the
+gate node, so the offset of ``out`` is only the integral OTA's own offset and its output
+node's leakage over gm_1. With G_s = g_m,MS / (1 + g_m,MS R_s), R_m = 100 kOhm and gm_2 the
+transconductance of MG2 with its diode,
+
+.. math::
+
+   L(s) = R_m G_s a_f \frac{g_{m,p}}{s C_I} \left(1 + \frac{\omega_z}{s}\right), \qquad
+   \omega_c \approx \frac{R_m G_s a_f g_{m,p}}{C_I}, \qquad
+   \omega_z = \frac{g_{m,1}\, g_{m,2}}{g_{m,p}\, C_{INT}}
+
+.. list-table:: Loop at 15 uA (operating points of the idle bench, schematic; crossover and
+   margin from the stability bench)
+   :header-rows: 1
+
+   * - corner
+     - gm_p, gm_1, gm_2 (nS)
+     - f_c by hand, simulated (Hz)
+     - f_z (Hz)
+     - margin (deg)
+   * - typ
+     - 52, 52, 10.1
+     - 110, 86
+     - 18
+     - 79.1
+   * - slow
+     - 46, 47, 6.4
+     - 84, 69
+     - 11.6
+     - 84.8
+   * - fast
+     - 64, 59, 13.7
+     - 136, 114
+     - 23
+     - 78.7
+
+The zero stays at or below 0.21 of the crossover although gm_2 follows the gate leakage
+(0.22 nA at slow to 1.8 nA at ff, 1.08 V, 70 C), because gm_1 and gm_p come from the same
+itail units and only gm_2 moves.
+
+``acquire`` and the graded release. While ``acquire`` is high, a 24-unit PMOS feed holds a
+replica stack (MBREP) at the gate voltage for 24 units, and MBSW copies that level onto
+``boost``. MAP (the replica's geometry) adds 24 units to the proportional tail and MAI a
+quarter of that to the integral tail, so both paths scale together and the zero moves down
+against the crossover. When ``acquire`` falls, ``boost`` holds on 59 pF (CB) and a
+six-device stack of itail mirrors discharges it at about 35 pA. The tail excess falls by one
+e-fold per n kT/q of ramp, so the crossover comes down from about 25 times over several tens
+of ms while the JFET's gate charge decays (tau 31 to 33 ms). At DC ``boost`` is at vss and
+the short stacked boost devices leak about 3 % of a unit, as the first cut's switches did.
+
+The collapsed-``mic`` rescue and the enable logic are kept. The integrator node has no reset
+switch: any sg13_lv NMOS off switch leaks a nA at ff, 70 C, more than the node can carry.
+With ``en`` low the itail mirrors are off, so the limiter holds MG2 off and ``integrator``
+keeps its state.
+
+.. list-table:: New servo devices and their sizes
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - MIS1, MIR1
+     - sg13_lv_nmos 10u/10u
+     - the proportional pair's size, for matching
+   * - MLS1, MLR1, MOS1, MOR1
+     - sg13_lv_pmos 1u/40u
+     - diode Vsg above 4 kT/q at fast, so the mirrors are saturated
+   * - MNR1, MNO1
+     - sg13_lv_nmos 0.15u/250u
+     - the same for the return mirror; ``integrator`` can go down to 0.13 V
+   * - MTAIL1
+     - sg13_lv_nmos 1u/20u
+     - one unit, so that the MG2 gate leakage (0.15 nA at fast with 400 um of length)
+       costs little offset
+   * - CINT
+     - cap_cmim 12 of 70 um square, 88 pF
+     - puts the zero below 0.3 of the crossover at the highest leakage
+   * - MG2, MG2D
+     - sg13_lv_nmos 0.15u/200u over 0.15u/40u
+     - Vgs at fast keeps ``integrator`` above the return mirror's saturation, and the
+       pair fits under the servo gate at the slow corner (0.26 V)
+   * - MG2L
+     - 10 itail units
+     - limits windup; above the boosted OTA's own offset current during ``acquire``
+   * - MAP, MAI, MBREP
+     - stacks of two sg13_lv_nmos 0.15u/0.13u, m=4 for MAP and MBREP, m=1 for MAI
+     - short devices have the high threshold that keeps their leakage at DC low
+   * - CB, MBS1 to MBS6
+     - 59 pF, six 0.15u/100u in series
+     - e-fold of the tail excess in tens of ms
+
+Noise at 15 uA (noise bench, schematic) is 205 pA from the servo at typical and 267 pA at
+fast, against about 170 pA. The largest shares at fast are MS (127 pA, mostly flicker and gate
+shot noise), Rs (113 pA, thermal), the proportional OTA (MLO 95, MLD 94, MIS 65, MIR 59) and
+the follower bias devices (72, 70). MG2 and MG2D add 26 and 23 pA. Rs is at its thermal
+floor, so the next cut must lower the proportional OTA's share, for example with half its
+tail and a lower crossover, which the graded release now allows.
 
 The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
 
@@ -164,12 +253,12 @@ Departures from the plan
      - built
      - reason
    * - servo OTA tail below 1 nA, leakage into the integrating node below 50 pA
-     - tail of about 3 nA, low corner 62 to 97 Hz (sign-off run, schematic)
+     - tail of about 3 nA and a type-2 loop whose second integrator supplies the leakage
      - The kit's thin-oxide PMOS tunnels through its gate: a 1000 um2 servo PMOS leaks 0.5 nA
        at typical and 1.2 nA at ff/70 C, and a device of several thousand um2 leaks tens of
        nA (operating points of dc_servo's development bench, schematic). No sg13_lv servo device that meets its flicker budget stays under 50 pA, so the
-       tail must exceed the leakage. The idle offset of ``out`` grows to about 35 mV at the
-       fast corner and 15 uA (idle bench in the sign-off run, schematic).
+       tail must exceed the leakage. The first cut's offset of 22 to 51 mV is
+       gone, because MG2 now supplies the leakage from the integral path's state.
    * - dc_servo pins vdd vss sense vref mic itail acquire en
      - ``y`` added
      - the rescue needs to know when M1 is off
@@ -252,10 +341,35 @@ Each entry is a failure seen in simulation, its cause and the fix.
   and the gain at ``y`` fell four times. Fix: M2 and M3 at 2u/16u, which lifts ``y`` by about
   50 mV; THD at the fast corner and 15 uA fell to 0.86 % (``tools/bench.py thd``, schematic),
   and the sign-off run gives 0.24 to 0.86 % over the three corners and both currents.
-- **Start-up at 15 uA.** After a 1 ms ramp the output is within 10 mV at 2.8 to 19.5 ms for 5
-  uA and at the fast corner, but at 15 uA it drifts back out and is 9 to 10 mV low at 40 ms
-  (37 ms typical, 40 ms slow; sign-off run, schematic). Cause: the fixed microphone model's
-  gate charge, a case of the second review. Still open.
+- **Start-up at 15 uA.** After a 1 ms ramp the first cut's output was within 10 mV at 2.8 to
+  19.5 ms for 5 uA and at the fast corner, but at 15 uA it drifted back out and was 9 to 10 mV
+  low at 40 ms (37 ms typical, 40 ms slow; sign-off run, schematic). Cause: the fixed
+  microphone model's gate charge, which a first-order servo at 85 Hz follows about 20 mV
+  behind at 20 ms, and the leakage offset that changed by 14 mV when ``acquire`` ended. Fix:
+  the type-2 servo with its graded release of ``acquire`` (see DC servo).
+- **Integrator railed by its own mirrors.** The first type-2 cut held ``out`` 8 to 22 mV high
+  at fast with ``integrator`` at 0.13 V. Cause: the diode sides of both output mirrors had
+  Vds below 4 kT/q at ff, 70 C (0.05 V with 4u/10u NMOS), so the mirror gain was 1.4 and the
+  NMOS output fell into triode. Fix: 1u/40u PMOS and 0.15u/250u NMOS mirrors.
+- **Reset switch leakage.** An NMOS reset on ``integrator`` (0.15u/1u, gate at vss) leaked
+  0.9 nA at ff, 70 C with 12 mV across it and held the node down (operating point of the idle
+  bench). Fix: no reset; the integrator keeps its state while ``en`` is low.
+- **MG2 gate leakage.** With MG2 400 um long its gate took 0.15 nA from ``integrator`` at fast,
+  which left 8 mV of offset at half a unit of integral tail. Fix: 200 um, a full unit of tail
+  and 88 pF to keep the zero.
+- **Windup at the end of ``acquire``.** The first graded release (99 units, 2-unit limiter)
+  left ``out`` up to 97 mV low at 30 ms at typical. Cause: boosted, the proportional OTA has a
+  systematic output current of about 11 % of its tail (25 nA at fast), more than MG2's limit,
+  so ``integrator`` ran to the rail and unwound slowly as the boost fell. Fix: 24 units of
+  boost, a 10-unit limiter, and a ramp slow enough (59 pF) for the integral path to follow.
+- **Start-up reference not a DC solution.** ngspice falls back to a 10 us transient when gmin
+  and source stepping fail even with no ``optran`` command, and at the slow corner that gave a
+  reference with ``out`` at 0 V. Fix: ``optran 1 1 1 0 0 0`` in the start-up decks, so that a
+  failed operating point aborts the run, the operating point at reltol 1e-3 with
+  gminsteps=100 (only then does source stepping converge at slow, 15 uA), and benches/nodeset.inc
+  emptied, since the regenerated nodesets kept the idle bench at slow, 5 uA from converging.
+  The restart bench's transient could not start from a DC operating point at reltol 1e-4 at
+  all, so it now powers up from 0 and drops ``en`` at 60 ms.
 
 Budgets the blocks miss
 -----------------------

@@ -53,7 +53,7 @@ def settle(corner, vectors):
         text = handle.read()
     control = (f"tran 1u {SETTLE} 0 1u uic\nset wr_singlescale\nset wr_vecnames\n"
                f"wrdata state.txt {' '.join(vectors)}\n.endc\n.end\n")
-    text = text[:text.index("op\n")] + control
+    text = text[:re.search(r"^(optran|op)\b", text, re.MULTILINE).start()] + control
     folder = os.path.join(ROOT, "build", "runs", f"nodeset-{corner}")
     os.makedirs(folder, exist_ok=True)
     source = os.path.join(folder, "nodeset.sp")

@@ -26,7 +26,7 @@ T {weak inversion, flicker vs gate leakage} 440 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CI model=cap_cmim w=70e-6 l=70e-6 m=66 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 1 {name=l7 lab=servo_gate}
 C {lab_pin.sym} 800 130 0 1 {name=l8 lab=vdd}
-T {485 pF sets f_low} 740 150 0 0 0.2 0.2 {}
+T {485 pF, proportional crossover} 740 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MFS w=0.5u l=160u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1080 100 0 0 {name=l10 lab=sense}
@@ -81,143 +81,325 @@ C {lab_pin.sym} 1680 350 0 0 {name=l42 lab=itail}
 C {lab_pin.sym} 1720 380 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1720 350 0 1 {name=l44 lab=vss}
 T {one itail unit} 1640 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MASW1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 180 600 0 0 {name=l46 lab=acquire}
-C {lab_pin.sym} 220 630 0 1 {name=l47 lab=acquire_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MIS1 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l45 lab=integrator_sense}
+C {lab_pin.sym} 180 600 0 0 {name=l46 lab=sense_shift}
+C {lab_pin.sym} 220 630 0 1 {name=l47 lab=integrator_tail}
 C {lab_pin.sym} 220 600 0 1 {name=l48 lab=vss}
-T {stacked for low leakage} 140 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MASW2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l49 lab=acquire_mid}
-C {lab_pin.sym} 480 600 0 0 {name=l50 lab=acquire}
-C {lab_pin.sym} 520 630 0 1 {name=l51 lab=acquire_tail}
+T {matched to MIR1} 140 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MIR1 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l49 lab=integrator_ref}
+C {lab_pin.sym} 480 600 0 0 {name=l50 lab=vref_shift}
+C {lab_pin.sym} 520 630 0 1 {name=l51 lab=integrator_tail}
 C {lab_pin.sym} 520 600 0 1 {name=l52 lab=vss}
-T {stacked for low leakage} 440 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MACQ w=1u l=20u ng=1 m=99 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l53 lab=acquire_tail}
-C {lab_pin.sym} 780 600 0 0 {name=l54 lab=itail}
-C {lab_pin.sym} 820 630 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 820 600 0 1 {name=l56 lab=vss}
-T {99 units, tail x100} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=MBD w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 570 0 1 {name=l57 lab=itail}
-C {lab_pin.sym} 1080 600 0 0 {name=l58 lab=itail}
-C {lab_pin.sym} 1120 630 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1120 600 0 1 {name=l60 lab=vss}
-T {itail diode, unit} 1040 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MPF w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 1 {name=l61 lab=pullup_bias}
-C {lab_pin.sym} 1380 600 0 0 {name=l62 lab=itail}
-C {lab_pin.sym} 1420 630 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1420 600 0 1 {name=l64 lab=vss}
-T {one unit} 1340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MPD w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 630 0 1 {name=l65 lab=pullup_bias}
-C {lab_pin.sym} 1680 600 0 0 {name=l66 lab=pullup_bias}
+T {matched to MIS1} 440 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MLS1 w=1u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l53 lab=integrator_sense}
+C {lab_pin.sym} 780 600 0 0 {name=l54 lab=integrator_sense}
+C {lab_pin.sym} 820 570 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 820 600 0 1 {name=l56 lab=vdd}
+T {mirror input, saturated as a diode at fast} 740 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MLR1 w=1u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 630 0 1 {name=l57 lab=integrator_ref}
+C {lab_pin.sym} 1080 600 0 0 {name=l58 lab=integrator_ref}
+C {lab_pin.sym} 1120 570 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1120 600 0 1 {name=l60 lab=vdd}
+T {mirror input, saturated as a diode at fast} 1040 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MOS1 w=1u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 630 0 1 {name=l61 lab=integrator}
+C {lab_pin.sym} 1380 600 0 0 {name=l62 lab=integrator_sense}
+C {lab_pin.sym} 1420 570 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1420 600 0 1 {name=l64 lab=vdd}
+T {sources I_sense} 1340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MOR1 w=1u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 630 0 1 {name=l65 lab=integrator_return}
+C {lab_pin.sym} 1680 600 0 0 {name=l66 lab=integrator_ref}
 C {lab_pin.sym} 1720 570 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1720 600 0 1 {name=l68 lab=vdd}
-T {pull-up diode} 1640 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=MPU w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 880 0 1 {name=l69 lab=detect}
-C {lab_pin.sym} 180 850 0 0 {name=l70 lab=pullup_bias}
-C {lab_pin.sym} 220 820 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 220 850 0 1 {name=l72 lab=vdd}
-T {3 nA pull-up} 140 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=MDET w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 820 0 1 {name=l73 lab=detect}
-C {lab_pin.sym} 480 850 0 0 {name=l74 lab=y}
+T {copies I_ref} 1640 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 850 0 0 {name=MNR1 w=0.15u l=250u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 820 0 1 {name=l69 lab=integrator_return}
+C {lab_pin.sym} 180 850 0 0 {name=l70 lab=integrator_return}
+C {lab_pin.sym} 220 880 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 220 850 0 1 {name=l72 lab=vss}
+T {return mirror, saturated as a diode at fast} 140 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=MNO1 w=0.15u l=250u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 820 0 1 {name=l73 lab=integrator}
+C {lab_pin.sym} 480 850 0 0 {name=l74 lab=integrator_return}
 C {lab_pin.sym} 520 880 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 520 850 0 1 {name=l76 lab=vss}
-T {trips at y = 0.06 to 0.25 V} 440 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 850 0 0 {name=MRS1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 820 0 1 {name=l77 lab=servo_gate}
-C {lab_pin.sym} 780 850 0 0 {name=l78 lab=detect}
-C {lab_pin.sym} 820 880 0 1 {name=l79 lab=rescue_mid}
+T {sinks I_ref, output down to 0.1 V} 440 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 850 0 0 {name=MTAIL1 w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 820 0 1 {name=l77 lab=integrator_tail}
+C {lab_pin.sym} 780 850 0 0 {name=l78 lab=itail}
+C {lab_pin.sym} 820 880 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 820 850 0 1 {name=l80 lab=vss}
-T {stacked for low leakage} 740 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 850 0 0 {name=MRS2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 820 0 1 {name=l81 lab=rescue_mid}
-C {lab_pin.sym} 1080 850 0 0 {name=l82 lab=detect}
-C {lab_pin.sym} 1120 880 0 1 {name=l83 lab=rescue_sink}
-C {lab_pin.sym} 1120 850 0 1 {name=l84 lab=vss}
-T {stacked for low leakage} 1040 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 850 0 0 {name=MRES w=1u l=20u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 820 0 1 {name=l85 lab=rescue_sink}
-C {lab_pin.sym} 1380 850 0 0 {name=l86 lab=itail}
-C {lab_pin.sym} 1420 880 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1420 850 0 1 {name=l88 lab=vss}
-T {200 units, beats acquire tail} 1340 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 850 0 0 {name=MINVP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 880 0 1 {name=l89 lab=enable_n}
-C {lab_pin.sym} 1680 850 0 0 {name=l90 lab=en}
-C {lab_pin.sym} 1720 820 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 1720 850 0 1 {name=l92 lab=vdd}
-T {en inverter} 1640 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MINVN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l93 lab=enable_n}
-C {lab_pin.sym} 180 1100 0 0 {name=l94 lab=en}
-C {lab_pin.sym} 220 1130 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 220 1100 0 1 {name=l96 lab=vss}
-T {en inverter} 140 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1100 0 0 {name=MOFF w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1130 0 1 {name=l97 lab=servo_gate}
-C {lab_pin.sym} 480 1100 0 0 {name=l98 lab=en}
-C {lab_pin.sym} 520 1070 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 520 1100 0 1 {name=l100 lab=vdd}
-T {servo off, low leakage} 440 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MSENSE w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1070 0 1 {name=l101 lab=sense}
-C {lab_pin.sym} 780 1100 0 0 {name=l102 lab=enable_n}
-C {lab_pin.sym} 820 1130 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 820 1100 0 1 {name=l104 lab=vss}
-T {sense to vss} 740 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=MBOFF w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1070 0 1 {name=l105 lab=itail}
-C {lab_pin.sym} 1080 1100 0 0 {name=l106 lab=enable_n}
-C {lab_pin.sym} 1120 1130 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1120 1100 0 1 {name=l108 lab=vss}
-T {mirrors off} 1040 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MDOFF w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1070 0 1 {name=l109 lab=detect}
-C {lab_pin.sym} 1380 1100 0 0 {name=l110 lab=enable_n}
-C {lab_pin.sym} 1420 1130 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1420 1100 0 1 {name=l112 lab=vss}
-T {rescue off} 1340 1150 0 0 0.2 0.2 {}
-C {capa.sym} 200 1350 0 0 {name=CW1 value=40f}
-C {lab_pin.sym} 200 1320 0 1 {name=l113 lab=servo_gate}
-C {lab_pin.sym} 200 1380 0 1 {name=l114 lab=vss}
-C {capa.sym} 320 1350 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 320 1320 0 1 {name=l115 lab=servo_source}
-C {lab_pin.sym} 320 1380 0 1 {name=l116 lab=vss}
-C {capa.sym} 440 1350 0 0 {name=CW3 value=10f}
-C {lab_pin.sym} 440 1320 0 1 {name=l117 lab=tail}
-C {lab_pin.sym} 440 1380 0 1 {name=l118 lab=vss}
-C {capa.sym} 560 1350 0 0 {name=CW4 value=10f}
-C {lab_pin.sym} 560 1320 0 1 {name=l119 lab=sense_shift}
-C {lab_pin.sym} 560 1380 0 1 {name=l120 lab=vss}
-C {capa.sym} 680 1350 0 0 {name=CW5 value=10f}
-C {lab_pin.sym} 680 1320 0 1 {name=l121 lab=vref_shift}
-C {lab_pin.sym} 680 1380 0 1 {name=l122 lab=vss}
-C {capa.sym} 800 1350 0 0 {name=CW6 value=10f}
-C {lab_pin.sym} 800 1320 0 1 {name=l123 lab=mirror}
-C {lab_pin.sym} 800 1380 0 1 {name=l124 lab=vss}
-C {capa.sym} 920 1350 0 0 {name=CW7 value=20f}
-C {lab_pin.sym} 920 1320 0 1 {name=l125 lab=itail}
-C {lab_pin.sym} 920 1380 0 1 {name=l126 lab=vss}
-C {capa.sym} 1040 1350 0 0 {name=CW8 value=10f}
-C {lab_pin.sym} 1040 1320 0 1 {name=l127 lab=acquire_tail}
-C {lab_pin.sym} 1040 1380 0 1 {name=l128 lab=vss}
-C {capa.sym} 1160 1350 0 0 {name=CW9 value=5f}
-C {lab_pin.sym} 1160 1320 0 1 {name=l129 lab=detect}
-C {lab_pin.sym} 1160 1380 0 1 {name=l130 lab=vss}
-C {capa.sym} 1280 1350 0 0 {name=CW10 value=10f}
-C {lab_pin.sym} 1280 1320 0 1 {name=l131 lab=rescue_sink}
-C {lab_pin.sym} 1280 1380 0 1 {name=l132 lab=vss}
-C {capa.sym} 1400 1350 0 0 {name=CW11 value=5f}
-C {lab_pin.sym} 1400 1320 0 1 {name=l133 lab=pullup_bias}
-C {lab_pin.sym} 1400 1380 0 1 {name=l134 lab=vss}
-C {capa.sym} 1520 1350 0 0 {name=CW12 value=10f}
-C {lab_pin.sym} 1520 1320 0 1 {name=l135 lab=enable_n}
-C {lab_pin.sym} 1520 1380 0 1 {name=l136 lab=vss}
-T {wire loads} 200 1400 0 0 0.2 0.2 {}
+T {one unit, gm against the MG2 gate leakage} 740 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 850 0 0 {name=CINT model=cap_cmim w=70e-6 l=70e-6 m=12 spiceprefix=X}
+C {lab_pin.sym} 1100 820 0 1 {name=l81 lab=integrator}
+C {lab_pin.sym} 1100 880 0 1 {name=l82 lab=vss}
+T {88 pF, zero below 0.3 fc} 1040 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 850 0 0 {name=MG2 w=0.15u l=200u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 820 0 1 {name=l83 lab=servo_gate}
+C {lab_pin.sym} 1380 850 0 0 {name=l84 lab=integrator}
+C {lab_pin.sym} 1420 880 0 1 {name=l85 lab=sink_mid}
+C {lab_pin.sym} 1420 850 0 1 {name=l86 lab=vss}
+T {supplies the gate leakage, long for Vgs at fast} 1340 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 850 0 0 {name=MG2D w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 820 0 1 {name=l87 lab=sink_mid}
+C {lab_pin.sym} 1680 850 0 0 {name=l88 lab=sink_mid}
+C {lab_pin.sym} 1720 880 0 1 {name=l89 lab=sink_foot}
+C {lab_pin.sym} 1720 850 0 1 {name=l90 lab=vss}
+T {lifts the integrator above 0.15 V at fast} 1640 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MG2L w=1u l=20u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l91 lab=sink_foot}
+C {lab_pin.sym} 180 1100 0 0 {name=l92 lab=itail}
+C {lab_pin.sym} 220 1130 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 220 1100 0 1 {name=l94 lab=vss}
+T {limits windup to 10 units, above the boosted OTA's own offset current} 140 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1100 0 0 {name=MBFEED w=0.5u l=10u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1130 0 1 {name=l95 lab=boost_feed}
+C {lab_pin.sym} 480 1100 0 0 {name=l96 lab=pullup_bias}
+C {lab_pin.sym} 520 1070 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 520 1100 0 1 {name=l98 lab=vdd}
+T {24 units into the replica, OTA tail x25} 440 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MBFSW w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 1 {name=l99 lab=boost_feed}
+C {lab_pin.sym} 780 1100 0 0 {name=l100 lab=acquire}
+C {lab_pin.sym} 820 1130 0 1 {name=l101 lab=boost_ref}
+C {lab_pin.sym} 820 1100 0 1 {name=l102 lab=vss}
+T {feed on in acquire} 740 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=MBREP1 w=0.15u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1070 0 1 {name=l103 lab=boost_ref}
+C {lab_pin.sym} 1080 1100 0 0 {name=l104 lab=boost_ref}
+C {lab_pin.sym} 1120 1130 0 1 {name=l105 lab=boost_rep_mid}
+C {lab_pin.sym} 1120 1100 0 1 {name=l106 lab=vss}
+T {replica of MAP1, MAP2} 1040 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MBREP2 w=0.15u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 1 {name=l107 lab=boost_rep_mid}
+C {lab_pin.sym} 1380 1100 0 0 {name=l108 lab=boost_ref}
+C {lab_pin.sym} 1420 1130 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1420 1100 0 1 {name=l110 lab=vss}
+T {replica of MAP1, MAP2} 1340 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1100 0 0 {name=MBSW1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1070 0 1 {name=l111 lab=boost_ref}
+C {lab_pin.sym} 1680 1100 0 0 {name=l112 lab=acquire}
+C {lab_pin.sym} 1720 1130 0 1 {name=l113 lab=boost_mid}
+C {lab_pin.sym} 1720 1100 0 1 {name=l114 lab=vss}
+T {copies the replica, stacked for low leakage} 1640 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1350 0 0 {name=MBSW2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1320 0 1 {name=l115 lab=boost_mid}
+C {lab_pin.sym} 180 1350 0 0 {name=l116 lab=acquire}
+C {lab_pin.sym} 220 1380 0 1 {name=l117 lab=boost}
+C {lab_pin.sym} 220 1350 0 1 {name=l118 lab=vss}
+T {copies the replica, stacked for low leakage} 140 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1350 0 0 {name=CB model=cap_cmim w=70e-6 l=70e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 500 1320 0 1 {name=l119 lab=boost}
+C {lab_pin.sym} 500 1380 0 1 {name=l120 lab=vss}
+T {59 pF, tail falls e-fold in about 30 ms} 440 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1350 0 0 {name=MBS1 w=0.15u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1320 0 1 {name=l121 lab=boost}
+C {lab_pin.sym} 780 1350 0 0 {name=l122 lab=itail}
+C {lab_pin.sym} 820 1380 0 1 {name=l123 lab=boost_s1}
+C {lab_pin.sym} 820 1350 0 1 {name=l124 lab=vss}
+T {ramp current, 35 pA for the six} 740 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1350 0 0 {name=MBS2 w=0.15u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1320 0 1 {name=l125 lab=boost_s1}
+C {lab_pin.sym} 1080 1350 0 0 {name=l126 lab=itail}
+C {lab_pin.sym} 1120 1380 0 1 {name=l127 lab=boost_s2}
+C {lab_pin.sym} 1120 1350 0 1 {name=l128 lab=vss}
+T {ramp current, 35 pA for the six} 1040 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1350 0 0 {name=MBS3 w=0.15u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1320 0 1 {name=l129 lab=boost_s2}
+C {lab_pin.sym} 1380 1350 0 0 {name=l130 lab=itail}
+C {lab_pin.sym} 1420 1380 0 1 {name=l131 lab=boost_s3}
+C {lab_pin.sym} 1420 1350 0 1 {name=l132 lab=vss}
+T {ramp current, 35 pA for the six} 1340 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1350 0 0 {name=MBS4 w=0.15u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1320 0 1 {name=l133 lab=boost_s3}
+C {lab_pin.sym} 1680 1350 0 0 {name=l134 lab=itail}
+C {lab_pin.sym} 1720 1380 0 1 {name=l135 lab=boost_s4}
+C {lab_pin.sym} 1720 1350 0 1 {name=l136 lab=vss}
+T {ramp current, 35 pA for the six} 1640 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MBS5 w=0.15u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 1 {name=l137 lab=boost_s4}
+C {lab_pin.sym} 180 1600 0 0 {name=l138 lab=itail}
+C {lab_pin.sym} 220 1630 0 1 {name=l139 lab=boost_s5}
+C {lab_pin.sym} 220 1600 0 1 {name=l140 lab=vss}
+T {ramp current, 35 pA for the six} 140 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MBS6 w=0.15u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 1 {name=l141 lab=boost_s5}
+C {lab_pin.sym} 480 1600 0 0 {name=l142 lab=itail}
+C {lab_pin.sym} 520 1630 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 520 1600 0 1 {name=l144 lab=vss}
+T {ramp current, 35 pA for the six} 440 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MAP1 w=0.15u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 1 {name=l145 lab=tail}
+C {lab_pin.sym} 780 1600 0 0 {name=l146 lab=boost}
+C {lab_pin.sym} 820 1630 0 1 {name=l147 lab=boost_p_mid}
+C {lab_pin.sym} 820 1600 0 1 {name=l148 lab=vss}
+T {24 units at the replica level} 740 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1600 0 0 {name=MAP2 w=0.15u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1570 0 1 {name=l149 lab=boost_p_mid}
+C {lab_pin.sym} 1080 1600 0 0 {name=l150 lab=boost}
+C {lab_pin.sym} 1120 1630 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1120 1600 0 1 {name=l152 lab=vss}
+T {stacked for low leakage} 1040 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MAI1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 1 {name=l153 lab=integrator_tail}
+C {lab_pin.sym} 1380 1600 0 0 {name=l154 lab=boost}
+C {lab_pin.sym} 1420 1630 0 1 {name=l155 lab=boost_i_mid}
+C {lab_pin.sym} 1420 1600 0 1 {name=l156 lab=vss}
+T {a quarter of MAP1, integral path x7} 1340 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1600 0 0 {name=MAI2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 1 {name=l157 lab=boost_i_mid}
+C {lab_pin.sym} 1680 1600 0 0 {name=l158 lab=boost}
+C {lab_pin.sym} 1720 1630 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1720 1600 0 1 {name=l160 lab=vss}
+T {stacked for low leakage} 1640 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1850 0 0 {name=MBD w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1820 0 1 {name=l161 lab=itail}
+C {lab_pin.sym} 180 1850 0 0 {name=l162 lab=itail}
+C {lab_pin.sym} 220 1880 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 220 1850 0 1 {name=l164 lab=vss}
+T {itail diode, unit} 140 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1850 0 0 {name=MPF w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1820 0 1 {name=l165 lab=pullup_bias}
+C {lab_pin.sym} 480 1850 0 0 {name=l166 lab=itail}
+C {lab_pin.sym} 520 1880 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 520 1850 0 1 {name=l168 lab=vss}
+T {one unit} 440 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1850 0 0 {name=MPD w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1880 0 1 {name=l169 lab=pullup_bias}
+C {lab_pin.sym} 780 1850 0 0 {name=l170 lab=pullup_bias}
+C {lab_pin.sym} 820 1820 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 820 1850 0 1 {name=l172 lab=vdd}
+T {pull-up diode} 740 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1850 0 0 {name=MPU w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1880 0 1 {name=l173 lab=detect}
+C {lab_pin.sym} 1080 1850 0 0 {name=l174 lab=pullup_bias}
+C {lab_pin.sym} 1120 1820 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1120 1850 0 1 {name=l176 lab=vdd}
+T {3 nA pull-up} 1040 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1850 0 0 {name=MDET w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1820 0 1 {name=l177 lab=detect}
+C {lab_pin.sym} 1380 1850 0 0 {name=l178 lab=y}
+C {lab_pin.sym} 1420 1880 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1420 1850 0 1 {name=l180 lab=vss}
+T {trips at y = 0.06 to 0.25 V} 1340 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1850 0 0 {name=MRS1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1820 0 1 {name=l181 lab=servo_gate}
+C {lab_pin.sym} 1680 1850 0 0 {name=l182 lab=detect}
+C {lab_pin.sym} 1720 1880 0 1 {name=l183 lab=rescue_mid}
+C {lab_pin.sym} 1720 1850 0 1 {name=l184 lab=vss}
+T {stacked for low leakage} 1640 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MRS2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2070 0 1 {name=l185 lab=rescue_mid}
+C {lab_pin.sym} 180 2100 0 0 {name=l186 lab=detect}
+C {lab_pin.sym} 220 2130 0 1 {name=l187 lab=rescue_sink}
+C {lab_pin.sym} 220 2100 0 1 {name=l188 lab=vss}
+T {stacked for low leakage} 140 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2100 0 0 {name=MRES w=1u l=20u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2070 0 1 {name=l189 lab=rescue_sink}
+C {lab_pin.sym} 480 2100 0 0 {name=l190 lab=itail}
+C {lab_pin.sym} 520 2130 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 520 2100 0 1 {name=l192 lab=vss}
+T {200 units, beats acquire tail} 440 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=MINVP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2130 0 1 {name=l193 lab=enable_n}
+C {lab_pin.sym} 780 2100 0 0 {name=l194 lab=en}
+C {lab_pin.sym} 820 2070 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 820 2100 0 1 {name=l196 lab=vdd}
+T {en inverter} 740 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2100 0 0 {name=MINVN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2070 0 1 {name=l197 lab=enable_n}
+C {lab_pin.sym} 1080 2100 0 0 {name=l198 lab=en}
+C {lab_pin.sym} 1120 2130 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 1120 2100 0 1 {name=l200 lab=vss}
+T {en inverter} 1040 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2100 0 0 {name=MOFF w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2130 0 1 {name=l201 lab=servo_gate}
+C {lab_pin.sym} 1380 2100 0 0 {name=l202 lab=en}
+C {lab_pin.sym} 1420 2070 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1420 2100 0 1 {name=l204 lab=vdd}
+T {servo off, low leakage} 1340 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=MSENSE w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2070 0 1 {name=l205 lab=sense}
+C {lab_pin.sym} 1680 2100 0 0 {name=l206 lab=enable_n}
+C {lab_pin.sym} 1720 2130 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1720 2100 0 1 {name=l208 lab=vss}
+T {sense to vss} 1640 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2350 0 0 {name=MBOFF w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2320 0 1 {name=l209 lab=itail}
+C {lab_pin.sym} 180 2350 0 0 {name=l210 lab=enable_n}
+C {lab_pin.sym} 220 2380 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 220 2350 0 1 {name=l212 lab=vss}
+T {mirrors off} 140 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2350 0 0 {name=MDOFF w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2320 0 1 {name=l213 lab=detect}
+C {lab_pin.sym} 480 2350 0 0 {name=l214 lab=enable_n}
+C {lab_pin.sym} 520 2380 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 520 2350 0 1 {name=l216 lab=vss}
+T {rescue off} 440 2400 0 0 0.2 0.2 {}
+C {capa.sym} 200 2700 0 0 {name=CW1 value=40f}
+C {lab_pin.sym} 200 2670 0 1 {name=l217 lab=servo_gate}
+C {lab_pin.sym} 200 2730 0 1 {name=l218 lab=vss}
+C {capa.sym} 320 2700 0 0 {name=CW2 value=20f}
+C {lab_pin.sym} 320 2670 0 1 {name=l219 lab=servo_source}
+C {lab_pin.sym} 320 2730 0 1 {name=l220 lab=vss}
+C {capa.sym} 440 2700 0 0 {name=CW3 value=10f}
+C {lab_pin.sym} 440 2670 0 1 {name=l221 lab=tail}
+C {lab_pin.sym} 440 2730 0 1 {name=l222 lab=vss}
+C {capa.sym} 560 2700 0 0 {name=CW4 value=10f}
+C {lab_pin.sym} 560 2670 0 1 {name=l223 lab=sense_shift}
+C {lab_pin.sym} 560 2730 0 1 {name=l224 lab=vss}
+C {capa.sym} 680 2700 0 0 {name=CW5 value=10f}
+C {lab_pin.sym} 680 2670 0 1 {name=l225 lab=vref_shift}
+C {lab_pin.sym} 680 2730 0 1 {name=l226 lab=vss}
+C {capa.sym} 800 2700 0 0 {name=CW6 value=10f}
+C {lab_pin.sym} 800 2670 0 1 {name=l227 lab=mirror}
+C {lab_pin.sym} 800 2730 0 1 {name=l228 lab=vss}
+C {capa.sym} 920 2700 0 0 {name=CW7 value=20f}
+C {lab_pin.sym} 920 2670 0 1 {name=l229 lab=itail}
+C {lab_pin.sym} 920 2730 0 1 {name=l230 lab=vss}
+C {capa.sym} 1040 2700 0 0 {name=CW8 value=10f}
+C {lab_pin.sym} 1040 2670 0 1 {name=l231 lab=integrator_tail}
+C {lab_pin.sym} 1040 2730 0 1 {name=l232 lab=vss}
+C {capa.sym} 1160 2700 0 0 {name=CW9 value=10f}
+C {lab_pin.sym} 1160 2670 0 1 {name=l233 lab=integrator_sense}
+C {lab_pin.sym} 1160 2730 0 1 {name=l234 lab=vss}
+C {capa.sym} 1280 2700 0 0 {name=CW10 value=10f}
+C {lab_pin.sym} 1280 2670 0 1 {name=l235 lab=integrator_ref}
+C {lab_pin.sym} 1280 2730 0 1 {name=l236 lab=vss}
+C {capa.sym} 1400 2700 0 0 {name=CW11 value=10f}
+C {lab_pin.sym} 1400 2670 0 1 {name=l237 lab=integrator_return}
+C {lab_pin.sym} 1400 2730 0 1 {name=l238 lab=vss}
+C {capa.sym} 1520 2700 0 0 {name=CW12 value=20f}
+C {lab_pin.sym} 1520 2670 0 1 {name=l239 lab=integrator}
+C {lab_pin.sym} 1520 2730 0 1 {name=l240 lab=vss}
+C {capa.sym} 1640 2700 0 0 {name=CW13 value=5f}
+C {lab_pin.sym} 1640 2670 0 1 {name=l241 lab=sink_mid}
+C {lab_pin.sym} 1640 2730 0 1 {name=l242 lab=vss}
+C {capa.sym} 1760 2700 0 0 {name=CW14 value=5f}
+C {lab_pin.sym} 1760 2670 0 1 {name=l243 lab=sink_foot}
+C {lab_pin.sym} 1760 2730 0 1 {name=l244 lab=vss}
+C {capa.sym} 1880 2700 0 0 {name=CW15 value=10f}
+C {lab_pin.sym} 1880 2670 0 1 {name=l245 lab=boost}
+C {lab_pin.sym} 1880 2730 0 1 {name=l246 lab=vss}
+C {capa.sym} 2000 2700 0 0 {name=CW16 value=10f}
+C {lab_pin.sym} 2000 2670 0 1 {name=l247 lab=boost_ref}
+C {lab_pin.sym} 2000 2730 0 1 {name=l248 lab=vss}
+C {capa.sym} 2120 2700 0 0 {name=CW17 value=5f}
+C {lab_pin.sym} 2120 2670 0 1 {name=l249 lab=detect}
+C {lab_pin.sym} 2120 2730 0 1 {name=l250 lab=vss}
+C {capa.sym} 2240 2700 0 0 {name=CW18 value=10f}
+C {lab_pin.sym} 2240 2670 0 1 {name=l251 lab=rescue_sink}
+C {lab_pin.sym} 2240 2730 0 1 {name=l252 lab=vss}
+C {capa.sym} 2360 2700 0 0 {name=CW19 value=5f}
+C {lab_pin.sym} 2360 2670 0 1 {name=l253 lab=pullup_bias}
+C {lab_pin.sym} 2360 2730 0 1 {name=l254 lab=vss}
+C {capa.sym} 2480 2700 0 0 {name=CW20 value=10f}
+C {lab_pin.sym} 2480 2670 0 1 {name=l255 lab=enable_n}
+C {lab_pin.sym} 2480 2730 0 1 {name=l256 lab=vss}
+T {wire loads} 200 2750 0 0 0.2 0.2 {}
 T {Written by xschem/dc_servo_sch.py from its device table; edit the script, not this file} -400 -480 0 0 0.2 0.2 {}
