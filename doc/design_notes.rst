@@ -370,6 +370,10 @@ Each entry is a failure seen in simulation, its cause and the fix.
   emptied, since the regenerated nodesets kept the idle bench at slow, 5 uA from converging.
   The restart bench's transient could not start from a DC operating point at reltol 1e-4 at
   all, so it now powers up from 0 and drops ``en`` at 60 ms.
+- **Operating point at ss, 1.32 V, 0 C.** At 15 uA the idle bench's operating point fails
+  there (gmin and source stepping, then the fallback transient stops with 'timestep too
+  small'), so the crossing has no idle figure. The same deck converges at DC with
+  ``option gminfactor=3`` and gives an offset of -0.08 mV. Still open for the idle bench.
 
 Budgets the blocks miss
 -----------------------
