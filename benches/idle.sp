@@ -2,7 +2,6 @@
 .include benches/electret_mic.sp
 .include spice/tia_core.sp
 .include spice/preamp.sp
-.include benches/nodeset.inc
 .param imic=10u
 
 vdd vdd 0 {vdd}
@@ -17,9 +16,9 @@ vacoustic acoustic 0 0
 .options method=gear reltol=1e-3 cshunt=1e-15
 .control
 set num_threads=1
-* a failed operating point falls back to a power-up transient long enough for the
-* JFET gate (10 GOhm, 33 ms) to settle, in 1 us steps for the bias timer's latch
-optran 1 1 1 1u 60m 0
+* ngspice falls back to a transient for a failed operating point unless told not to, and
+* that state is not the DC solution, so a failed operating point ends the run
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(mic) v(vdd) i(vdd) v(xdut.vref) @j.xmic.j1[id]

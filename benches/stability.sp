@@ -27,9 +27,9 @@ iprobe_sense 0 sense dc 0 ac 0
 .options method=gear reltol=1e-3 cshunt=1e-15
 .control
 set num_threads=1
-* a failed operating point falls back to a power-up transient long enough for the
-* JFET gate (10 GOhm, 33 ms) to settle, in 1 us steps for the bias timer's latch
-optran 1 1 1 1u 60m 0
+* ngspice falls back to a transient for a failed operating point unless told not to, and
+* that state is not the DC solution, so a failed operating point ends the run
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 save mic y_amp sense vprobe_fb#branch vprobe_y#branch vprobe_sense#branch

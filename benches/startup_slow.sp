@@ -2,7 +2,6 @@
 .include benches/electret_mic.sp
 .include spice/tia_core.sp
 .include spice/preamp.sp
-.include benches/nodeset.inc
 .param imic=10u
 
 vdd vdd 0 dc {vdd} pwl(0 0 50m {vdd})

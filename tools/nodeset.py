@@ -1,99 +1,80 @@
 #!/usr/bin/env python3
-"""Write benches/nodeset.inc and benches/nodeset_blocks.inc from settled start-ups at each corner.
+"""Write benches/nodeset_blocks.inc, the stability bench's nodesets, from settled power-ups at each corner.
 
-bias_gen (beta multiplier, timer latch) and dc_servo have more than one DC solution, and
-ngspice's gmin and source stepping do not find the working one unaided. The nodesets give
-the operating point a start from the state the circuit reaches after power-up.
+bias_gen (beta multiplier, timer latch) and dc_servo have more than one DC solution. The
+stability bench wires the blocks itself and has six ac runs, each of which solves the operating
+point again, and gmin stepping does not find the working state there unaided. The nodesets
+start it from the state that the settle bench reaches 12 ms after power-up. The deck picks the
+set by the supply, which tells the three sign-off corners apart. The decks built on preamp
+converge at DC without nodesets, and a nodeset taken at 10 uA stopped the slow corner at 5 uA
+from converging, so they carry none.
 
     python3 tools/nodeset.py
-
-The decks pick the set by the supply, which tells the three sign-off corners apart.
 """
 
 import os
-import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import bench  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
 
-ROOT = bench.ROOT
-BLOCKS = {"xbias": "bias_gen", "xservo": "dc_servo"}
-# nets between the blocks, as named inside preamp and in the stability bench
-NETS = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn", "vcasp": "vcasp", "vb_fvf": "vb_fvf",
-        "vref": "vref", "itail": "itail", "acquire": "acquire", "y": "y_fvf",
-        "xcore.xamp.n2": "xamp.n2", "xcore.xamp.n3": "xamp.n3", "xcore.xamp.np": "xamp.np"}
-SETTLE = "12m"
-
-
-def inner_nodes(block):
-    path = os.path.join(ROOT, "build", "netlist", f"{block}.spice")
-    pins, nodes = [], set()
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                pins = words[2:]
-            elif words[0][0] in "XxCc":
-                for word in words[1:5]:
-                    if "=" not in word and not re.match(r"^[0-9]", word) and not word.startswith(("sg13", "cap_", "rppd")):
-                        nodes.add(word)
-    return sorted(node for node in nodes if node not in pins)
-
-
+OUT = os.path.join("build", "sim", "nodeset")
 CORNERS = (("typ", "vdd > 1.14 && vdd < 1.26"), ("slow", "vdd <= 1.14"), ("fast", "vdd >= 1.26"))
+# preamp's nets between the blocks, as the stability bench names them
+NETS = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn", "vcasp": "vcasp", "vb_fvf": "vb_fvf",
+        "vref": "vref", "itail": "itail", "acquire": "acquire", "y": "y_fvf"}
+# block instances inside preamp, and the same blocks in the stability bench
+BLOCKS = {"xbias": "xbias", "xservo": "xservo", "xcore.xfvf": "xfvf", "xcore.xamp": "xamp"}
 
 
-def settle(corner, vectors):
-    deck = os.path.join(ROOT, "benches", "startup.sp")
-    with open(deck) as handle:
-        text = handle.read()
-    control = (f"tran 1u {SETTLE} 0 1u uic\nset wr_singlescale\nset wr_vecnames\n"
-               f"wrdata state.txt {' '.join(vectors)}\n.endc\n.end\n")
-    text = text[:re.search(r"^(optran|op)\b", text, re.MULTILINE).start()] + control
-    folder = os.path.join(ROOT, "build", "runs", f"nodeset-{corner}")
-    os.makedirs(folder, exist_ok=True)
-    source = os.path.join(folder, "nodeset.sp")
-    with open(source, "w") as handle:
-        handle.write(text)
+def block_name(node):
+    """The node's name in the stability bench, or None for a node inside a device."""
+    inside = node[len("xdut."):]
+    if inside in NETS:
+        return NETS[inside]
+    for instance, block in BLOCKS.items():
+        prefix = instance + "."
+        if inside.startswith(prefix) and "." not in inside[len(prefix):]:
+            return block + "." + inside[len(prefix):]
+    return None
 
-    status = bench.main(["bench.py", "nodeset", "--deck", source, "--folder", folder, "--corner", corner])
-    state = os.path.join(folder, "state.txt")
-    if status != 0 or not os.path.isfile(state):
-        raise RuntimeError(f"the start-up run at {corner} failed")
-    with open(state) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    names, values = rows[0][1:], rows[-1][1:]
-    if len(names) != len(values):
-        raise RuntimeError(f"garbled state table at {corner}")
-    return [(name[2:-1][len("xdut."):], float(value)) for name, value in zip(names, values)]
+
+def end_state(corner):
+    path = os.path.join(ROOT, OUT, "spec", "settle", corner, "settle.raw")
+    names, data = measure.read_raw(path)
+    state = []
+    for index, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name.startswith("xdut.") and block_name(name):
+            state.append((name, float(data[-1, index])))
+    if not state:
+        raise measure.MeasureError(f"{path}: no block nodes")
+    return state
 
 
 def main():
-    vectors = []
-    for instance, block in BLOCKS.items():
-        vectors += [f"v(xdut.{instance}.{node})" for node in inner_nodes(block)]
-    vectors += [f"v(xdut.{net})" for net in NETS]
+    command = ["signoff", "sim", "signoff/preamp.toml", "settle", "--corner", ",".join(c for c, _ in CORNERS),
+               "--samples", "0", "--out", OUT]
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        print("nodeset.py: the settle runs failed", file=sys.stderr)
+        return 1
     try:
-        states = [(condition, settle(corner, vectors)) for corner, condition in CORNERS]
-    except RuntimeError as error:
+        states = [(condition, end_state(corner)) for corner, condition in CORNERS]
+    except measure.MeasureError as error:
         print(f"nodeset.py: {error}", file=sys.stderr)
         return 1
 
-    header = ("* Generated by tools/nodeset.py from start-up runs at each corner, settled for "
-              f"{SETTLE}; do not edit.\n")
-    for target, prefix in (("nodeset.inc", "xdut."), ("nodeset_blocks.inc", "")):
-        with open(os.path.join(ROOT, "benches", target), "w") as handle:
-            handle.write(header)
-            for condition, state in states:
-                handle.write(f".if ({condition})\n")
-                for node, value in state:
-                    node = node if prefix else NETS.get(node, node)
-                    handle.write(f".nodeset v({prefix}{node})={value:.5g}\n")
-                handle.write(".endif\n")
+    header = "* Generated by tools/nodeset.py from the settle bench at each corner; do not edit.\n"
+    with open(os.path.join(ROOT, "benches", "nodeset_blocks.inc"), "w") as handle:
+        handle.write(header)
+        for condition, state in states:
+            handle.write(f".if ({condition})\n")
+            for node, value in state:
+                handle.write(f".nodeset v({block_name(node)})={value:.5g}\n")
+            handle.write(".endif\n")
     return 0
 
 

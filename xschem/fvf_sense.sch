@@ -11,26 +11,21 @@ C {opin.sym} -300 -210 0 0 {name=p4 lab=y}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=vb_fvf}
 C {ipin.sym} -300 -150 0 0 {name=p6 lab=nbias}
 T {Flipped voltage follower input cell} -300 -380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=5u w=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=mic}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=vb_fvf}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=y}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=mic}
-T {400 um2 gate: flicker reaches out one to one, 5 um length for less induced gate noise
-W/L 16 keeps it in weak inversion at 0.8 uA, own n-well on mic
+T {400 um2 gate: flicker reaches out one to one
+weak inversion at 0.5 uA, own n-well on mic
 one finger, as the replica in bias_gen} 60 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIb l=8u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIb l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=y}
 C {lab_pin.sym} -20 60 0 0 {name=l6 lab=nbias}
-C {lab_pin.sym} 20 90 0 1 {name=l7 lab=ib_foot}
+C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-T {five Ib units at 0.16 uA, 0.8 uA for gm1 Rm of 1.5 at 70 C with bcs Rf
-W/L 1/2 keeps vdsat near 0.1 V, 160 um2 for flicker} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RIb w=0.5u l=270u model=rppd body=vss spiceprefix=X b=3 m=5}
-C {lab_pin.sym} 0 150 0 1 {name=l15 lab=ib_foot}
-C {lab_pin.sym} 0 210 0 1 {name=l16 lab=vss}
-T {0.1 V of degeneration, most of Ib's noise becomes 4kT/R
-no more, y has about 0.3 V at the slow corner} 60 170 0 0 0.2 0.2 {}
+T {one nbias unit, 0.5 uA
+long and low gm for noise} 60 40 0 0 0.2 0.2 {}
 C {capa.sym} 300 -100 0 0 {name=Cw1 value=20f}
 C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=mic}
 C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=vss}
