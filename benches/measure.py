@@ -447,10 +447,10 @@ def bench_startup(name="startup.txt", least_run=60e-3, after_last_mode=20e-3):
     final = float(column(table, "out_op", path)[0])
     origin = float(column(table, "origin", path)[0])
     ends = {mode: mode_end(time, column(table, mode, path), mode) for mode in ("acquire", "bypass")}
-    if time[-1] - time[0] < least_run:
+    if time[-1] - time[0] < least_run * (1 - 1e-6):
         raise MeasureError(f"{path}: the run covers {(time[-1] - time[0]) * 1e3:.1f} ms, short of {least_run * 1e3:g} ms")
     last = max(ends.values())
-    if time[-1] - last < after_last_mode:
+    if time[-1] - last < after_last_mode * (1 - 1e-6):
         raise MeasureError(f"{path}: the run ends {(time[-1] - last) * 1e3:.1f} ms after the last mode change")
     settled = settle_time(time, out, final, 10e-3)
     if mic[-1] < 0.6:

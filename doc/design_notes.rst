@@ -36,7 +36,7 @@ and a larger microphone current makes ``out`` rise.
    * - M2, M3 (4 units)
      - sg13_lv_nmos 2u/16u each
      - W/L of 1/8 puts ``y`` near 0.35 V at typical and 0.27 V at the fast corner (idle
-       bench by ``tools/bench.py``, schematic), so Ib stays saturated; 32 um2 each for flicker
+       bench of the first cut, schematic), so Ib stays saturated; 32 um2 each for flicker
    * - cascodes
      - sg13_lv_nmos 4u/1u, one per unit
      - same density on both sides so that M2 and M3 see the same drain voltage
@@ -64,7 +64,7 @@ microphone current leaving ``mic`` as the input, the nodal equations are
    -g_{m1} v_m - sC_c v_o + (s(C_y + C_c) + g_y)\,v_y &= 0
 
 The built sizes give, at typical and 10 uA (operating point of the idle bench run by
-``tools/bench.py``, schematic):
+the first cut's bench runner, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The built sizes give, at typical and 10 uA (operating point of the idle bench ru
 
 Solved for its poles, the loop has one real pole near 770 kHz and a complex pair at
 -96 +/- j138 kHz, a natural frequency of 168 kHz with a damping of 0.57. The pair sets the
-high corner, and the ac bench at typical and 10 uA (``tools/bench.py ac``, schematic) gives
+high corner, and the ac bench at typical and 10 uA (the first cut's bench runner, schematic) gives
 163 kHz, 13 times the 12 kHz that the specification asks. A damping of 0.57 corresponds to
 about 57 degrees of margin; the stability bench in the same conditions measures 67 degrees
 at ``y`` (crossover 89 kHz) and 80 degrees at ``fb`` (crossover 64 kHz). Without C_c the same
@@ -285,7 +285,7 @@ Each entry is a failure seen in simulation, its cause and the fix.
   1 nA OTA (operating point of dc_servo's development bench, schematic). Fix: 1000 um2 in weak inversion and a 3 nA tail (see the departures above).
 - **Bias-line noise.** With the bias generator in place the input noise at typical and 10 uA
   rose from 277 pA (nbias and pbias of the core driven from quiet sources at the same DC) to
-  810 pA (noise bench by ``tools/bench.py``, schematic). Cause: the pbias and nbias lines carry about 100 uV and 60 uV rms from 100 Hz to
+  810 pA (noise bench of the first cut, schematic). Cause: the pbias and nbias lines carry about 100 uV and 60 uV rms from 100 Hz to
   10 kHz, mostly flicker of the 50 nA master mirrored up ten times into the output load and
   Ib; nbias alone adds about 630 pA, pbias about 260 pA. Fix so far: nbias passes through a
   pseudo-resistor into 22 pF, bypassed while the timer runs (385 pA at typical and 10 uA with a
@@ -339,7 +339,7 @@ Each entry is a failure seen in simulation, its cause and the fix.
   change was taken back. Cause: with M2 and M3 at 4u/16u, ``y`` sat at 0.22 V at the fast
   corner, below the 0.24 V that Ib (1u/20u) needs, so Ib's output conductance rose to 0.28 uS
   and the gain at ``y`` fell four times. Fix: M2 and M3 at 2u/16u, which lifts ``y`` by about
-  50 mV; THD at the fast corner and 15 uA fell to 0.86 % (``tools/bench.py thd``, schematic),
+  50 mV; THD at the fast corner and 15 uA fell to 0.86 % (thd bench of the first cut, schematic),
   and the sign-off run gives 0.24 to 0.86 % over the three corners and both currents.
 - **Start-up at 15 uA.** After a 1 ms ramp the first cut's output was within 10 mV at 2.8 to
   19.5 ms for 5 uA and at the fast corner, but at 15 uA it drifted back out and was 9 to 10 mV

@@ -118,3 +118,79 @@ Second review
        is biased at 3 nA, so it settles within about 1 ms of the release instead of drifting
        for seconds.
      - startup and restart benches
+
+Third review
+------------
+
+The first cut was run at the crossings that the three corners miss and its operating points
+were read; the revised plan was then recomputed by hand. Figures in the last column come from
+``signoff run signoff/preamp.toml`` of this revision (schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering run
+   * - 8
+     - ff, 1.08 V, 70 C, 15 uA: 1.30 % THD, because ``out`` sat 51 mV above ``vref`` and the
+       positive peak left the load cascode 27 mV.
+     - major
+     - The type-2 servo supplies the gate leakage from its second integrator, so ``out`` sits
+       within 3.3 mV of ``vref`` at every corner. The crossing is kept as the row
+       thd_fast_low_supply.
+     - thd bench at fast with vdd 1.08 V and 15 uA (0.30 %); rows output_offset and
+       output_offset_mismatch
+   * - 9
+     - The load units run in triode and M2 and M3 keep 13 to 19 mV above vdsat.
+     - major
+     - Not fixed in this revision. A resized core (load units 20u/4u, M2 and M3 3u/12u, vcasn
+       0.3 V higher) met 50 mV everywhere, but it came with the bias revision of finding 14,
+       which had no DC operating point at the fast corner, and both were taken back. The
+       margins are printed and listed as open.
+     - idle and thd benches print margin_m2_mv, margin_m3_mv and margin_load_mv
+   * - 10
+     - The start-up reference fell back to a transient that returned ``out`` = 0 V, and runs
+       stopped early at the crossings.
+     - major
+     - Every deck turns ngspice's transient fallback off (``optran 1 1 1 0 0 0``), so an
+       operating point that does not converge at DC ends the run. The start-up figures fail
+       when the run is shorter than 60 ms or ends less than 20 ms after ``acquire`` or the
+       filter bypass has fallen.
+     - startup, startup_slow and restart benches at every corner; the crossings in the
+       design notes; tests/test_measure.py
+   * - 11
+     - Degenerating the output load leaves it no room at ss, 1.08 V, 0 C with wcs Rf.
+     - blocker
+     - The load is not degenerated.
+     - thd bench margins at slow and at the fast, 1.08 V crossing
+   * - 12
+     - A type-2 servo raises its own amplifier noise 1.6 to 1.7 times.
+     - major
+     - Accepted with the type-2 servo, whose share is 150 to 267 pA (first cut 196 to 240 pA).
+       The noise row is open for the bias lines, not for the servo alone.
+     - noise bench with its per-block shares at every corner
+   * - 13
+     - Corner, start-up and ``acquire`` did not fit together: a 50 Hz type-2 loop is 20 to
+       23 mV behind at 20 ms, and speeding one path cuts the margin.
+     - major
+     - ``acquire`` raises both tails about 25 times and is released along a ramp over tens of
+       ms, so the loop follows the JFET's gate charge. The zero stays at or below 0.21 of the
+       crossover.
+     - startup at every corner and both currents; stability bench servo_pm_deg; ac low_corner
+   * - 14
+     - The power budget did not add up; gm1 Rm was 1.30 at 70 C with Ib at 0.5 uA.
+     - major
+     - The bias revision (Ib 0.8 uA from a ratio-1 master, 6.3 to 6.6 uW at typical) was
+       taken back with finding 9, so Ib stays at 0.5 uA and power at 3.4 to 4.8 uW.
+     - idle bench power_uw
+   * - 15
+     - The specification asks for LU.b and the wide-metal spacing to be measured by a script
+       of the project's own.
+     - major
+     - None. The project writes no check that signoff makes, and signoff's drc runs the kit's
+       deck with both rules; the README says so. No layout exists yet.
+     - signoff drc of tia_core, once drawn

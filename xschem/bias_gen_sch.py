@@ -68,9 +68,11 @@ nmos("Men_inv_n", "en_b", "en", "vss", "0.5u", "0.5u", "logic")
 pmos("Moff_pgate", "pgate", "en", "vdd", "0.3u", "0.5u", "disable pull")
 nmos("Moff_ngate", "ngate", "en_b", "vss", "0.3u", "0.5u", "disable pull")
 nmos("Moff_ncas", "ncas", "en_b", "vss", "0.3u", "0.5u", "disable pull")
-nmos("Moff_nbias", "nbias", "en_b", "vss", "0.3u", "0.5u", "disable pull")
+# The off leak of the disable pull is shot noise on a filtered node, so it is long and stacked.
+nmos("Moff_nbias", "nbias", "en_b", "off_nbias_mid", "0.15u", "4u", "disable pull")
+nmos("Moff_nbias2", "off_nbias_mid", "en_b", "vss", "0.15u", "4u", "stacked with Moff_nbias")
 nmos("Moff_vcasn", "vcasn", "en_b", "vss", "0.3u", "0.5u", "disable pull")
-pmos("Moff_pbias", "pbias", "en", "vdd", "0.3u", "0.5u", "disable pull")
+pmos("Moff_pbias", "pbias_raw", "en", "vdd", "0.3u", "0.5u", "disable pull, ahead of the filter")
 pmos("Moff_vcasp", "vcasp", "en", "vdd", "0.3u", "0.5u", "disable pull")
 pmos("Moff_psmall", "psmall", "en", "vdd", "0.3u", "0.5u", "disable pull")
 
@@ -101,8 +103,12 @@ pcopy("Mnbias_src", "nbias_raw", "nbias_mid", 2, "master copy 50 nA")
 stack("nbias_unit", "n", "nbias_raw", "nbias_raw", "vss", 10, "1u", "20u", "core unit, 10 in series", "vss")
 
 group("pbias: 10 unit sources in series at 50 nA")
-ncopy("Mpbias_snk", "pbias", 2, "master copy 50 nA")
-stack("pbias_unit", "p", "pbias", "pbias", "vdd", 10, "2u", "20u", "core unit, 10 in series", "vdd")
+ncopy("Mpbias_snk", "pbias_raw", 2, "master copy 50 nA")
+stack("pbias_unit", "p", "pbias_raw", "pbias_raw", "vdd", 10, "2u", "20u", "core unit, 10 in series", "vdd")
+# A plain rppd, not a pseudo-resistor, because the four load gates leak up to 1 nA: 2 MOhm
+# moves pbias by 2 mV at most and still takes the master's white noise off above 1 kHz.
+rppd("Rpbias_filter", "pbias_raw", "pbias", 20, "2 MOhm, corner near 1 kHz")
+cmim("Cpbias", "pbias", "60u", 18, "97 pF to vdd, the load's own reference", bottom="vdd")
 
 group("vcasn: 10 unit cascodes in series plus 0.19 V PTAT")
 pcopy("Mvcasn_src", "vcasn", "vcasn_mid", 2, "master copy 50 nA")
@@ -139,15 +145,15 @@ cmim("Cfvf_gate", "fvf_gate", "60u", 2, "quiets pseudo-resistor gate", bottom="f
 nmos("Mfvf_bias", "fvf_gate", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mfvf_res", "vb_fvf", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor")
 nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge injection")
-cmim("Cfvf", "vb_fvf", "60u", 9, "48 pF, kT/C in band")
+cmim("Cfvf", "vb_fvf", "60u", 27, "145 pF, corner below 10 Hz at 70 C")
 
 group("nbias filter: the master's flicker would reach the input through Ib")
-pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "80u", "about 0.3 nA, 10x Ib's gate leak")
+pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "240u", "about 0.1 nA, keeps the corner below 10 Hz at 70 C")
 nmos("Mnbf_bias", "nbias_gate", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mnbf_res", "nbias", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor, Ib's gate leak only")
 nmos("Mnbf_bypass", "nbias", "bypass", "nbias_raw", "1u", "0.5u", "shorted while the timer runs")
 cmim("Cnbias_gate", "nbias_gate", "60u", 1, "quiets pseudo-resistor gate", bottom="nbias_raw")
-cmim("Cnbias", "nbias", "60u", 4, "22 pF, corner a few Hz")
+cmim("Cnbias", "nbias", "60u", 12, "66 pF, corner below 10 Hz at 70 C")
 
 group("vref filter")
 pmos("Mref_bias_src", "ref_gate", "psmall", "vdd", "2u", "8u", "3 nA: settles in 1 ms, no leak drift")
@@ -155,7 +161,7 @@ nmos("Mref_bias", "ref_gate", "ref_gate", "tap", "1u", "10u", "pseudo-resistor r
 nmos("Mref_res", "vref", "ref_gate", "tap", "1u", "10u", "pseudo-resistor")
 nmos("Mref_bypass_n", "vref", "bypass", "tap", "1u", "0.5u", "small charge injection")
 pmos("Mref_bypass_p", "vref", "bypass_b", "tap", "1u", "0.5u", "small charge injection")
-cmim("Cref", "vref", "60u", 7, "38 pF, kT/C in band")
+cmim("Cref", "vref", "60u", 21, "115 pF, corner below 10 Hz at 70 C")
 cmim("Cref_gate", "ref_gate", "60u", 1, "quiets pseudo-resistor gate", bottom="tap")
 
 

@@ -22,10 +22,25 @@ one finger, as the replica in bias_gen} 60 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIb l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=y}
 C {lab_pin.sym} -20 60 0 0 {name=l6 lab=nbias}
-C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 90 0 1 {name=l7 lab=ib_mid}
 C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-T {one nbias unit, 0.5 uA
-long and low gm for noise} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MIb2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l15 lab=ib_mid}
+C {lab_pin.sym} -20 180 0 0 {name=l16 lab=nbias}
+C {lab_pin.sym} 20 210 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 20 180 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 60 0 0 {name=MIb3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 30 0 1 {name=l19 lab=y}
+C {lab_pin.sym} 130 60 0 0 {name=l20 lab=nbias}
+C {lab_pin.sym} 170 90 0 1 {name=l21 lab=ib_mid}
+C {lab_pin.sym} 170 60 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 180 0 0 {name=MIb4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 150 0 1 {name=l23 lab=ib_mid}
+C {lab_pin.sym} 130 180 0 0 {name=l24 lab=nbias}
+C {lab_pin.sym} 170 210 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 170 180 0 1 {name=l26 lab=vss}
+T {Ib: two pairs of nbias units in series, in parallel
+the W/L of one unit at 0.5 uA, four times its area for flicker} 60 230 0 0 0.2 0.2 {}
 C {capa.sym} 300 -100 0 0 {name=Cw1 value=20f}
 C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=mic}
 C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=vss}
