@@ -5,7 +5,8 @@
 .param imic=10u
 
 vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
-venable enable 0 dc {vdd} pwl(0 0 1m {vdd} 60m {vdd} 60.01m 0 62m 0 62.01m {vdd})
+* 0.1 ms edges on en: with 10 us edges the transient stalled at the rising edge at 15 uA
+venable enable 0 dc {vdd} pwl(0 0 1m {vdd} 60m {vdd} 60.1m 0 62m 0 62.1m {vdd})
 ren enable en 10k
 cen en 0 1p
 xdut vdd 0 en mic out preamp

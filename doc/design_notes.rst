@@ -31,8 +31,10 @@ and a larger microphone current makes ``out`` rise.
      - sg13_lv_pmos 40u/10u, one finger
      - 400 um2 of gate, since its flicker reaches ``out`` one to one; weak inversion at 0.5 uA
    * - Ib
-     - sg13_lv_nmos 1u/20u
-     - one nbias unit (0.5 uA), long and of low gm for noise
+     - four sg13_lv_nmos 1u/20u, two pairs in series, in parallel
+     - the W/L of one nbias unit at 0.5 uA, so the nbias stack still sets it, with four
+       times the gate area for flicker (110 to 118 pA from one unit, noise bench of the
+       first cut at typical and fast, 15 uA)
    * - M2, M3 (4 units)
      - sg13_lv_nmos 2u/16u each
      - W/L of 1/8 puts ``y`` near 0.35 V at typical and 0.27 V at the fast corner (idle
@@ -112,6 +114,15 @@ and Rf) into ``mic``. A 1000 um by 1 um sg13_lv_pmos (MS) in weak inversion sits
 11.7 kOhm rppd source resistor (4 um wide, 0.21 V at 16 uA at the wcs corner). Its gate is
 held to vdd by 485 pF of cap_cmim (CI). When ``out`` rises above ``vref`` the gate is pulled
 down and the servo sources more, which brings ``out`` back.
+
+Two servos were compared before this one was built. A first-order servo with the PMOS gate
+leakage cancelled by a replica would have to track 0.2 to 2.3 nA of gate current within
+about 16 % over gate voltage, temperature and microphone current to hold 5 mV at ff, 1.08 V
+(76 nS of OTA transconductance leaves 0.38 nA of residual), and at 85 Hz it is still about
+20 mV behind the JFET's drift at 20 ms, so it would need the same graded release. A type-2
+loop carries the leakage in its second integrator, so the offset is the integrating OTA's
+own error only; it costs 12 devices, 88 pF and some noise. The numbers favour type 2 (hand
+analysis, dc_servo's development runs, schematic).
 
 The loop is of type 2. Both OTA inputs pass through NMOS source followers (gain a_f of about
 0.89), because at the slow corner the servo gate sits near 0.26 V and the OTA outputs need
@@ -234,14 +245,180 @@ current density of one unit at 0.5 uA, so the core mirrors them exactly. vcasn a
 ten cascode units over a PTAT drop of about 0.19 V. ``vb_fvf`` is the gate of a replica of M1
 (ten 40 um by 10 um fingers in series at 50 nA, hence M1 is a single 40 um finger too) whose
 source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
-on the same level. Both lines pass through a subthreshold NMOS pseudo-resistor into cap_cmim
-to vss (48 pF and 38 pF), bypassed while the timer runs.
+on the same level.
+
+Because the lines are tenfold mirrors of a 50 nA master, each carries ten times the master's
+noise power into the core, and every line is filtered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - filter
+     - reason
+   * - nbias
+     - subthreshold NMOS pseudo-resistor biased at about 0.1 nA into 66 pF
+     - the corner stays below 10 Hz at 70 C; Ib's gate leaks a few pA only
+   * - pbias
+     - rppd of 2 MOhm (20 segments) into 97 pF to vdd, corner near 1 kHz
+     - the four load gates leak up to 1 nA, which a pseudo-resistor would turn into tens of
+       mV; 2 MOhm moves pbias by 2 mV at most and removes the master's white noise above
+       the corner
+   * - vb_fvf
+     - pseudo-resistor into 145 pF
+     - any voltage on ``vb_fvf`` reaches ``out`` one to one
+   * - vref
+     - pseudo-resistor (3 nA bias) into 115 pF
+     - the same for ``vref`` inside the servo's band
+
+The nbias, vb_fvf and vref filters are bypassed while the timer runs. The disable pull on the
+filtered nbias node is two 0.15u/4u devices in series: the 0.3u/0.5u pull of the first cut
+leaked enough at 70 C that its shot noise alone gave 369 pA at the input.
 
 The timer is two ramps charged with 2 nA each and compared with the level. The shorter one
-releases the filter bypass at two thirds of the window, the longer one ends ``acquire``
-(4.4 ms at typical, 6.0 ms slow, 4.2 ms fast, from the bias generator's development bench,
-schematic, not committed and not rerun since the filters were last changed). The bias schematic is written by
-``xschem/bias_gen_sch.py`` from its device table.
+releases the filter bypass at two thirds of the window, the longer one ends ``acquire``. The
+bias schematic is written by ``xschem/bias_gen_sch.py`` from its device table.
+
+Noise
+-----
+
+The noise bench prints the input-referred share of each block and of the eight largest
+sources (each source's output density over |Zt|, integrated from 100 Hz to 10 kHz). The
+figures below come from this revision's ``signoff run signoff/preamp.toml`` (schematic).
+
+.. list-table:: Input-referred noise, pA rms, 100 Hz to 10 kHz
+   :header-rows: 1
+
+   * - corner, current
+     - total
+     - bias_gen
+     - dc_servo
+     - core
+     - largest sources
+   * - typ, 5 uA
+     - 265
+     - 160
+     - 174
+     - 120
+     - servo PMOS 96, Rs 88, master p2_bot 80
+   * - typ, 15 uA
+     - 305
+     - 169
+     - 204
+     - 151
+     - M1 107, servo PMOS 106, Rs 105
+   * - fast, 5 uA
+     - 356
+     - 248
+     - 216
+     - 136
+     - master p1_bot 117, servo PMOS 111, master p2_bot 92
+   * - fast, 15 uA
+     - 428
+     - 287
+     - 266
+     - 174
+     - master p1_bot 137, M1 128, servo PMOS 127, Rs 113
+
+The slow corner gives 230 and 262 pA. The row is still missed at typical 15 uA and at the fast
+corner. Four attempts are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - figure (worst, 15 uA)
+   * - first cut
+     - bias lines mirrored tenfold from a 50 nA master, nbias filtered, first-order servo
+     - 351 to 760 pA (the first cut's sign-off run)
+   * - 1
+     - type-2 servo, bias unchanged (``signoff sim ... --out build/sim/rev3``)
+     - 352 to 774 pA; the servo's share rose from 240 to 267 pA at fast
+   * - 2
+     - ratio-1 masters for Ib (0.8 uA, degenerated by 0.09 V) and the load, M1 80u/5u,
+       load units 20u/4u, pseudo-resistor filters at 0.4 to 0.6 nA
+     - 207 to 388 pA with the first-order servo; with the type-2 servo no DC operating point
+       at the fast corner, so it was taken back (see below)
+   * - 3
+     - this revision: pbias RC filter, larger nbias, vb_fvf and vref filters, a stacked
+       long disable pull on nbias, Ib of four units
+     - 230 to 428 pA
+
+A fourth change was tried and not kept: 400 um2 low-gm/I loads in the servo OTA and four
+times the follower current cut the servo's share at fast from 266 to 237 pA (401 pA in all),
+but moved the offset at fast and 5 uA to -5.9 mV. The remaining floors are the servo's Rs
+(thermal, 4kT I / V at 0.2 V) and PMOS, M1's flicker and the beta multiplier's own noise,
+which still reaches the core through the filtered lines at 70 C.
+
+Operating points
+----------------
+
+ngspice falls back to a transient for an operating point that its gmin and source stepping
+do not solve, even without an ``optran`` command, and that state is not the DC solution (the
+JFET gate settles with 33 ms and the filtered bias lines over seconds). Every deck therefore
+sets ``optran 1 1 1 0 0 0``, so an operating point that does not converge at DC ends the run
+and the row reports no value. The sign-off configuration adds ``gminsteps=100 gminfactor=3``
+to every run: with the quieter bias lines, gmin stepping at its default step did not converge
+at the slow corner with 15 uA, and with these options every corner and crossing of the
+nominal circuit solves at DC. The start-up decks solve their reference at reltol 1e-3 and
+run their transients at 1e-4 with a 1 us step limit.
+
+Only the stability bench carries nodesets (``benches/nodeset_blocks.inc``, written by
+``tools/nodeset.py`` from the settle bench at each corner), because it wires the blocks
+itself and solves the operating point six times. The decks built on ``preamp`` carry none: a
+nodeset taken at 10 uA stopped the slow corner at 5 uA from converging.
+
+Crossings and mismatch
+----------------------
+
+Each block's shortest benches (idle, ac, stability, thd) were run once at the crossings that
+the three corners miss, outside CI: ``signoff sim signoff/preamp.toml idle ac stability thd
+--corner fast --at vdd=1.08`` and ``--corner slow --at vdd=1.32``, both at 5 and 15 uA, and
+typical transistors with wcs and with bcs passives from a scratch configuration with those two
+corners (not committed). Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - transimpedance (dBohm)
+     - low, high corner
+     - THD (%)
+     - offset (mV)
+     - margins at y, fb, servo (deg)
+   * - ff, 1.08 V, 70 C
+     - 99.0
+     - 74 to 86 Hz, 139 to 196 kHz
+     - 0.23 to 0.31
+     - -2.2 to -1.2
+     - 57.5, 72.3, 76.1
+   * - tt, wcs passives
+     - 100.7
+     - 52 to 57 Hz, 99 to 152 kHz
+     - 0.22 to 0.26
+     - -0.9 to -0.7
+     - 64.3, 78.1, 78.3
+   * - tt, bcs passives
+     - 99.0
+     - 77 to 87 Hz, 172 to 225 kHz
+     - 0.26 to 0.33
+     - -1.0 to -0.8
+     - 57.4, 72.3, 80.0
+   * - ss, 1.32 V, 0 C
+     - no DC operating point
+     -
+     -
+     -
+     -
+
+The ff, 1.08 V case is kept as the row thd_fast_low_supply. At ss, 1.32 V, 0 C no bench
+finds a DC operating point with the type-2 servo, and neither do 8 of the 20 mismatch samples
+at the slow corner (ac bench) and 10 of 20 (idle bench). A 40 ms power-up transient of one
+such sample (slow, seed 4) ends with ``out`` 1 mV above ``vref`` and ``integrator`` at 0.62 V,
+so the circuit works there, but Newton does not converge even when started from that state,
+with or without gmin and source stepping and with reltol up to 1e-2. The first cut's
+first-order servo solved every slow sample. Both cases are listed as open.
 
 Departures from the plan
 ------------------------
@@ -341,39 +518,25 @@ Each entry is a failure seen in simulation, its cause and the fix.
   and the gain at ``y`` fell four times. Fix: M2 and M3 at 2u/16u, which lifts ``y`` by about
   50 mV; THD at the fast corner and 15 uA fell to 0.86 % (thd bench of the first cut, schematic),
   and the sign-off run gives 0.24 to 0.86 % over the three corners and both currents.
-- **Start-up at 15 uA.** After a 1 ms ramp the first cut's output was within 10 mV at 2.8 to
-  19.5 ms for 5 uA and at the fast corner, but at 15 uA it drifted back out and was 9 to 10 mV
-  low at 40 ms (37 ms typical, 40 ms slow; sign-off run, schematic). Cause: the fixed
-  microphone model's gate charge, which a first-order servo at 85 Hz follows about 20 mV
-  behind at 20 ms, and the leakage offset that changed by 14 mV when ``acquire`` ended. Fix:
-  the type-2 servo with its graded release of ``acquire`` (see DC servo).
-- **Integrator railed by its own mirrors.** The first type-2 cut held ``out`` 8 to 22 mV high
-  at fast with ``integrator`` at 0.13 V. Cause: the diode sides of both output mirrors had
-  Vds below 4 kT/q at ff, 70 C (0.05 V with 4u/10u NMOS), so the mirror gain was 1.4 and the
-  NMOS output fell into triode. Fix: 1u/40u PMOS and 0.15u/250u NMOS mirrors.
-- **Reset switch leakage.** An NMOS reset on ``integrator`` (0.15u/1u, gate at vss) leaked
-  0.9 nA at ff, 70 C with 12 mV across it and held the node down (operating point of the idle
-  bench). Fix: no reset; the integrator keeps its state while ``en`` is low.
-- **MG2 gate leakage.** With MG2 400 um long its gate took 0.15 nA from ``integrator`` at fast,
-  which left 8 mV of offset at half a unit of integral tail. Fix: 200 um, a full unit of tail
-  and 88 pF to keep the zero.
-- **Windup at the end of ``acquire``.** The first graded release (99 units, 2-unit limiter)
-  left ``out`` up to 97 mV low at 30 ms at typical. Cause: boosted, the proportional OTA has a
-  systematic output current of about 11 % of its tail (25 nA at fast), more than MG2's limit,
-  so ``integrator`` ran to the rail and unwound slowly as the boost fell. Fix: 24 units of
-  boost, a 10-unit limiter, and a ramp slow enough (59 pF) for the integral path to follow.
-- **Start-up reference not a DC solution.** ngspice falls back to a 10 us transient when gmin
-  and source stepping fail even with no ``optran`` command, and at the slow corner that gave a
-  reference with ``out`` at 0 V. Fix: ``optran 1 1 1 0 0 0`` in the start-up decks, so that a
-  failed operating point aborts the run, the operating point at reltol 1e-3 with
-  gminsteps=100 (only then does source stepping converge at slow, 15 uA), and benches/nodeset.inc
-  emptied, since the regenerated nodesets kept the idle bench at slow, 5 uA from converging.
-  The restart bench's transient could not start from a DC operating point at reltol 1e-4 at
-  all, so it now powers up from 0 and drops ``en`` at 60 ms.
-- **Operating point at ss, 1.32 V, 0 C.** At 15 uA the idle bench's operating point fails
-  there (gmin and source stepping, then the fallback transient stops with 'timestep too
-  small'), so the crossing has no idle figure. The same deck converges at DC with
-  ``option gminfactor=3`` and gives an offset of -0.08 mV. Still open for the idle bench.
+- **Start-up at 15 uA.** After a 1 ms ramp the first cut was within 10 mV only after 37 ms
+  at typical and 40 ms at slow (first cut's sign-off run, schematic). Cause: the fixed
+  microphone model's gate charge, which a first-order servo at 62 to 97 Hz lags. Fix: the
+  type-2 servo with a graded release of ``acquire``; 3.9 to 5.3 ms at every corner and both
+  currents (this revision's sign-off run, schematic).
+- **Fast corner without a DC operating point.** The bias revision of the second noise
+  attempt, combined with the type-2 servo, solved no operating point at the fast corner in
+  any deck, with or without nodesets from a settled power-up, with parked switch nodes and
+  with gmin stepping options; gmin and source stepping ended in NaN node voltages. bias_gen
+  alone solved at fast only with ``gminsteps=100 gminfactor=3`` and nodesets. Cause not
+  found. Fix: the revision was taken back and the bias lines were quietened by filtering
+  instead (third attempt).
+- **Supply-rejection deck at fast.** Its second ac analysis solved the operating point again
+  from the first one's state and did not converge. It converges with the gmin stepping
+  options above.
+- **Nodesets against other currents.** Nodesets taken at 10 uA stopped idle at the slow
+  corner and 5 uA from converging. Fix: only the stability bench keeps nodesets.
+- **Restart at 15 uA.** The transient stopped with 'timestep too small' at the rising ``en``
+  edge (10 us) at typical and slow. Fix: 0.1 ms edges on ``en``.
 
 Budgets the blocks miss
 -----------------------
