@@ -25,8 +25,8 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 
 ## Results
 
-All figures come from `signoff run signoff/preamp.toml` of this revision on the transistor
-schematics (no layout is drawn yet), at the three corners of the specification (typ: tt, 1.2 V,
+All figures come from `signoff run signoff/preamp.toml` in this revision's CI run (`.ci/run` in a
+fresh clone, SIGNOFF OPEN) on the transistor schematics (no layout is drawn yet), at the three corners of the specification (typ: tt, 1.2 V,
 27 C; slow: ss, wcs resistors and capacitors, 1.08 V, 0 C; fast: ff, bcs, 1.32 V, 70 C) and at 5
 and 15 uA of microphone current. The range is the least and greatest value over those runs.
 
@@ -51,7 +51,7 @@ and 15 uA of microphone current. The range is the least and greatest value over 
 | servo loop margin | at least 60 deg | 78.7 to 84.6 | met |
 | settling after a 1 ms supply ramp | at most 20 ms | 3.9 to 5.3 | met |
 | settling after a 50 ms supply ramp, from its end | at most 20 ms | -16.2 to 7.7 | met |
-| settling after `en` low for 2 ms | at most 20 ms | 0.95 and 1.30 at typ and slow, 15 uA (0.1 ms en edges, `signoff sim ... restart`); the sign-off run had 10 us edges, and its 15 uA runs stopped at the edge | met where run |
+| settling after `en` low for 2 ms | at most 20 ms | 0.53 to 1.30 | met |
 | model against transistors | at most 0.5 dB | no model yet | open |
 
 The saturation margins of M2, M3 and the output load (printed by the idle and thd benches) are
@@ -94,8 +94,9 @@ is drawn, so the project writes no checker of its own for them.
 
 ## Run time
 
-On this machine (8 cores), `signoff run signoff/preamp.toml` of this revision took 925 s, with
-other simulations running beside it for part of the time. The longest single runs are the
+On this machine (8 cores), in this revision's CI run, the sign-off took 774 s for the rows and
+18 s for the planted fault, and the whole `.ci/run` (installs included, empty HOME) 802 s, within
+the 15 minute aim. The longest single runs are the
 start-up benches with their 1 us step limit: 60 ms after a 1 ms ramp, 100 ms with a 50 ms
 ramp, and 122 ms for the restart, each several minutes, so the 2 minute aim per bench is
 missed. The whole CI run (`.ci/run` in a fresh clone with an empty HOME, installs included)
