@@ -1,4 +1,4 @@
-* Preamplifier power-up state after 12 ms, the start for the nodesets of the other decks
+* Preamplifier power-up state after 12 ms, the start for the stability bench's nodesets
 .include benches/electret_mic.sp
 .include spice/tia_core.sp
 .include spice/preamp.sp

@@ -33,8 +33,8 @@ and a larger microphone current makes ``out`` rise.
    * - Ib
      - four sg13_lv_nmos 1u/20u, two pairs in series, in parallel
      - the W/L of one nbias unit at 0.5 uA, so the nbias stack still sets it, with four
-       times the gate area for flicker (110 to 118 pA from one unit, noise bench of the
-       first cut at typical and fast, 15 uA)
+       times the gate area for flicker (one unit gave 110 to 118 pA at typical and fast,
+       15 uA, in the noise bench before this change, schematic)
    * - M2, M3 (4 units)
      - sg13_lv_nmos 2u/16u each
      - W/L of 1/8 puts ``y`` near 0.35 V at typical and 0.27 V at the fast corner (idle
@@ -258,7 +258,8 @@ noise power into the core, and every line is filtered:
      - reason
    * - nbias
      - subthreshold NMOS pseudo-resistor biased at about 0.1 nA into 66 pF
-     - the corner stays below 10 Hz at 70 C; Ib's gate leaks a few pA only
+     - three times the first cut's capacitance and a third of its bias, for a lower corner
+       at 70 C (the corner itself was not simulated); Ib's gate leaks a few pA only
    * - pbias
      - rppd of 2 MOhm (20 segments) into 97 pF to vdd, corner near 1 kHz
      - the four load gates leak up to 1 nA, which a pseudo-resistor would turn into tens of

@@ -145,15 +145,15 @@ cmim("Cfvf_gate", "fvf_gate", "60u", 2, "quiets pseudo-resistor gate", bottom="f
 nmos("Mfvf_bias", "fvf_gate", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mfvf_res", "vb_fvf", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor")
 nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge injection")
-cmim("Cfvf", "vb_fvf", "60u", 27, "145 pF, corner below 10 Hz at 70 C")
+cmim("Cfvf", "vb_fvf", "60u", 27, "145 pF, three times the first cut for a lower corner at 70 C")
 
 group("nbias filter: the master's flicker would reach the input through Ib")
-pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "240u", "about 0.1 nA, keeps the corner below 10 Hz at 70 C")
+pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "240u", "about 0.1 nA, a third of the first cut for a higher filter resistance")
 nmos("Mnbf_bias", "nbias_gate", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mnbf_res", "nbias", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor, Ib's gate leak only")
 nmos("Mnbf_bypass", "nbias", "bypass", "nbias_raw", "1u", "0.5u", "shorted while the timer runs")
 cmim("Cnbias_gate", "nbias_gate", "60u", 1, "quiets pseudo-resistor gate", bottom="nbias_raw")
-cmim("Cnbias", "nbias", "60u", 12, "66 pF, corner below 10 Hz at 70 C")
+cmim("Cnbias", "nbias", "60u", 12, "66 pF, three times the first cut for a lower corner at 70 C")
 
 group("vref filter")
 pmos("Mref_bias_src", "ref_gate", "psmall", "vdd", "2u", "8u", "3 nA: settles in 1 ms, no leak drift")
@@ -161,7 +161,7 @@ nmos("Mref_bias", "ref_gate", "ref_gate", "tap", "1u", "10u", "pseudo-resistor r
 nmos("Mref_res", "vref", "ref_gate", "tap", "1u", "10u", "pseudo-resistor")
 nmos("Mref_bypass_n", "vref", "bypass", "tap", "1u", "0.5u", "small charge injection")
 pmos("Mref_bypass_p", "vref", "bypass_b", "tap", "1u", "0.5u", "small charge injection")
-cmim("Cref", "vref", "60u", 21, "115 pF, corner below 10 Hz at 70 C")
+cmim("Cref", "vref", "60u", 21, "115 pF, three times the first cut for a lower corner at 70 C")
 cmim("Cref_gate", "ref_gate", "60u", 1, "quiets pseudo-resistor gate", bottom="tap")
 
 
