@@ -2,8 +2,9 @@
 .include benches/electret_mic.sp
 .include spice/tia_core.sp
 .include spice/preamp.sp
-* no nodesets: this bench also runs the mismatch samples, for which the nominal
-* corner's settled state is a worse start than none
+* Newton starts from the nominal operating point at the same supply, also for the mismatch
+* samples, which gmin stepping from zero did not solve at the slow corner (design notes)
+.include benches/nodeset_preamp.inc
 .param imic=10u
 
 vdd vdd 0 {vdd}

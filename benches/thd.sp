@@ -2,6 +2,8 @@
 .include benches/electret_mic.sp
 .include spice/tia_core.sp
 .include spice/preamp.sp
+* Newton starts from the nominal operating point at the same supply (tools/nodeset.py)
+.include benches/nodeset_preamp.inc
 .param imic=10u
 
 vdd vdd 0 {vdd}

@@ -23,6 +23,10 @@ def nmos(name, d, g, s, w, l, reason, m=1, b="vss"):
     devices.append(("nmos", name, (d, g, s, b), dict(w=w, l=l, m=m), reason))
 
 
+def hvnmos(name, d, g, s, w, l, reason, m=1, b="vss"):
+    devices.append(("hvnmos", name, (d, g, s, b), dict(w=w, l=l, m=m), reason))
+
+
 def pmos(name, d, g, s, w, l, reason, m=1, b="vdd"):
     devices.append(("pmos", name, (d, g, s, b), dict(w=w, l=l, m=m), reason))
 
@@ -68,9 +72,10 @@ nmos("Men_inv_n", "en_b", "en", "vss", "0.5u", "0.5u", "logic")
 pmos("Moff_pgate", "pgate", "en", "vdd", "0.3u", "0.5u", "disable pull")
 nmos("Moff_ngate", "ngate", "en_b", "vss", "0.3u", "0.5u", "disable pull")
 nmos("Moff_ncas", "ncas", "en_b", "vss", "0.3u", "0.5u", "disable pull")
-# The off leak of the disable pull is shot noise on a filtered node, so it is long and stacked.
-nmos("Moff_nbias", "nbias", "en_b", "off_nbias_mid", "0.15u", "4u", "disable pull")
-nmos("Moff_nbias2", "off_nbias_mid", "en_b", "vss", "0.15u", "4u", "stacked with Moff_nbias")
+# The off leak of the disable pull is shot noise on a filtered node. Any sg13_lv NMOS leaks
+# about 1 nA at ff, 70 C (a stacked 0.15u/4u pair leaked 0.88 nA and pulled nbias 50 mV below
+# nbias_raw); the thick-oxide device leaks 0.14 pA there and still sinks 2.9 uA at ss, 1.08 V.
+hvnmos("Moff_nbias", "nbias", "en_b", "vss", "0.3u", "1u", "disable pull, thick oxide")
 nmos("Moff_vcasn", "vcasn", "en_b", "vss", "0.3u", "0.5u", "disable pull")
 pmos("Moff_pbias", "pbias_raw", "en", "vdd", "0.3u", "0.5u", "disable pull, ahead of the filter")
 pmos("Moff_vcasp", "vcasp", "en", "vdd", "0.3u", "0.5u", "disable pull")
@@ -104,19 +109,19 @@ stack("nbias_unit", "n", "nbias_raw", "nbias_raw", "vss", 10, "1u", "20u", "core
 
 group("pbias: 10 unit sources in series at 50 nA")
 ncopy("Mpbias_snk", "pbias_raw", 2, "master copy 50 nA")
-stack("pbias_unit", "p", "pbias_raw", "pbias_raw", "vdd", 10, "2u", "20u", "core unit, 10 in series", "vdd")
-# A plain rppd, not a pseudo-resistor, because the four load gates leak up to 1 nA: 2 MOhm
-# moves pbias by 2 mV at most and still takes the master's white noise off above 1 kHz.
-rppd("Rpbias_filter", "pbias_raw", "pbias", 20, "2 MOhm, corner near 1 kHz")
+stack("pbias_unit", "p", "pbias_raw", "pbias_raw", "vdd", 10, "8u", "8u", "core load unit, 10 in series", "vdd")
+# A plain rppd, not a pseudo-resistor, because the four load gates leak: 0.29 nA at ff, 70 C,
+# so 10 MOhm moves pbias by 3 mV there and takes the master's noise off above about 160 Hz.
+rppd("Rpbias_filter", "pbias_raw", "pbias", 100, "10 MOhm, corner near 160 Hz")
 cmim("Cpbias", "pbias", "60u", 18, "97 pF to vdd, the load's own reference", bottom="vdd")
 
-group("vcasn: 10 unit cascodes in series plus 0.19 V PTAT")
+group("vcasn: 10 unit cascodes in series plus 0.31 V PTAT")
 pcopy("Mvcasn_src", "vcasn", "vcasn_mid", 2, "master copy 50 nA")
 stack("vcasn_rep", "n", "vcasn", "vcasn", "vcasn_foot", 10, "4u", "1u", "core cascode, 10 in series", "vss")
-rppd("Rvcasn", "vcasn_foot", "vss", 35, "3x Rmaster, 0.19 V")
+rppd("Rvcasn", "vcasn_foot", "vss", 60, "5x Rmaster, 0.31 V: M2 and M3 50 mV over vdsat at the peak")
 
-group("vcasp: 10 unit cascodes in series plus 0.19 V PTAT")
-rppd("Rvcasp", "vdd", "vcasp_head", 35, "3x Rmaster, 0.19 V")
+group("vcasp: 10 unit cascodes in series plus 0.23 V PTAT")
+rppd("Rvcasp", "vdd", "vcasp_head", 42, "3.5x Rmaster, 0.23 V: load units 50 mV over vdsat")
 stack("vcasp_rep", "p", "vcasp", "vcasp", "vcasp_head", 10, "4u", "1u", "core cascode, 10 in series", "vdd")
 ncopy("Mvcasp_snk", "vcasp", 2, "master copy 50 nA")
 
@@ -220,6 +225,7 @@ for node, value in [
 
 SYMBOLS = {
     "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
+    "hvnmos": "sg13g2_pr/sg13_hv_nmos.sym",
     "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "rppd": "sg13g2_pr/rppd.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
@@ -227,6 +233,7 @@ SYMBOLS = {
 }
 OFFSETS = {
     "nmos": [(20, -30, 1), (-20, 0, 0), (20, 30, 1), (20, 0, 1)],
+    "hvnmos": [(20, -30, 1), (-20, 0, 0), (20, 30, 1), (20, 0, 1)],
     "pmos": [(20, 30, 1), (-20, 0, 0), (20, -30, 1), (20, 0, 1)],
     "rppd": [(0, -30, 1), (0, 30, 1)],
     "cmim": [(0, -30, 1), (0, 30, 1)],
@@ -251,8 +258,8 @@ for entry in devices:
         column = 0
     x, y = column * 260, row * 400
     column += 1
-    if kind in ("nmos", "pmos"):
-        model = f"sg13_lv_{kind}"
+    if kind in ("nmos", "pmos", "hvnmos"):
+        model = "sg13_hv_nmos" if kind == "hvnmos" else f"sg13_lv_{kind}"
         attributes = (f"name={name} l={params['l']} w={params['w']} ng=1 m={params['m']} "
                       f"model={model} spiceprefix=X")
     elif kind == "rppd":

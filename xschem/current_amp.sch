@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l5 lab=mic}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=vcasn}
 C {lab_pin.sym} 20 110 0 1 {name=l7 lab=n2}
 C {lab_pin.sym} 20 80 0 1 {name=l8 lab=vss}
-T {cascode unit, holds M2 near 0.2 V} 60 95 0 0 0.2 0.2 {}
+T {cascode unit, holds M2 near 0.3 V, 50 mV over vdsat at the peak} 60 95 0 0 0.2 0.2 {}
 
 T {output side, four units of M2 and of its cascode} 400 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3A l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -76,27 +76,28 @@ C {lab_pin.sym} 870 80 0 1 {name=l40 lab=vss}
 T {cascodes at the same density as MC2, so n3 tracks n2} 400 -5 0 0 0.2 0.2 {}
 
 T {output load, four pbias units and their cascodes} 400 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=ML1 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=ML1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -290 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 380 -260 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 420 -230 0 1 {name=l43 lab=np}
 C {lab_pin.sym} 420 -260 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -260 0 0 {name=ML2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -260 0 0 {name=ML2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -290 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 530 -260 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 570 -230 0 1 {name=l47 lab=np}
 C {lab_pin.sym} 570 -260 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -260 0 0 {name=ML3 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -260 0 0 {name=ML3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -290 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 680 -260 0 0 {name=l50 lab=pbias}
 C {lab_pin.sym} 720 -230 0 1 {name=l51 lab=np}
 C {lab_pin.sym} 720 -260 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -260 0 0 {name=ML4 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -260 0 0 {name=ML4 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -290 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 830 -260 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 870 -230 0 1 {name=l55 lab=np}
 C {lab_pin.sym} 870 -260 0 1 {name=l56 lab=vdd}
-T {2 uA load, long units so the load noise stays low} 400 -210 0 0 0.2 0.2 {}
+T {2 uA load, W/L 1: vdsat near 0.12 V leaves the units in saturation
+at the 0.23 V that vcasp gives them, 64 um2 each for flicker} 400 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -140 0 0 {name=MLC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l57 lab=np}
 C {lab_pin.sym} 380 -140 0 0 {name=l58 lab=vcasp}
