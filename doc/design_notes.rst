@@ -41,10 +41,13 @@ and a larger microphone current makes ``out`` rise.
        bench of the first cut, schematic), so Ib stays saturated; 32 um2 each for flicker
    * - cascodes
      - sg13_lv_nmos 4u/1u, one per unit
-     - same density on both sides so that M2 and M3 see the same drain voltage
+     - same density on both sides so that M2 and M3 see the same drain voltage, about 0.3 V
+       from ``vcasn`` (saturation margins below)
    * - output load
-     - 4 units of sg13_lv_pmos 2u/20u with 4u/1u cascodes
-     - 2 uA, long units for low noise, cascoded for loop gain and supply rejection
+     - 4 units of sg13_lv_pmos 8u/8u with 4u/1u cascodes
+     - 2 uA; W/L of 1 puts vdsat near 0.13 to 0.16 V, so the 0.2 to 0.23 V that ``vcasp``
+       leaves them keeps them in saturation; 64 um2 each for flicker; cascoded for loop gain
+       and supply rejection
    * - Cc
      - cap_cmim 57.7 um square, 5 pF
      - Miller capacitor from ``y`` to ``out`` for the combined loop
@@ -232,6 +235,13 @@ the follower bias devices (72, 70). MG2 and MG2D add 26 and 23 pA. Rs is at its 
 floor, so the next cut must lower the proportional OTA's share, for example with half its
 tail and a lower crossover, which the graded release now allows.
 
+After a 1 ms ramp ``out`` is within 10 mV of its DC value after 3.8 to 5.2 ms (this revision's
+sign-off run), but it is not yet at it: 60 ms after the ramp it is still 6.8 mV from the DC
+operating point at slow and 15 uA, and -2.9 to -3.4 mV at typical and fast at 15 uA
+(out_end_offset_mv of the start-up bench). Its cause was not simulated apart; the likely one
+is the pseudo-resistor filters of nbias and ``vb_fvf``, whose time constants after the bypass
+is released are tens of ms at 0 C. It is inside the 10 mV band of the start-up row.
+
 The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
 
 Bias generator
@@ -241,8 +251,10 @@ A subthreshold beta multiplier (K = 8, rppd) makes a master current of about 50 
 on both sides. Every line is a copy of the master with the geometry of its master device,
 scaled with m, because these models shift the threshold with finger width. The nbias and
 pbias lines come from stacks of ten core unit devices in series at 50 nA, which have the
-current density of one unit at 0.5 uA, so the core mirrors them exactly. vcasn and vcasp are
-ten cascode units over a PTAT drop of about 0.19 V. ``vb_fvf`` is the gate of a replica of M1
+current density of one unit at 0.5 uA, so the core mirrors them exactly (the pbias stack is
+ten 8u/8u load units). vcasn and vcasp are ten cascode units over a PTAT drop across rppd of
+about 0.31 V (vcasn) and 0.23 V (vcasp), which sets the drain voltage of M2 and M3 and the
+source-drain voltage of the load units. ``vb_fvf`` is the gate of a replica of M1
 (ten 40 um by 10 um fingers in series at 50 nA, hence M1 is a single 40 um finger too) whose
 source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
 on the same level.
@@ -258,13 +270,15 @@ noise power into the core, and every line is filtered:
      - reason
    * - nbias
      - subthreshold NMOS pseudo-resistor biased at about 0.1 nA into 66 pF
-     - three times the first cut's capacitance and a third of its bias, for a lower corner
-       at 70 C (the corner itself was not simulated); Ib's gate leaks a few pA only
+     - three times the first cut's capacitance and a third of its bias, for a lower corner.
+       At ff, 70 C the gates of Ib leak 0.38 nA through it (26 mV across it, operating point
+       of the noise deck at fast, 15 uA, schematic), which lowers its resistance, so about
+       100 pA of the raw line's noise still reaches the input there
    * - pbias
-     - rppd of 2 MOhm (20 segments) into 97 pF to vdd, corner near 1 kHz
-     - the four load gates leak up to 1 nA, which a pseudo-resistor would turn into tens of
-       mV; 2 MOhm moves pbias by 2 mV at most and removes the master's white noise above
-       the corner
+     - rppd of 10 MOhm (100 segments) into 97 pF to vdd, corner near 160 Hz
+     - the four load gates leak 0.29 nA at ff, 70 C (0.58 mV across the 2 MOhm of the
+       previous revision, same operating point), which a pseudo-resistor would turn into tens
+       of mV; 10 MOhm moves pbias by about 3 mV there
    * - vb_fvf
      - pseudo-resistor into 145 pF
      - any voltage on ``vb_fvf`` reaches ``out`` one to one
@@ -273,8 +287,12 @@ noise power into the core, and every line is filtered:
      - the same for ``vref`` inside the servo's band
 
 The nbias, vb_fvf and vref filters are bypassed while the timer runs. The disable pull on the
-filtered nbias node is two 0.15u/4u devices in series: the 0.3u/0.5u pull of the first cut
-leaked enough at 70 C that its shot noise alone gave 369 pA at the input.
+filtered nbias node is one thick-oxide sg13_hv_nmos 0.3u/1u. Every sg13_lv NMOS leaks about a
+nA at ff, 70 C whatever its width (1.4 to 2.4 nA at 0.35 V for 0.15u to 2u wide devices, a
+device bench of the kit's models run by hand), and the stacked 0.15u/4u pull of the previous
+revision leaked 0.88 nA, which pulled nbias 50 mV below nbias_raw and put its shot noise on
+the filtered node. The thick-oxide device leaks 0.14 pA there and still sinks 2.9 uA at ss,
+0 C with 1.08 V on its gate.
 
 The timer is two ramps charged with 2 nA each and compared with the level. The shorter one
 releases the filter bypass at two thirds of the window, the longer one ends ``acquire``. The
@@ -297,32 +315,36 @@ figures below come from this revision's ``signoff run signoff/preamp.toml`` (sch
      - core
      - largest sources
    * - typ, 5 uA
-     - 265
-     - 160
-     - 174
-     - 120
-     - servo PMOS 96, Rs 88, master p2_bot 80
+     - 236
+     - 100
+     - 175
+     - 124
+     - servo PMOS 97, Rs 88, M1 73
    * - typ, 15 uA
-     - 305
-     - 169
-     - 204
-     - 151
-     - M1 107, servo PMOS 106, Rs 105
+     - 280
+     - 114
+     - 205
+     - 154
+     - servo PMOS 107, M1 106, Rs 105
    * - fast, 5 uA
-     - 356
-     - 248
-     - 216
-     - 136
-     - master p1_bot 117, servo PMOS 111, master p2_bot 92
+     - 313
+     - 175
+     - 219
+     - 138
+     - servo PMOS 112, master p1_bot 98, Rs 93
    * - fast, 15 uA
-     - 428
-     - 287
-     - 266
-     - 174
-     - master p1_bot 137, M1 128, servo PMOS 127, Rs 113
+     - 381
+     - 210
+     - 267
+     - 173
+     - servo PMOS 127, M1 121, master p1_bot 118, Rs 114
 
-The slow corner gives 230 and 262 pA. The row is still missed at typical 15 uA and at the fast
-corner. Four attempts are recorded:
+The slow corner gives 201 and 237 pA. The row is met at typical and slow and missed at the
+fast corner. At fast and 15 uA the bias lines were quietened one at a time with 1 F from the
+line to its AC ground in the noise deck (run by hand on the sign-off deck, schematic): that
+takes 151 pA off with ``vref``, 115 with nbias, 100 with pbias and 89 with ``vb_fvf``. With
+the bias lines noiseless the total would still be sqrt(267^2 + 173^2) = 318 pA, so the row
+needs the servo's own share down as well. Five changes are recorded:
 
 .. list-table::
    :header-rows: 1
@@ -342,15 +364,45 @@ corner. Four attempts are recorded:
      - 207 to 388 pA with the first-order servo; with the type-2 servo no DC operating point
        at the fast corner, so it was taken back (see below)
    * - 3
-     - this revision: pbias RC filter, larger nbias, vb_fvf and vref filters, a stacked
-       long disable pull on nbias, Ib of four units
-     - 230 to 428 pA
+     - pbias RC filter, larger nbias, vb_fvf and vref filters, a stacked long disable pull on
+       nbias, Ib of four units
+     - 230 to 428 pA (the previous revision's sign-off run)
+   * - 4
+     - this revision: a thick-oxide disable pull on nbias and 10 MOhm in the pbias filter,
+       with the load units at 8u/8u and the cascode levels of the saturation margins below
+     - 201 to 381 pA; the bias share at fast and 15 uA fell from 287 to 210 pA
 
-A fourth change was tried and not kept: 400 um2 low-gm/I loads in the servo OTA and four
+A further change was tried and not kept: 400 um2 low-gm/I loads in the servo OTA and four
 times the follower current cut the servo's share at fast from 266 to 237 pA (401 pA in all),
 but moved the offset at fast and 5 uA to -5.9 mV. The remaining floors are the servo's Rs
-(thermal, 4kT I / V at 0.2 V) and PMOS, M1's flicker and the beta multiplier's own noise,
-which still reaches the core through the filtered lines at 70 C.
+(thermal, 4kT I / V at 0.2 V) and PMOS, M1's flicker, the gate leakage of Ib through the nbias
+filter at 70 C, and the ``vref`` filter, whose 3 nA bias keeps the servo's input leakage from
+moving ``vref``.
+
+Saturation margins
+------------------
+
+The idle bench prints Vds - vdsat of M2, M3 and the load units at rest and the thd bench the
+least value over the 1 uA peak signal. The previous revision had the load units in triode by
+85 to 119 mV and M2 and M3 at -41 to +14 mV at the peaks. Its operating point at ss, 1.08 V,
+0 C and 15 uA (the idle deck's operating point, run by hand, schematic) had the 2u/20u load
+units at Vsd 0.171 V against vdsat 0.257 V and M2 at 0.173 V against 0.159 V; at ff, 1.32 V,
+70 C the load had 0.200 against 0.317 V and M2 0.198 against 0.199 V. Three changes fixed it:
+
+- load units 8u/8u (W/L 1) for a vdsat of 0.13 to 0.16 V, and the pbias stack of ten 8u/8u
+  devices so that it still copies one unit's density;
+- vcasn's PTAT drop raised from 0.19 to 0.31 V (60 rppd segments in place of 35), which puts
+  M2 and M3 near 0.3 V;
+- vcasp's drop raised from 0.19 to 0.23 V (42 segments), for the load units.
+
+The sign-off run of this revision gives at rest 103 to 119 mV for M2, 101 to 118 mV for M3
+and 69 to 75 mV for the load units, and at the signal peaks 74 to 91, 68 to 85 and 69 to 74 mV;
+at ff, 1.08 V, 70 C and 15 uA 74, 68 and 66 mV. The benches do not print the cascodes. At
+rest and 15 uA (the idle deck's operating point, run by hand, schematic) the load cascode has
+0.27 V against 0.10 V of vdsat at ss, 1.08 V, 0 C, and the M3 cascode 0.27 V against 0.13 V at
+ff, 1.32 V, 70 C. Less the output peak (0.11 V at wcs Rf, 0.09 V at bcs), that leaves the
+load cascode about 55 mV and the M3 cascode about 45 mV at the peaks, an estimate, not a
+simulated figure. The power at typical rose from 4.34 to 4.81 uW.
 
 Operating points
 ----------------
@@ -365,10 +417,28 @@ at the slow corner with 15 uA, and with these options every corner and crossing 
 nominal circuit solves at DC. The start-up decks solve their reference at reltol 1e-3 and
 run their transients at 1e-4 with a 1 us step limit.
 
-Only the stability bench carries nodesets (``benches/nodeset_blocks.inc``, written by
-``tools/nodeset.py`` from the settle bench at each corner), because it wires the blocks
-itself and solves the operating point six times. The decks built on ``preamp`` carry none: a
-nodeset taken at 10 uA stopped the slow corner at 5 uA from converging.
+Every deck that solves the preamplifier's operating point starts Newton from nodesets:
+``benches/nodeset_preamp.inc`` for the decks built on ``preamp`` and
+``benches/nodeset_blocks.inc`` for the stability bench, which wires the blocks itself. Both
+are written by ``tools/nodeset.py`` from the state bench, which solves the operating point at
+10 uA at each sign-off corner from zero with no nodesets, and a deck picks the set by its
+supply. A nodeset is released after the first iterations, so the solution is the deck's own.
+The start-up and restart decks carry none, since they start from vdd = 0 or from their own
+reference.
+
+The nodesets are there for the type-2 servo. Its integrating node sits behind two
+integrators, and from zero gmin and source stepping found no operating point for 7 to 10 of
+the 20 slow mismatch samples and at ss, 1.32 V, 0 C. On one such sample (slow, seed 4, idle
+deck's operating point run by hand, schematic): with the integrating node held by a source,
+the circuit solved and ``out`` - ``vref`` fell smoothly from +13 mV to -21 mV as the node went
+from 0.3 to 0.9 V, so the loop has one solution there; a nodeset on that node alone, at any
+value from 0.3 to 0.7 V, did not help; nodesets of the servo alone, of the bias generator alone
+or of both without the top-level nodes did not either, and the bias generator's part that
+mattered was its stacks of ten in series and its timer. Nodesets of every node from the
+nominal sample at the same corner solved all 20 slow samples at 15 uA, six at 5 uA, four each
+at typical and fast, the nominal corners at both currents and both supply crossings (44 of 44
+operating points, run by hand). Each such run solves in a few Newton steps, so the sign-off
+runs are also shorter.
 
 Crossings and mismatch
 ----------------------
@@ -387,39 +457,49 @@ corners (not committed). Schematic.
      - low, high corner
      - THD (%)
      - offset (mV)
-     - margins at y, fb, servo (deg)
+     - least margins at y, fb, servo (deg)
    * - ff, 1.08 V, 70 C
      - 99.0
-     - 74 to 86 Hz, 139 to 196 kHz
-     - 0.23 to 0.31
-     - -2.2 to -1.2
-     - 57.5, 72.3, 76.1
+     - 75 to 86 Hz, 155 to 212 kHz
+     - 0.22 to 0.30
+     - -2.1 to -1.0
+     - 58.1, 72.8, 76.0
    * - tt, wcs passives
      - 100.7
      - 52 to 57 Hz, 99 to 152 kHz
-     - 0.22 to 0.26
-     - -0.9 to -0.7
-     - 64.3, 78.1, 78.3
+     - 0.19 to 0.22
+     - -1.9 to -0.9
+     - 65.1, 78.7, 78.3
    * - tt, bcs passives
      - 99.0
-     - 77 to 87 Hz, 172 to 225 kHz
-     - 0.26 to 0.33
-     - -1.0 to -0.8
-     - 57.4, 72.3, 80.0
+     - 77 to 88 Hz, 172 to 227 kHz
+     - 0.24 to 0.31
+     - -1.4 to -0.9
+     - 58.6, 73.2, 80.0
    * - ss, 1.32 V, 0 C
+     - 100.7 at 15 uA
+     - 62 Hz, 107 kHz at 15 uA
+     - 0.24 at 15 uA
+     - -0.1 at 15 uA
      - no DC operating point
-     -
-     -
-     -
-     -
 
-The ff, 1.08 V case is kept as the row thd_fast_low_supply. At ss, 1.32 V, 0 C no bench
-finds a DC operating point with the type-2 servo, and neither do 8 of the 20 mismatch samples
-at the slow corner (ac bench) and 10 of 20 (idle bench). A 40 ms power-up transient of one
-such sample (slow, seed 4) ends with ``out`` 1 mV above ``vref`` and ``integrator`` at 0.62 V,
-so the circuit works there, but Newton does not converge even when started from that state,
-with or without gmin and source stepping and with reltol up to 1e-2. The first cut's
-first-order servo solved every slow sample. Both cases are listed as open.
+The ff, 1.08 V case is kept as the row thd_fast_low_supply; its saturation margins at the peaks
+are 74 mV (M2), 68 mV (M3) and 66 mV (load). At ss, 1.32 V, 0 C the 15 uA runs of idle, ac and
+thd solve from the nodesets, which the deck takes from the fast corner (the same supply); the
+5 uA runs and both stability runs find no DC operating point. Taken by hand on the idle deck,
+that crossing is numerically marginal: with the slow corner's nodesets the 5 uA case solves
+and the 15 uA case does not, and the finer gmin stepping ``gminsteps=1000 gminfactor=1.3``
+solved both once but not again after the nodesets were retaken with it. In the previous
+revision the stability bench at 15 uA solved there with that crossing's own state as
+nodesets (85.8, 73.2 and 82.0 degrees). The case stays listed.
+
+Mismatch (this revision's sign-off run, 20 samples at each corner, schematic): every sample
+now solves at DC. The small-signal transimpedance spans 99.03 to 100.73 dBOhm over the 60 ac
+samples, and the output offset at 15 uA -7.3 to +3.9 mV over the 60 idle samples. THD was run
+once at the two worst offset samples, with the thd deck of the sign-off run and the mismatch
+header of that sample (run by hand, schematic): fast sample 11 (-7.3 mV) gives 0.29 % against
+0.30 % nominal, with margins of 70 (M2), 58 (M3) and 66 mV (load) at the peaks; slow sample 13
+(+3.9 mV) gives 0.23 % against 0.25 %.
 
 Departures from the plan
 ------------------------
@@ -534,10 +614,37 @@ Each entry is a failure seen in simulation, its cause and the fix.
 - **Supply-rejection deck at fast.** Its second ac analysis solved the operating point again
   from the first one's state and did not converge. It converges with the gmin stepping
   options above.
-- **Nodesets against other currents.** Nodesets taken at 10 uA stopped idle at the slow
-  corner and 5 uA from converging. Fix: only the stability bench keeps nodesets.
+- **Nodesets against other currents.** Nodesets taken at 10 uA from a 12 ms power-up stopped
+  idle at the slow corner and 5 uA from converging. Fix at the time: only the stability bench
+  kept nodesets. Superseded by the entry on mismatch samples below, whose nodesets come from
+  an operating point solved at DC rather than from a power-up.
 - **Restart at 15 uA.** The transient stopped with 'timestep too small' at the rising ``en``
   edge (10 us) at typical and slow. Fix: 0.1 ms edges on ``en``.
+
+- **Slow mismatch samples without a DC operating point.** With the type-2 servo, 7 to 10 of
+  the 20 slow mismatch samples (ac and idle benches) and every bench at ss, 1.32 V, 0 C found
+  no operating point: gmin stepping, true gmin stepping and source stepping all failed (the
+  previous revision's sign-off run and its crossings). The first cut's first-order servo had
+  solved every sample, so the sign-off lost two met rows. Cause: Newton's basin around the
+  solution is small once the servo's integrating node closes a loop through the bias lines;
+  the loop itself has one smooth solution (the entry on operating points above). Fix: every
+  deck built on ``preamp`` starts from nodesets of the nominal operating point at the same
+  supply (``tools/nodeset.py``, state bench); all 60 samples of each mismatch row now solve.
+  ss, 1.32 V, 0 C still fails at 5 uA and in the stability bench, and is listed.
+- **Load units in triode, M2 and M3 at the edge.** The load units had Vsd 0.17 to 0.20 V
+  against a vdsat of 0.26 to 0.32 V (2u/20u, W/L 0.1), so ``vcasp`` and not pbias set their
+  current, and M2 and M3 kept -41 to +14 mV at the 1 uA peaks (previous revision's sign-off
+  run). Cause: long narrow load units chosen for noise, and a 0.19 V drop for both cascode
+  levels. Fix: load units 8u/8u, vcasn's drop 0.31 V and vcasp's 0.23 V (saturation margins
+  above); the input noise did not rise (typical 15 uA 305 to 280 pA, with the changes of the
+  next entry).
+- **Disable pull leaking on the filtered nbias node.** At ff, 70 C the stacked 0.15u/4u pull
+  carried 0.88 nA with its gate at 0 V (threshold 0.07 V there), which pulled nbias 50 mV
+  below nbias_raw, so Ib ran low, and put 0.88 nA of shot noise on the filter (operating
+  point of the noise deck at fast, 15 uA, run by hand, schematic). Cause: every sg13_lv NMOS
+  leaks about a nA at ff, 70 C. Fix: a thick-oxide sg13_hv_nmos pull (0.14 pA there); the
+  bias share of the noise at fast and 15 uA fell from 283 to 235 pA, and to 210 pA with the
+  10 MOhm pbias filter.
 
 Budgets the blocks miss
 -----------------------

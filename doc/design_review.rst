@@ -147,11 +147,13 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
    * - 9
      - The load units run in triode and M2 and M3 keep 13 to 19 mV above vdsat.
      - major
-     - Not fixed in this revision. A resized core (load units 20u/4u, M2 and M3 3u/12u, vcasn
-       0.3 V higher) met 50 mV everywhere, but it came with the bias revision of finding 14,
-       which had no DC operating point at the fast corner, and both were taken back. The
-       margins are printed and listed as open.
-     - idle and thd benches print margin_m2_mv, margin_m3_mv and margin_load_mv
+     - Load units 8u/8u (W/L 1) with the pbias stack of the same units, vcasn's PTAT drop
+       raised from 0.19 to 0.31 V and vcasp's to 0.23 V. At the 1 uA peaks M2 keeps 74 to
+       91 mV, M3 68 to 85 mV and the load units 69 to 74 mV; at ff, 1.08 V, 70 C 74, 68 and
+       66 mV. The cascodes are not printed; estimated from their rest margins they keep about
+       45 to 55 mV at the peaks (design notes).
+     - idle and thd benches print margin_m2_mv, margin_m3_mv and margin_load_mv; the
+       crossings in the design notes
    * - 10
      - The start-up reference fell back to a transient that returned ``out`` = 0 V, and runs
        stopped early at the crossings.
@@ -159,7 +161,9 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
      - Every deck turns ngspice's transient fallback off (``optran 1 1 1 0 0 0``), so an
        operating point that does not converge at DC ends the run. The start-up figures fail
        when the run is shorter than 60 ms or ends less than 20 ms after ``acquire`` or the
-       filter bypass has fallen.
+       filter bypass has fallen. The other decks start Newton from nodesets of the nominal
+       operating point at the same supply, so that every mismatch sample solves at DC;
+       ss, 1.32 V, 0 C still does not at 5 uA and is listed.
      - startup, startup_slow and restart benches at every corner; the crossings in the
        design notes; tests/test_measure.py
    * - 11
@@ -171,7 +175,8 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
      - A type-2 servo raises its own amplifier noise 1.6 to 1.7 times.
      - major
      - Accepted with the type-2 servo, whose share is 150 to 267 pA (first cut 196 to 240 pA).
-       The noise row is open for the bias lines, not for the servo alone.
+       With the bias lines quietened the servo is now the largest share at every corner, and
+       at fast and 15 uA the servo and core alone give 318 pA, so the noise row stays open.
      - noise bench with its per-block shares at every corner
    * - 13
      - Corner, start-up and ``acquire`` did not fit together: a 50 Hz type-2 loop is 20 to
@@ -185,7 +190,8 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
      - The power budget did not add up; gm1 Rm was 1.30 at 70 C with Ib at 0.5 uA.
      - major
      - The bias revision (Ib 0.8 uA from a ratio-1 master, 6.3 to 6.6 uW at typical) was
-       taken back with finding 9, so Ib stays at 0.5 uA and power at 3.4 to 4.8 uW.
+       taken back, so Ib stays at 0.5 uA. With the saturation margins of finding 9 the power
+       is 4.81 uW at typical (3.6 to 5.8 uW over the corners).
      - idle bench power_uw
    * - 15
      - The specification asks for LU.b and the wide-metal spacing to be measured by a script
