@@ -435,10 +435,13 @@ from 0.3 to 0.9 V, so the loop has one solution there; a nodeset on that node al
 value from 0.3 to 0.7 V, did not help; nodesets of the servo alone, of the bias generator alone
 or of both without the top-level nodes did not either, and the bias generator's part that
 mattered was its stacks of ten in series and its timer. Nodesets of every node from the
-nominal sample at the same corner solved all 20 slow samples at 15 uA, six at 5 uA, four each
-at typical and fast, the nominal corners at both currents and both supply crossings (44 of 44
-operating points, run by hand). Each such run solves in a few Newton steps, so the sign-off
-runs are also shorter.
+nominal operating point at 10 uA at the same supply solved, in the revision before the
+saturation-margin changes below, all 20 slow samples at 15 uA, six at 5 uA, four each at
+typical and fast, the nominal corners at both currents and both supply crossings (44 of 44
+operating points of the idle deck, run by hand). With this revision's circuit the sign-off
+run solves every corner and all 60 samples of each mismatch row; ss, 1.32 V, 0 C solves at
+15 uA only (crossings below). A run started from the nodesets takes a few Newton steps, so
+those runs are also shorter.
 
 Crossings and mismatch
 ----------------------

@@ -25,12 +25,11 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 
 ## Results
 
-All figures come from `signoff run signoff/preamp.toml` of this revision (it ended SIGNOFF FAIL
-only because two rows that it met, transimpedance and output offset under mismatch, were still
-on the list of open items, from which they are removed here) on the transistor schematics (no layout is drawn yet), at the three corners of the
+All figures come from `signoff run signoff/preamp.toml` in this revision's CI run (`.ci/run` in a
+fresh clone with an empty HOME, SIGNOFF OPEN) on the transistor schematics (no layout is drawn yet), at the three corners of the
 specification (typ: tt, 1.2 V, 27 C; slow: ss, wcs resistors and capacitors, 1.08 V, 0 C; fast:
 ff, bcs, 1.32 V, 70 C) and at 5 and 15 uA of microphone current. The range is the least and
-greatest value over those runs. The CI run of the same commit repeats them.
+greatest value over those runs.
 
 | row | limit | schematic, range | status |
 |---|---|---|---|
@@ -97,9 +96,9 @@ is drawn, so the project writes no checker of its own for them.
 
 ## Run time
 
-On this machine (8 cores), the sign-off of this revision took 2299 s for the rows with two
-cores (`signoff run signoff/preamp.toml -j 2`, 76 minutes of CPU time); CI runs it on every
-core. The longest single runs are the start-up benches with their 1 us step limit: 60 ms
-after a 1 ms ramp, 100 ms with a 50 ms ramp, and 122 ms for the restart, 2 to 5 minutes each,
-so the 2 minute aim per bench is missed. The whole CI run (`.ci/run` in a fresh clone with an
-empty HOME, installs included) prints its own wall time as its last line.
+On this machine (8 cores), in this revision's CI run, the sign-off took 793 s for the rows and
+14 s for the planted fault, and the whole `.ci/run` (installs included, empty HOME) 815 s,
+within the 15 minute aim. The longest single runs are the start-up benches with their 1 us
+step limit: 60 ms after a 1 ms ramp, 100 ms with a 50 ms ramp, and 122 ms for the restart,
+2 to 5 minutes each, so the 2 minute aim per bench is missed. The CI run prints its own wall
+time as its last line.
