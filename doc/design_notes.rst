@@ -253,7 +253,7 @@ scaled with m, because these models shift the threshold with finger width. The n
 pbias lines come from stacks of ten core unit devices in series at 50 nA, which have the
 current density of one unit at 0.5 uA, so the core mirrors them exactly (the pbias stack is
 ten 8u/8u load units). vcasn and vcasp are ten cascode units over a PTAT drop across rppd of
-about 0.31 V (vcasn) and 0.23 V (vcasp), which sets the drain voltage of M2 and M3 and the
+0.28 to 0.31 V (vcasn) and 0.20 to 0.23 V (vcasp), slow to fast at 15 uA, which sets the drain voltage of M2 and M3 and the
 source-drain voltage of the load units. ``vb_fvf`` is the gate of a replica of M1
 (ten 40 um by 10 um fingers in series at 50 nA, hence M1 is a single 40 um finger too) whose
 source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
@@ -302,7 +302,7 @@ Noise
 -----
 
 The noise bench prints the input-referred share of each block and of the eight largest
-sources (each source's output density over |Zt|, integrated from 100 Hz to 10 kHz). The
+sources (each source's output density over the magnitude of Zt, integrated from 100 Hz to 10 kHz). The
 figures below come from this revision's ``signoff run signoff/preamp.toml`` (schematic).
 
 .. list-table:: Input-referred noise, pA rms, 100 Hz to 10 kHz
@@ -391,9 +391,11 @@ units at Vsd 0.171 V against vdsat 0.257 V and M2 at 0.173 V against 0.159 V; at
 
 - load units 8u/8u (W/L 1) for a vdsat of 0.13 to 0.16 V, and the pbias stack of ten 8u/8u
   devices so that it still copies one unit's density;
-- vcasn's PTAT drop raised from 0.19 to 0.31 V (60 rppd segments in place of 35), which puts
-  M2 and M3 near 0.3 V;
-- vcasp's drop raised from 0.19 to 0.23 V (42 segments), for the load units.
+- vcasn's PTAT drop raised by 60/35 (60 rppd segments in place of 35), which puts M2 and M3
+  at 0.28 to 0.31 V against a vdsat of 0.16 to 0.21 V at rest;
+- vcasp's drop raised by 42/35, which gives the load units 0.20 to 0.23 V against 0.13 to
+  0.16 V (ss, 1.08 V, 0 C to ff, 1.32 V, 70 C at 15 uA, the idle deck's operating point run by
+  hand, schematic).
 
 The sign-off run of this revision gives at rest 103 to 119 mV for M2, 101 to 118 mV for M3
 and 69 to 75 mV for the load units, and at the signal peaks 74 to 91, 68 to 85 and 69 to 74 mV;
@@ -607,6 +609,34 @@ Each entry is a failure seen in simulation, its cause and the fix.
   microphone model's gate charge, which a first-order servo at 62 to 97 Hz lags. Fix: the
   type-2 servo with a graded release of ``acquire``; 3.9 to 5.3 ms at every corner and both
   currents (this revision's sign-off run, schematic).
+- **Integrator railed by its own mirrors.** The first type-2 cut held ``out`` 8 to 22 mV high
+  at fast with ``integrator`` at 0.13 V. Cause: the diode sides of both output mirrors had
+  Vds below 4 kT/q at ff, 70 C (0.05 V with 4u/10u NMOS), so the mirror gain was 1.4 and the
+  NMOS output fell into triode. Fix: 1u/40u PMOS and 0.15u/250u NMOS mirrors.
+- **Reset switch leakage.** An NMOS reset on ``integrator`` (0.15u/1u, gate at vss) leaked
+  0.9 nA at ff, 70 C with 12 mV across it and held the node down (operating point of the idle
+  bench). Fix: no reset; the integrator keeps its state while ``en`` is low.
+- **MG2 gate leakage.** With MG2 400 um long its gate took 0.15 nA from ``integrator`` at fast,
+  which left 8 mV of offset at half a unit of integral tail. Fix: 200 um, a full unit of tail
+  and 88 pF to keep the zero.
+- **Windup at the end of ``acquire``.** The first graded release (99 units, 2-unit limiter)
+  left ``out`` up to 97 mV low at 30 ms at typical. Cause: boosted, the proportional OTA has a
+  systematic output current of about 11 % of its tail (25 nA at fast), more than MG2's limit,
+  so ``integrator`` ran to the rail and unwound slowly as the boost fell. Fix: 24 units of
+  boost, a 10-unit limiter, and a ramp slow enough (59 pF) for the integral path to follow.
+- **Start-up reference not a DC solution.** ngspice falls back to a 10 us transient when gmin
+  and source stepping fail even with no ``optran`` command, and at the slow corner that gave a
+  reference with ``out`` at 0 V. Fix: ``optran 1 1 1 0 0 0`` in the start-up decks, so that a
+  failed operating point aborts the run, the operating point at reltol 1e-3 with
+  gminsteps=100 (only then does source stepping converge at slow, 15 uA), and benches/nodeset.inc
+  emptied, since the regenerated nodesets kept the idle bench at slow, 5 uA from converging.
+  The restart bench's transient could not start from a DC operating point at reltol 1e-4 at
+  all, so it now powers up from 0 and drops ``en`` at 60 ms.
+- **Operating point at ss, 1.32 V, 0 C.** At 15 uA the idle bench's operating point failed
+  there (gmin and source stepping, then the fallback transient stopped with 'timestep too
+  small'). Fix: ``gminsteps=100 gminfactor=3`` in the sign-off options, and later the
+  nodesets of the entry on mismatch samples below; the 5 uA runs and the stability bench
+  still find no operating point there and are listed.
 - **Fast corner without a DC operating point.** The bias revision of the second noise
   attempt, combined with the type-2 servo, solved no operating point at the fast corner in
   any deck, with or without nodesets from a settled power-up, with parked switch nodes and
@@ -623,7 +653,6 @@ Each entry is a failure seen in simulation, its cause and the fix.
   an operating point solved at DC rather than from a power-up.
 - **Restart at 15 uA.** The transient stopped with 'timestep too small' at the rising ``en``
   edge (10 us) at typical and slow. Fix: 0.1 ms edges on ``en``.
-
 - **Slow mismatch samples without a DC operating point.** With the type-2 servo, 7 to 10 of
   the 20 slow mismatch samples (ac and idle benches) and every bench at ss, 1.32 V, 0 C found
   no operating point: gmin stepping, true gmin stepping and source stepping all failed (the
@@ -638,8 +667,8 @@ Each entry is a failure seen in simulation, its cause and the fix.
   against a vdsat of 0.26 to 0.32 V (2u/20u, W/L 0.1), so ``vcasp`` and not pbias set their
   current, and M2 and M3 kept -41 to +14 mV at the 1 uA peaks (previous revision's sign-off
   run). Cause: long narrow load units chosen for noise, and a 0.19 V drop for both cascode
-  levels. Fix: load units 8u/8u, vcasn's drop 0.31 V and vcasp's 0.23 V (saturation margins
-  above); the input noise did not rise (typical 15 uA 305 to 280 pA, with the changes of the
+  levels. Fix: load units 8u/8u, vcasn's drop raised to 0.28 to 0.31 V and vcasp's to 0.20 to
+  0.23 V (saturation margins above); the input noise did not rise (typical 15 uA 305 to 280 pA, with the changes of the
   next entry).
 - **Disable pull leaking on the filtered nbias node.** At ff, 70 C the stacked 0.15u/4u pull
   carried 0.88 nA with its gate at 0 V (threshold 0.07 V there), which pulled nbias 50 mV

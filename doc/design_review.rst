@@ -148,7 +148,7 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
      - The load units run in triode and M2 and M3 keep 13 to 19 mV above vdsat.
      - major
      - Load units 8u/8u (W/L 1) with the pbias stack of the same units, vcasn's PTAT drop
-       raised from 0.19 to 0.31 V and vcasp's to 0.23 V. At the 1 uA peaks M2 keeps 74 to
+       raised to 0.28 to 0.31 V and vcasp's to 0.20 to 0.23 V. At the 1 uA peaks M2 keeps 74 to
        91 mV, M3 68 to 85 mV and the load units 69 to 74 mV; at ff, 1.08 V, 70 C 74, 68 and
        66 mV. The cascodes are not printed; estimated from their rest margins they keep about
        45 to 55 mV at the peaks (design notes).

@@ -115,13 +115,13 @@ stack("pbias_unit", "p", "pbias_raw", "pbias_raw", "vdd", 10, "8u", "8u", "core 
 rppd("Rpbias_filter", "pbias_raw", "pbias", 100, "10 MOhm, corner near 160 Hz")
 cmim("Cpbias", "pbias", "60u", 18, "97 pF to vdd, the load's own reference", bottom="vdd")
 
-group("vcasn: 10 unit cascodes in series plus 0.31 V PTAT")
+group("vcasn: 10 unit cascodes in series plus 0.28 to 0.31 V PTAT")
 pcopy("Mvcasn_src", "vcasn", "vcasn_mid", 2, "master copy 50 nA")
 stack("vcasn_rep", "n", "vcasn", "vcasn", "vcasn_foot", 10, "4u", "1u", "core cascode, 10 in series", "vss")
-rppd("Rvcasn", "vcasn_foot", "vss", 60, "5x Rmaster, 0.31 V: M2 and M3 50 mV over vdsat at the peak")
+rppd("Rvcasn", "vcasn_foot", "vss", 60, "5x Rmaster, 0.28 to 0.31 V: M2 and M3 50 mV over vdsat at the peak")
 
-group("vcasp: 10 unit cascodes in series plus 0.23 V PTAT")
-rppd("Rvcasp", "vdd", "vcasp_head", 42, "3.5x Rmaster, 0.23 V: load units 50 mV over vdsat")
+group("vcasp: 10 unit cascodes in series plus 0.20 to 0.23 V PTAT")
+rppd("Rvcasp", "vdd", "vcasp_head", 42, "3.5x Rmaster, 0.20 to 0.23 V: load units 50 mV over vdsat")
 stack("vcasp_rep", "p", "vcasp", "vcasp", "vcasp_head", 10, "4u", "1u", "core cascode, 10 in series", "vdd")
 ncopy("Mvcasp_snk", "vcasp", 2, "master copy 50 nA")
 

@@ -96,8 +96,8 @@ C {lab_pin.sym} 870 -290 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 830 -260 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 870 -230 0 1 {name=l55 lab=np}
 C {lab_pin.sym} 870 -260 0 1 {name=l56 lab=vdd}
-T {2 uA load, W/L 1: vdsat near 0.12 V leaves the units in saturation
-at the 0.23 V that vcasp gives them, 64 um2 each for flicker} 400 -210 0 0 0.2 0.2 {}
+T {2 uA load, W/L 1: vdsat 0.13 to 0.16 V leaves the units in saturation
+at the 0.20 to 0.23 V that vcasp gives them, 64 um2 each for flicker} 400 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -140 0 0 {name=MLC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l57 lab=np}
 C {lab_pin.sym} 380 -140 0 0 {name=l58 lab=vcasp}
