@@ -4,7 +4,9 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := fvf_sense current_amp dc_servo bias_gen
-NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/tia_core.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 CORNER ?= typ
 TEMP ?=
@@ -17,7 +19,7 @@ IMIC ?= 10u
 SIM := signoff sim signoff/preamp.toml
 corner_args = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at imic=$(IMIC)
 
-.PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex model-check datasheet clean
+.PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex layout-png model-check datasheet clean
 
 all: netlists
 
@@ -29,6 +31,37 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+# the drawn core's schematic netlist: its two leaf netlists and the subcircuit that joins them
+build/netlist/tia_core.spice: build/netlist/fvf_sense.spice build/netlist/current_amp.spice spice/tia_core.sp
+	cat $^ > $@
+
+# The core's layout: layout/tia_core.tcl in Magic, then EXTBlock over the rppd strips, which
+# Magic's GDS lacks (tools/extblock.py). Nothing here is committed.
+layout: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -n -i "error\|must be" build/layout/magic.log
+	$(PYTHON_EXE) tools/extblock.py build/layout/tia_core_magic.gds $@
+
+# DRC and LVS of the core are signoff's (the kit's KLayout deck, Magic and Netgen)
+drc: layout netlists
+	signoff run signoff/tia_core.toml --only drc
+
+lvs: layout netlists
+	signoff run signoff/tia_core.toml --only lvs
+
+# the extracted netlist (capacitance only) that the sign-off rows simulate
+pex: layout netlists
+	signoff extract signoff/tia_core.toml tia_core
+	@test -s build/extracted/tia_core.spice
+
+# doc/tia_core_layout.png, a generated picture of the drawn core
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png 1400
 
 typ: netlists
 	$(SIM) function ac idle --corner typ --at imic=$(IMIC) --samples 0 --out build/sim/typ
@@ -45,14 +78,14 @@ mc: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
 
-layout drc lvs pex model-check datasheet:
+model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -294,30 +294,24 @@ def settle_time(time, signal, final, tolerance):
     return float(time[k + 1])
 
 
-# saturation margins
+# drain headroom of the mirror and load units
 
-MARGIN_GROUPS = {"m2": ["m2"], "m3": ["m3a", "m3b", "m3c", "m3d"], "load": ["ml1", "ml2", "ml3", "ml4"]}
+# The core is simulated as extracted, where its devices are renumbered, so the decks read the
+# nets: each unit's Vds (M2: n2, the M3 units: n3, the load units: vdd - np). The units' Vdsat
+# at the same peaks comes from schematic runs (design notes, saturation margins).
+HEADROOM_NETS = ("m2", "m3", "load")
 
 
-def saturation_margins(table, path, start=None):
-    """Least Vds - Vdsat of each device group (mV) from its vds_<device> and vdss_<device> columns.
-
-    PSP prints both as magnitudes for either type, so the margin is |vds| - |vdss|, and the
-    least over the window [start, end] counts.
-    """
+def drain_headroom(table, path, start=None):
+    """Least |Vds| (mV) of each unit group from its vds_<group> column, over [start, end]."""
     time = table.get("time")
     keep = slice(None) if start is None or time is None else time >= start
     figures = {}
-    for group, devices in MARGIN_GROUPS.items():
-        worst = None
-        for device in devices:
-            vds = column(table, f"vds_{device}", path)[keep]
-            vdss = column(table, f"vdss_{device}", path)[keep]
-            if len(vds) == 0:
-                raise MeasureError(f"{path}: no samples in the margin window")
-            least = float(np.min(np.abs(vds) - np.abs(vdss)))
-            worst = least if worst is None else min(worst, least)
-        figures[f"margin_{group}_mv"] = worst * 1e3
+    for group in HEADROOM_NETS:
+        vds = column(table, f"vds_{group}", path)[keep]
+        if len(vds) == 0:
+            raise MeasureError(f"{path}: no samples in the headroom window")
+        figures[f"headroom_{group}_mv"] = float(np.min(np.abs(vds))) * 1e3
     return figures
 
 
@@ -369,6 +363,13 @@ def bench_ac():
     return {"transimpedance_db": reference, "low_corner_hz": low, "high_corner_hz": high}
 
 
+def bench_core_ac():
+    table, path = load("core_ac.txt")
+    frequency = column(table, "frequency", path)
+    out = column(table, "out", path)
+    return {"transimpedance_db": value_at(frequency, 20 * np.log10(np.abs(out)), 1e3)}
+
+
 def bench_noise(largest=8):
     table, path = load("noise.txt")
     frequency = column(table, "frequency", path)
@@ -391,7 +392,7 @@ def bench_thd():
     out = column(table, "out", path)
     stop = time[-1]
     figures = {"thd_pct": thd_percent(time, out, 1e3, stop - 2e-3, stop)}
-    figures.update(saturation_margins(table, path, stop - 2e-3))
+    figures.update(drain_headroom(table, path, stop - 2e-3))
     return figures
 
 
@@ -423,7 +424,7 @@ def bench_idle():
         "out_v": out,
         "out_offset_mv": (out - reference) * 1e3,
     }
-    figures.update(saturation_margins(table, path, start))
+    figures.update(drain_headroom(table, path, start))
     return figures
 
 
@@ -475,6 +476,7 @@ def bench_restart():
 BENCHES = {
     "function": bench_function,
     "ac": bench_ac,
+    "core_ac": bench_core_ac,
     "noise": bench_noise,
     "thd": bench_thd,
     "psrr": bench_psrr,

@@ -1,12 +1,17 @@
-* Preamplifier restart: powered up from 0 in 1 ms, en low for 2 ms from 60 ms, settling from the rising edge
+* Preamplifier restart: from the operating point, en low for 2 ms from 1 ms, supply held,
+* settling from the rising edge
 .include benches/electret_mic.sp
 .include spice/tia_core.sp
 .include spice/preamp.sp
+* Newton starts both operating points (the reference and the transient's own) from the
+* nominal state at the same supply (tools/nodeset.py): from zero neither solved at slow,
+* 5 uA on the extracted core. Power-up itself is the startup benches' part.
+.include benches/nodeset_preamp.inc
 .param imic=10u
 
-vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+vdd vdd 0 dc {vdd}
 * 0.1 ms edges on en: with 10 us edges the transient stalled at the rising edge at 15 uA
-venable enable 0 dc {vdd} pwl(0 0 1m {vdd} 60m {vdd} 60.1m 0 62m 0 62.1m {vdd})
+venable enable 0 dc {vdd} pwl(0 {vdd} 1m {vdd} 1.1m 0 3m 0 3.1m {vdd})
 ren enable en 10k
 cen en 0 1p
 xdut vdd 0 en mic out preamp
@@ -19,10 +24,9 @@ vacoustic acoustic 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* working point with vdd at its final value, the reference for settling. The transient
-* fallback is off, so that an operating point that fails at DC ends the run. Newton does
-* not settle at reltol 1e-4 at the slow corner, and at 15 uA there only source stepping
-* after spice3 gmin stepping converges, hence reltol 1e-3 and gminsteps=100 for the op.
+* working point, the reference for settling, solved as in the startup decks (reltol 1e-3,
+* gminsteps=100). The transient fallback is off, so that an operating point that fails at
+* DC ends the run.
 optran 1 1 1 0 0 0
 option reltol=1e-3
 option gminsteps=100
@@ -30,17 +34,16 @@ op
 let out_op = v(out)
 option reltol=1e-4
 save v(out) v(mic) v(xdut.acquire) v(xdut.xbias.bypass) i(vdd)
-* the run starts from power-up, since the transient's own operating point at reltol
-* 1e-4 does not converge at DC
-tran 1u 122m 0 1u uic
+* from the transient's own operating point at reltol 1e-4, 60 ms past the rising edge
+tran 1u 63m 0 1u
 let out = v(out)
 let mic = v(mic)
 let acquire = v(xdut.acquire)
 let bypass = v(xdut.xbias.bypass)
 let out_op = 0*out + op1.out_op
-let origin = 0*out + 62m
+let origin = 0*out + 3m
 let supply = -i(vdd)
-let tstop = 0*out + 122m
+let tstop = 0*out + 63m
 wrdata restart.txt out mic out_op origin tstop acquire bypass supply
 .endc
 .end

@@ -1,5 +1,6 @@
 * Preamplifier loop stability: double-injection probes at fb, y and sense, one at a time
-* The blocks are wired here so that each probe can break its loop at a block pin.
+* The blocks are wired here so that each probe can break its loop at a block pin: the core's
+* fb and mic pins, its y and y_gate pins, and the servo's sense input.
 .include benches/electret_mic.sp
 .include benches/nodeset_blocks.inc
 .param imic=10u
@@ -8,8 +9,7 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 10k
 xbias vdd 0 en nbias pbias vcasn vcasp vb_fvf vref itail acquire bias_gen
-xfvf vdd 0 mic y_fvf vb_fvf nbias fvf_sense
-xamp vdd 0 y_amp mic fb out nbias pbias vcasn vcasp current_amp
+xcore vdd 0 mic fb out y_fvf y_amp vb_fvf nbias pbias vcasn vcasp tia_core
 xservo vdd 0 sense vref mic itail acquire en y_fvf dc_servo
 cout out 0 5p
 xmic mic 0 acoustic electret_mic imic={imic}

@@ -24,38 +24,15 @@ set num_threads=1
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(out)
-* drain and saturation voltages of the mirror and load units
-save @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xamp.xm3a.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm3a.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xamp.xm3b.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm3b.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xamp.xm3c.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm3c.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xamp.xm3d.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm3d.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xamp.xml1.nsg13_lv_pmos[vds] @n.xdut.xcore.xamp.xml1.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xamp.xml2.nsg13_lv_pmos[vds] @n.xdut.xcore.xamp.xml2.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xamp.xml3.nsg13_lv_pmos[vds] @n.xdut.xcore.xamp.xml3.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xamp.xml4.nsg13_lv_pmos[vds] @n.xdut.xcore.xamp.xml4.nsg13_lv_pmos[vdss]
+save v(out) v(vdd)
+* drain voltages of the mirror and load units, as the extracted core names its nets
+save v(xdut.xcore.xamp_n2) v(xdut.xcore.xamp_n3) v(xdut.xcore.xamp_np)
 tran 1u 16m 0 1u
-let vds_m2 = @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vds]
-let vdss_m2 = @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vdss]
-let vds_m3a = @n.xdut.xcore.xamp.xm3a.nsg13_lv_nmos[vds]
-let vdss_m3a = @n.xdut.xcore.xamp.xm3a.nsg13_lv_nmos[vdss]
-let vds_m3b = @n.xdut.xcore.xamp.xm3b.nsg13_lv_nmos[vds]
-let vdss_m3b = @n.xdut.xcore.xamp.xm3b.nsg13_lv_nmos[vdss]
-let vds_m3c = @n.xdut.xcore.xamp.xm3c.nsg13_lv_nmos[vds]
-let vdss_m3c = @n.xdut.xcore.xamp.xm3c.nsg13_lv_nmos[vdss]
-let vds_m3d = @n.xdut.xcore.xamp.xm3d.nsg13_lv_nmos[vds]
-let vdss_m3d = @n.xdut.xcore.xamp.xm3d.nsg13_lv_nmos[vdss]
-let vds_ml1 = @n.xdut.xcore.xamp.xml1.nsg13_lv_pmos[vds]
-let vdss_ml1 = @n.xdut.xcore.xamp.xml1.nsg13_lv_pmos[vdss]
-let vds_ml2 = @n.xdut.xcore.xamp.xml2.nsg13_lv_pmos[vds]
-let vdss_ml2 = @n.xdut.xcore.xamp.xml2.nsg13_lv_pmos[vdss]
-let vds_ml3 = @n.xdut.xcore.xamp.xml3.nsg13_lv_pmos[vds]
-let vdss_ml3 = @n.xdut.xcore.xamp.xml3.nsg13_lv_pmos[vdss]
-let vds_ml4 = @n.xdut.xcore.xamp.xml4.nsg13_lv_pmos[vds]
-let vdss_ml4 = @n.xdut.xcore.xamp.xml4.nsg13_lv_pmos[vdss]
+let vds_m2 = v(xdut.xcore.xamp_n2)
+let vds_m3 = v(xdut.xcore.xamp_n3)
+let vds_load = v(vdd) - v(xdut.xcore.xamp_np)
 let out = v(out)
 let tstop = 0*out + 16m
-wrdata thd.txt out tstop vds_m2 vdss_m2 vds_m3a vdss_m3a vds_m3b vdss_m3b vds_m3c vdss_m3c vds_m3d vdss_m3d vds_ml1 vdss_ml1 vds_ml2 vdss_ml2 vds_ml3 vdss_ml3 vds_ml4 vdss_ml4
+wrdata thd.txt out tstop vds_m2 vds_m3 vds_load
 .endc
 .end

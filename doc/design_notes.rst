@@ -5,7 +5,10 @@ The preamplifier follows the flipped-voltage-follower current-sensing (FVFCS) tr
 stage of Yodtean and Thanachayanont ("A Micropower CMOS Preamplifier for Cochlear Implant
 System", Section 2.1 and eq. (1)), ported to sg13_lv devices at 1.2 V, with a DC servo that
 carries the microphone's bias current and a beta-multiplier bias. These notes keep the reasons
-behind the sizes and every design failure met on the way, with its cause and fix.
+behind the sizes and every design failure met on the way, with its cause and fix. Since the
+core was drawn (layout of the core, below), the sign-off runs simulate it as extracted; a
+figure marked schematic comes from a run before that, on the schematics with estimated wire
+loads.
 
 Transimpedance core
 -------------------
@@ -49,10 +52,11 @@ and a larger microphone current makes ``out`` rise.
        leaves them keeps them in saturation; 64 um2 each for flicker; cascoded for loop gain
        and supply rejection
    * - Cc
-     - cap_cmim 57.7 um square, 5 pF
-     - Miller capacitor from ``y`` to ``out`` for the combined loop
+     - four cap_cmim 28.85 um square, 5 pF in all
+     - Miller capacitor from ``y`` to ``out`` for the combined loop; four units because the
+       kit's Magic device stops at 30 um a side (layout below)
    * - Rf
-     - rppd 1 um by 483 um
+     - rppd 1 um by 483 um, drawn as twelve 40.25 um strips in series
      - 125 kOhm including its heads; 1 um wide so its flicker stays small
 
 The third-order loop
@@ -382,8 +386,17 @@ moving ``vref``.
 Saturation margins
 ------------------
 
-The idle bench prints Vds - vdsat of M2, M3 and the load units at rest and the thd bench the
-least value over the 1 uA peak signal. The previous revision had the load units in triode by
+On the schematics the idle bench printed Vds - vdsat of M2, M3 and the load units at rest
+and the thd bench the least value over the 1 uA peak signal; the figures below, up to the
+last paragraph, come from those runs. Since the core is simulated as extracted, whose devices
+are renumbered, both benches print each group's least Vds from the nets instead
+(``headroom_m2_mv``, ``headroom_m3_mv``, ``headroom_load_mv``). The sign-off run of this
+revision (extracted core) gives at the 1 uA peaks 271 to 304 mV for M2, 265 to 298 mV for M3
+and 199 to 229 mV (Vsd) for the load units, lowest at slow, and at ff, 1.08 V, 70 C 303, 297
+and 225 mV. At rest (idle bench) they are 282 to 314, 280 to 312 and 200 to 229 mV, the levels
+that the schematic gave (0.28 to 0.31 V and 0.20 to 0.23 V below), so the vdsat figures of the
+schematic runs below are taken to hold for the drawn core; no extracted run prints vdsat. The
+previous revision had the load units in triode by
 85 to 119 mV and M2 and M3 at -41 to +14 mV at the peaks. Its operating point at ss, 1.08 V,
 0 C and 15 uA (the idle deck's operating point, run by hand, schematic) had the 2u/20u load
 units at Vsd 0.171 V against vdsat 0.257 V and M2 at 0.173 V against 0.159 V; at ff, 1.32 V,
@@ -505,6 +518,64 @@ once at the two worst offset samples, with the thd deck of the sign-off run and 
 header of that sample (run by hand, schematic): fast sample 11 (-7.3 mV) gives 0.29 % against
 0.30 % nominal, with margins of 70 (M2), 58 (M3) and 66 mV (load) at the peaks; slow sample 13
 (+3.9 mV) gives 0.23 % against 0.25 %.
+
+Layout of the core
+------------------
+
+``tia_core`` is drawn by ``layout/tia_core.tcl``, one Magic script that places the kit's own
+devices (``magic::gencell`` on ``sg13g2::sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd`` and
+``cap_cmim``) and wires them with paint and single-cut vias. ``make layout`` runs it and then
+``tools/extblock.py``, which adds the EXTBlock layer over the rppd strips that Magic's GDS
+lacks. The picture ``doc/tia_core_layout.png`` is made from that GDS by ``make layout-png``.
+DRC (the kit's KLayout deck, with LU.b and the wide-metal rules M1.e, M1.f and Mn.e), LVS
+(Magic and Netgen) and the extraction are signoff's; the project writes no checker of its own
+for them. The extraction is capacitance only.
+
+Floorplan, left to right (178.7 um by 62.1 um over all; 11,135 um2 by
+signoff's figure):
+
+- Cc: four 28.85 um cap_cmim units in a 2 by 2 array, 5 pF in all. The kit's Magic device
+  stops at 30 um a side, so the 57.7 um square of the first schematic is four units in the
+  schematic too (``m=4``), which keeps the area. Bottom plates (Metal5) are ``y_gate``, top
+  plates (TopMetal1) ``out``; each set is joined across the 2 um gaps.
+- The mirror array: one row of seven columns at a 6 um pitch, D M3A M3B M2 M3C M3D D, each a
+  2u/16u unit turned so that its length runs up the row, with its 4u/1u cascode straight
+  above it in the same orientation. The four M3 units sit two on each side of M2, so a
+  linear gradient along the row moves M2 and the mean of M3 alike. The unit gates are
+  joined by Metal2 straps between the columns, the four n3 drains by a Metal3 strap between
+  the rows (M2's n2 riser passes under it), the cascode gates (``vcasn``) by straps between
+  the cascodes. The dummies have gate, source and drain on ``vss``.
+- Ib: four 1u/20u in one row (MIb2, MIb, MIb3, MIb4), with ``ib_mid`` joined over the top
+  and ``y`` taken from the bottom of the middle two.
+- The PMOS load above the mirror: one row of six columns at an 11 um pitch, D L1 L2 L3 L4 D,
+  8u/8u units with their 4u/1u cascodes below them, next to ``out``; one n-well with an n+
+  tie rail on ``vdd`` along its top.
+- M1 (40u/10u) in its own n-well, with the kit's guard ring as its tie, strapped to its
+  source on ``mic``.
+- Rf: fourteen 1u by 40.25u rppd strips at a 1.48 um pitch from one device call. Strips 1 to
+  12 are joined in series by Metal1 links at alternate ends (483 um in all, the schematic's
+  length); strips 0 and 13 are dummies, both ends on ``vss``, so that every working strip
+  has a neighbour on each side. The kit's rppd model adds about 35 Ohm per head, so twelve
+  strips carry about 0.8 kOhm more than one of 483 um, 0.05 dB of transimpedance.
+
+Substrate ties: a p+ rail under and over the NMOS rows and p+ strips at both ends of them,
+so no n+ diffusion is more than 20 um from a tie (LU.b), and p+ strips beside Rf for its
+dummies. Wide metal (the Cc plates, the tie rails) keeps at least 0.6 um from other metal of
+its layer.
+
+Two nets leave the core in two pins each, which the level above joins: ``fb`` meets ``mic``
+(Rf's far end, as before), and ``y_gate`` (the unit gates and Cc) meets ``y`` (Ib and M1's
+drains, where the servo acts). The stability bench breaks the FVF loop between them, as it
+broke it between fvf_sense and current_amp on the schematics. ``y``, ``y_gate``, ``mic`` and
+``out`` are Metal3 buses at fixed heights along the rows; the longest is ``out``, which runs
+about 95 um from Cc's strap past the mirror to Rf's first strip.
+
+Extraction (``signoff extract``, capacitance only, this revision): 363.5 fF of wiring in all.
+The largest are ``y_gate`` 87 fF (73 fF of it to ``vss``, mostly the Cc bottom plates over the
+substrate), ``mic`` 58 fF (44 fF to ``vb_fvf`` inside M1's well), ``vb_fvf`` 49 fF, ``out``
+41 fF (12 fF of it to ``y_gate``), ``pbias`` 37 fF and ``nbias`` 31 fF. The schematics had
+carried estimated wire loads of 8 to 25 fF on each of these nets; they are removed now that
+every row runs on the extracted core.
 
 Departures from the plan
 ------------------------
@@ -677,6 +748,27 @@ Each entry is a failure seen in simulation, its cause and the fix.
   leaks about a nA at ff, 70 C. Fix: a thick-oxide sg13_hv_nmos pull (0.14 pA there); the
   bias share of the noise at fast and 15 uA fell from 283 to 235 pA, and to 210 pA with the
   10 MOhm pbias filter.
+
+- **Cc larger than the kit's Magic device.** The first layout run drew a 30 um square for
+  the 57.7 um cap_cmim and printed "Capacitor width must be <= 30.0" (Magic log of ``make
+  layout``). Fix: four 28.85 um units in a 2 by 2 array, ``m=4`` in the schematic.
+- **Mirror gates left off ``y``.** The first LVS found two NMOS gates on a net of their own
+  and ``y`` short of them: the Metal3 ``y`` bus crossed the gate straps with no cut (signoff's
+  lvs of the first layout). Fix: one via2 on each of the four gate straps.
+- **Dummy cascodes on a floating node.** The same LVS counted eight NMOS kinds against six:
+  the two dummy cascodes had gate, source and drain on the dummy mirror units' drains, which
+  nothing tied to ``vss``. Fix: the dummy mirror unit's drain strapped to its gate, which is
+  on ``vss``.
+- **A missing tie that no rule sees.** Left out as a trial of the planted layout fault, the
+  tie rail over the cascodes did not fail LU.b: the cascodes of the middle column are 19.1 um
+  from the end strips (signoff's drc of that patched copy). The rail stays, for a lower
+  substrate resistance under the cascodes, and the planted layout fault is a swapped mirror
+  unit, which lvs fails.
+- **Device probes on the extracted core.** The idle and thd decks read Vds and vdsat of M2, M3
+  and the load units by device name, and the extracted core renumbers its devices (signoff's
+  note on decks). Fix: the decks read the unit drains' nets instead and print each group's
+  least Vds (``headroom_*_mv``); the units' vdsat at the same points is kept from the
+  schematic runs under saturation margins.
 
 Budgets the blocks miss
 -----------------------

@@ -198,5 +198,6 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
        of the project's own.
      - major
      - None. The project writes no check that signoff makes, and signoff's drc runs the kit's
-       deck with both rules; the README says so. No layout exists yet.
-     - signoff drc of tia_core, once drawn
+       deck with both rules; the README says so. The drawn core has no violation of either
+       in that deck (this revision's sign-off run of tia_core).
+     - signoff drc of tia_core

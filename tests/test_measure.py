@@ -232,6 +232,22 @@ def test_cli_cut_short_run_fails(tmp_path):
     assert result.returncode == 1
 
 
+def test_cli_core_ac_reads_1khz(tmp_path):
+    # a one-pole response of 1e5 V/A at 20 kHz: 100 dB at 1 kHz, less 0.0108 dB
+    frequency = np.logspace(2, 4, 81)
+    out = 1e5 / np.sqrt(1 + (frequency / 20e3) ** 2)
+    write_table(tmp_path / "core_ac.txt", ["frequency", "out"], [frequency, out])
+    result = run_cli("core_ac", tmp_path)
+    assert result.returncode == 0
+    value = float(result.stdout.split("transimpedance_db =")[1].split()[0])
+    assert value == pytest.approx(100.0 - 0.0108, abs=2e-3)
+
+
+def test_cli_core_ac_missing_input_fails(tmp_path):
+    result = run_cli("core_ac", tmp_path)
+    assert result.returncode == 1
+
+
 def test_cli_missing_input_fails(tmp_path):
     result = run_cli("function", tmp_path)
     assert result.returncode == 1
@@ -340,51 +356,40 @@ def test_mode_end_never_high_fails():
         measure.mode_end(time, np.zeros_like(time))
 
 
-# saturation margins
+# drain headroom
 
-def margin_table(values, time=None):
-    table = {}
-    for device, (vds, vdss) in values.items():
-        table[f"vds_{device}"] = np.atleast_1d(np.asarray(vds, dtype=float))
-        table[f"vdss_{device}"] = np.atleast_1d(np.asarray(vdss, dtype=float))
+def headroom_table(values, time=None):
+    table = {f"vds_{group}": np.atleast_1d(np.asarray(vds, dtype=float)) for group, vds in values.items()}
     if time is not None:
         table["time"] = time
     return table
 
 
-def all_units(vds, vdss):
-    return {device: (vds, vdss) for devices in measure.MARGIN_GROUPS.values() for device in devices}
+@pytest.mark.parametrize("order", [(0.31, 0.25), (0.25, 0.31)])
+def test_headroom_takes_the_least_in_both_orders(order):
+    values = {"m2": np.array(order), "m3": np.array([0.40, 0.40]), "load": np.array([0.22, 0.30])}
+    figures = measure.drain_headroom(headroom_table(values), "t")
+    assert figures["headroom_m2_mv"] == pytest.approx(250.0)
+    assert figures["headroom_m3_mv"] == pytest.approx(400.0)
+    assert figures["headroom_load_mv"] == pytest.approx(220.0)
 
 
-@pytest.mark.parametrize("worst", ["m3a", "m3d"])
-def test_margins_take_the_worst_unit_in_both_orders(worst):
-    values = all_units(0.30, 0.20)
-    values[worst] = (0.25, 0.22)
-    figures = measure.saturation_margins(margin_table(values), "t")
-    assert figures["margin_m3_mv"] == pytest.approx(30.0)
-    assert figures["margin_m2_mv"] == pytest.approx(100.0)
+def test_headroom_of_a_pmos_magnitude():
+    values = {"m2": [0.3], "m3": [0.3], "load": [-0.21]}
+    figures = measure.drain_headroom(headroom_table(values), "t")
+    assert figures["headroom_load_mv"] == pytest.approx(210.0)
 
 
-def test_margins_of_pmos_magnitudes_and_triode_sign():
-    values = all_units(0.30, 0.20)
-    values["ml2"] = (-0.19, -0.29)
-    figures = measure.saturation_margins(margin_table(values), "t")
-    assert figures["margin_load_mv"] == pytest.approx(-100.0)
-
-
-def test_margins_only_inside_the_window():
+def test_headroom_only_inside_the_window():
     time = np.array([0.0, 1e-3, 2e-3, 3e-3])
-    values = all_units(np.array([0.30, 0.30, 0.30, 0.30]), np.full(4, 0.2))
-    values["m2"] = (np.array([0.10, 0.30, 0.26, 0.30]), np.full(4, 0.2))
-    figures = measure.saturation_margins(margin_table(values, time), "t", start=1.5e-3)
-    assert figures["margin_m2_mv"] == pytest.approx(60.0)
+    values = {"m2": np.array([0.10, 0.30, 0.26, 0.30]), "m3": np.full(4, 0.3), "load": np.full(4, 0.3)}
+    figures = measure.drain_headroom(headroom_table(values, time), "t", start=1.5e-3)
+    assert figures["headroom_m2_mv"] == pytest.approx(260.0)
 
 
-def test_margins_missing_device_fails():
-    values = all_units(0.30, 0.20)
-    del values["ml4"]
+def test_headroom_needs_every_group():
     with pytest.raises(measure.MeasureError):
-        measure.saturation_margins(margin_table(values), "t")
+        measure.drain_headroom(headroom_table({"m2": [0.3], "m3": [0.3]}), "t")
 
 
 # noise sources

@@ -32,7 +32,7 @@ CORNERS = (("typ", "vdd > 1.14 && vdd < 1.26"), ("slow", "vdd <= 1.14"), ("fast"
 NETS = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn", "vcasp": "vcasp", "vb_fvf": "vb_fvf",
         "vref": "vref", "itail": "itail", "acquire": "acquire", "y": "y_fvf"}
 # block instances inside preamp, and the same blocks in the stability bench
-BLOCKS = {"xbias": "xbias", "xservo": "xservo", "xcore.xfvf": "xfvf", "xcore.xamp": "xamp"}
+BLOCKS = {"xbias": "xbias", "xservo": "xservo", "xcore": "xcore"}
 
 
 def block_name(node):

@@ -121,31 +121,14 @@ C {lab_pin.sym} 870 -140 0 1 {name=l72 lab=vdd}
 T {cascode units, output resistance for the loop gain} 400 -90 0 0 0.2 0.2 {}
 
 T {compensation and feedback} 1100 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 80 0 0 {name=CC model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 80 0 0 {name=CC model=cap_cmim w=28.85e-6 l=28.85e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1100 50 0 1 {name=l73 lab=out}
 C {lab_pin.sym} 1100 110 0 1 {name=l74 lab=y}
-T {Cc 5 pF Miller, splits the mic and out poles} 1130 70 0 0 0.2 0.2 {}
+T {Cc 5 pF Miller, splits the mic and out poles;
+four 28.85u units as drawn (the kit's Magic device stops at 30u)} 1130 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=RF w=1e-6 l=483e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 170 0 1 {name=l75 lab=out}
 C {lab_pin.sym} 1100 230 0 1 {name=l76 lab=fb}
-T {Rf 125 kOhm, Rm = Rf alpha / (1 + alpha)} 1130 190 0 0 0.2 0.2 {}
+T {Rf 125 kOhm, Rm = Rf alpha / (1 + alpha);
+drawn as twelve 40.25u rppd strips in series} 1130 190 0 0 0.2 0.2 {}
 
-C {capa.sym} 1400 80 0 0 {name=Cw1 value=25f}
-C {lab_pin.sym} 1400 50 0 1 {name=l77 lab=out}
-C {lab_pin.sym} 1400 110 0 1 {name=l78 lab=vss}
-C {capa.sym} 1500 80 0 0 {name=Cw2 value=15f}
-C {lab_pin.sym} 1500 50 0 1 {name=l79 lab=y}
-C {lab_pin.sym} 1500 110 0 1 {name=l80 lab=vss}
-C {capa.sym} 1600 80 0 0 {name=Cw3 value=5f}
-C {lab_pin.sym} 1600 50 0 1 {name=l81 lab=n2}
-C {lab_pin.sym} 1600 110 0 1 {name=l82 lab=vss}
-C {capa.sym} 1700 80 0 0 {name=Cw4 value=10f}
-C {lab_pin.sym} 1700 50 0 1 {name=l83 lab=n3}
-C {lab_pin.sym} 1700 110 0 1 {name=l84 lab=vss}
-C {capa.sym} 1800 80 0 0 {name=Cw5 value=10f}
-C {lab_pin.sym} 1800 50 0 1 {name=l85 lab=np}
-C {lab_pin.sym} 1800 110 0 1 {name=l86 lab=vss}
-C {capa.sym} 1900 80 0 0 {name=Cw6 value=15f}
-C {lab_pin.sym} 1900 50 0 1 {name=l87 lab=fb}
-C {lab_pin.sym} 1900 110 0 1 {name=l88 lab=vss}
-T {wire loads} 1400 130 0 0 0.2 0.2 {}

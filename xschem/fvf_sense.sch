@@ -41,13 +41,3 @@ C {lab_pin.sym} 170 210 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 170 180 0 1 {name=l26 lab=vss}
 T {Ib: two pairs of nbias units in series, in parallel
 the W/L of one unit at 0.5 uA, four times its area for flicker} 60 230 0 0 0.2 0.2 {}
-C {capa.sym} 300 -100 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=mic}
-C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=vss}
-C {capa.sym} 300 60 0 0 {name=Cw2 value=8f}
-C {lab_pin.sym} 300 30 0 1 {name=l11 lab=y}
-C {lab_pin.sym} 300 90 0 1 {name=l12 lab=vss}
-C {capa.sym} 400 -100 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 400 -130 0 1 {name=l13 lab=vb_fvf}
-C {lab_pin.sym} 400 -70 0 1 {name=l14 lab=vss}
-T {wire loads} 300 130 0 0 0.2 0.2 {}

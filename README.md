@@ -25,49 +25,64 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 
 ## Results
 
-All figures come from `signoff run signoff/preamp.toml` in this revision's CI run (`.ci/run` in a
-fresh clone with an empty HOME, SIGNOFF OPEN) on the transistor schematics (no layout is drawn yet), at the three corners of the
-specification (typ: tt, 1.2 V, 27 C; slow: ss, wcs resistors and capacitors, 1.08 V, 0 C; fast:
-ff, bcs, 1.32 V, 70 C) and at 5 and 15 uA of microphone current. The range is the least and
+All figures come from `signoff run signoff/preamp.toml` and `signoff run signoff/tia_core.toml`
+in this revision's CI run (`.ci/run` in a fresh clone with an empty HOME, SIGNOFF OPEN for
+preamp, SIGNOFF PASS for tia_core). The transimpedance core (`tia_core`: M1, Ib, the mirror,
+the load, Cc and Rf) is simulated as extracted from its layout (Magic, capacitance only);
+the bias generator and the DC servo are transistor schematics. Signoff's own tables call every
+row of preamp "on the schematic", because those two blocks are not drawn. The corners are the
+specification's (typ: tt, 1.2 V, 27 C; slow: ss, wcs resistors and capacitors, 1.08 V, 0 C;
+fast: ff, bcs, 1.32 V, 70 C), at 5 and 15 uA of microphone current; the range is the least and
 greatest value over those runs.
 
-| row | limit | schematic, range | status |
+| row | limit | extracted core, range | status |
 |---|---|---|---|
-| transimpedance at 1 kHz, transient from the capsule, typical | 97 to 103 dBOhm | 99.9 | met |
-| the same at every corner | 97 to 103 dBOhm | 99.1 to 100.7 | met |
-| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | 99.0 to 100.7 | met |
-| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | 99.0 to 100.7 | met |
-| low corner | at most 150 Hz | 54 to 92 | met |
-| high corner into 5 pF | at least 12 kHz | 106 to 213 kHz | met |
-| input noise, 100 Hz to 10 kHz | at most 300 pA rms | 201 to 381 (typical 236 and 280) | missed at fast, open |
+| transimpedance at 1 kHz, transient from the capsule, typical | 97 to 103 dBOhm | 100.0 | met |
+| the same at every corner | 97 to 103 dBOhm | 99.1 to 100.8 | met |
+| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | 99.1 to 100.8 | met |
+| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | 99.1 to 100.8 | met |
+| the drawn core alone (tia_core's core_ac bench) | 97 to 103 dBOhm | 99.1 to 100.8 | met |
+| low corner | at most 150 Hz | 54 to 93 | met |
+| high corner into 5 pF | at least 12 kHz | 105 to 211 kHz | met |
+| input noise, 100 Hz to 10 kHz | at most 300 pA rms | 200 to 381 (typical 236 and 280) | missed at fast, open |
 | THD, 1 uA peak at 1 kHz | at most 1 % | 0.20 to 0.30 | met |
 | THD at ff, 1.08 V, 70 C, 15 uA | at most 1 % | 0.30 | met |
 | supply rejection, 100 Hz to 10 kHz | at least 36 dB | 37.9 to 49.1 | met (stretch 50 dB missed) |
-| power at idle, typical | at most 12 uW | 4.81 to 4.82 | met |
+| power at idle, typical | at most 12 uW | 4.77 to 4.78 | met |
 | mic node | at least 0.6 V | 0.64 to 0.66 | met |
-| output offset from vref | within 5 mV | -3.0 to 0.1 | met |
-| output offset under mismatch, 15 uA | within 20 mV | -7.3 to 3.9 | met |
-| transimpedance loop margin (`fb`) | at least 55 deg | 72.8 to 86.2 | met |
-| loop margin at `y` | at least 55 deg | 58.1 to 73.9 | met |
-| servo loop margin | at least 60 deg | 78.5 to 84.8 | met |
+| output offset from vref | within 5 mV | -3.7 to 0.1 | met |
+| output offset under mismatch, 15 uA | within 20 mV | -6.6 to 5.6 | met |
+| transimpedance loop margin (`fb`) | at least 55 deg | 72.8 to 86.3 | met |
+| loop margin at `y` | at least 55 deg | 58.2 to 74.0 | met |
+| servo loop margin | at least 60 deg | 78.6 to 84.8 | met |
 | settling after a 1 ms supply ramp | at most 20 ms | 3.8 to 5.2 | met |
 | settling after a 50 ms supply ramp, from its end | at most 20 ms | -9.7 to 8.3 | met |
-| settling after `en` low for 2 ms | at most 20 ms | 0.69 to 1.10 | met |
+| settling after `en` low for 2 ms | at most 20 ms | 0.77 to 1.17 | met |
 | model against transistors | at most 0.5 dB | no model yet | open |
 
-The saturation margins that the idle and thd benches print are at least 66 mV for M2, M3 and
-the output load units at the 1 uA signal peaks at every corner and at ff, 1.08 V, 70 C. The
-crossing ss, 1.32 V, 0 C, run once outside CI, finds no DC operating point at 5 uA and is
-listed. The open rows, with their reasons, are in `signoff/pending`. The design, the noise
-shares, the crossings and the reasons for the sizes are in `doc/design_notes.rst`, the reviews
-of the plan in `doc/design_review.rst`.
+The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff's figures
+tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
+an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
+benches print the least drain voltage of M2, M3 and the load units: at the 1 uA peaks at least
+265 mV for M2 and M3 and 199 mV for the load. The crossing ss, 1.32 V, 0 C, run once outside
+CI on the schematics, finds no DC operating point at 5 uA and is listed. The open rows, with
+their reasons, are in `signoff/pending`. The design, the layout, the noise shares, the
+crossings and the reasons for the sizes are in `doc/design_notes.rst`, the reviews of the plan
+in `doc/design_review.rst`.
 
 ## Use
 
 ```
 make typ      # function, ac and idle at typical, driven by the microphone model
+make layout   # the core's layout from layout/tia_core.tcl (build/layout/tia_core.gds)
+make drc      # signoff's drc of the core: the kit's KLayout deck
+make lvs      # signoff's lvs of the core: Magic's extraction against its schematic, by Netgen
+make pex      # the extracted netlist that the rows simulate (build/extracted/tia_core.spice)
 make test     # the project's own tests, then signoff run on every configuration in signoff/
 ```
+
+`make layout-png` redraws `doc/tia_core_layout.png` from the layout with KLayout's Python
+module (`$PYTHON_EXE`).
 
 `make corners CORNER=slow TEMP=0 VDD=1.08` runs every bench at one corner, `make noise
 CORNER=fast` the noise bench with its per-block shares, and `make mc SEED=7` a short mismatch
@@ -76,23 +91,26 @@ runs `signoff sim`, so the corners come only from the locked limits, and leaves 
 logs under build/sim.
 
 The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45,
-xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` ends with its verdict, and only a
+xschem, Magic, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under
+`$PDK_ROOT`. `make test` ends with its verdict, and only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on
 the list of open items in `signoff/pending`, which CI prints. The kit's latch-up rule LU.b and
-its wide-metal spacing rules are checked by signoff's drc with the kit's own deck once the core
-is drawn, so the project writes no checker of its own for them.
+its wide-metal spacing rules M1.e, M1.f and Mn.e are checked by signoff's drc, which runs the
+kit's own deck on the drawn core, so the project writes no checker of its own for them, nor
+for anything else that signoff checks.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | xschem/ | the four leaf blocks: fvf_sense, current_amp, dc_servo, bias_gen; dc_servo.sch and bias_gen.sch are written by dc_servo_sch.py and bias_gen_sch.py from their device tables |
-| spice/ | tia_core.sp (the drawn core, not drawn yet) and preamp.sp (the top level) |
+| spice/ | tia_core.sp (the drawn core's schematic, joining fvf_sense and current_amp) and preamp.sp (the top level) |
+| layout/ | tia_core.tcl, the Magic script that draws the core with the kit's devices |
 | benches/ | the microphone model, one ngspice deck per bench, measure.py for the figures, nodeset_preamp.inc and nodeset_blocks.inc (written by tools/nodeset.py) |
-| signoff/ | preamp.toml, the locked limits and the list of open items |
+| signoff/ | preamp.toml (the whole preamplifier), tia_core.toml (the drawn core), the locked limits and the list of open items |
 | tests/ | tests of measure.py and the planted faults |
-| tools/ | nodeset.py, which writes the decks' nodesets from the state bench's operating point at each corner (`python3 tools/nodeset.py` after a change of any block) |
-| doc/ | design notes and the design review |
+| tools/ | nodeset.py, which writes the decks' nodesets from the state bench's operating point at each corner (`python3 tools/nodeset.py` after a change of any block or of the layout); extblock.py, which adds EXTBlock over the rppd strips of Magic's GDS; layout_png.py, which draws doc/tia_core_layout.png |
+| doc/ | design notes, the design review and tia_core_layout.png (generated by `make layout-png`) |
 
 ## Run time
 
