@@ -9,7 +9,8 @@
 #                 | Ib (four 1u/20u) | M1 in its own n-well | Rf (rppd strips, dummy strip each side)
 #   and above the mirror: the PMOS load row (D L L L L D, cascodes below in the same order).
 # Metal use: M1 device straps and tie rails, M2 device terminals and gate straps, M3 buses
-# (y and y_gate at 10, mic at 25.5, out at 28.4, n3 and np between device rows), M4/M5/TopMetal1 only to Cc.
+# (y and y_gate at 10, mic at 25.5, out at 28.4, n3 and np between device rows), M4 for out
+# over Ib and M1 to Rf, M4, M5 and TopMetal1 to Cc.
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
@@ -180,6 +181,7 @@ ntie -1.0 45.6 67.0 46.2
 # ---------------------------------------------------------------- M1, in its own n-well tied to mic
 # 40u/10u with the kit's guard ring (n+ in its well). Left strip y, right strip mic.
 dev sg13_lv_pmos M1 70.0 0.0 0 w 40 l 10 guard 1
+# drain strip to the y bus, source strip to the mic line, guard ring strapped to the source
 via 2 70.97 10.0
 r metal2 70.67 9.7 71.27 10.3
 via 2 81.35 25.5
@@ -207,7 +209,7 @@ foreach y {0.045 40.775} {
 
 # ---------------------------------------------------------------- Cc
 # Four 28.85u square cap_cmim units in a 2 x 2 array (the kit's Magic device stops at 30 um a
-# side): top plates (TopMetal1) out, bottom plates (Metal5) y, joined across the 2 um gaps.
+# side): top plates (TopMetal1) out, bottom plates (Metal5) y_gate, joined across the 2 um gaps.
 set cc_x {-67.7 -35.65}
 set cc_y {0.0 32.05}
 set n 0
