@@ -6,8 +6,7 @@
 .include build/netlist/bias_gen.spice
 .include build/netlist/dc_servo.spice
 .include spice/preamp.sp
-* Newton starts from the nominal operating point at the same supply, also for the mismatch
-* samples, which gmin stepping from zero did not solve at the slow corner (design notes)
+* Newton starts from the nominal operating point at the same supply (tools/nodeset.py)
 .include benches/nodeset_preamp.inc
 .param imic=10u
 

@@ -438,8 +438,9 @@ Every deck that solves the preamplifier's operating point starts Newton from nod
 are written by ``tools/nodeset.py`` from the state bench, which solves the operating point at
 10 uA at each sign-off corner from zero with no nodesets, and a deck picks the set by its
 supply. A nodeset is released after the first iterations, so the solution is the deck's own.
-The start-up and restart decks carry none, since they start from vdd = 0 or from their own
-reference.
+The start-up decks carry none, since their transients start from vdd = 0. The restart deck
+carries them since the core is drawn (the design failure on the restart reference below), and
+its transient starts from its own operating point.
 
 The nodesets are there for the type-2 servo. Its integrating node sits behind two
 integrators, and from zero gmin and source stepping found no operating point for 7 to 10 of
@@ -570,7 +571,17 @@ broke it between fvf_sense and current_amp on the schematics. ``y``, ``y_gate``,
 ``out`` are Metal3 buses at fixed heights along the rows; the longest is ``out``, which runs
 about 95 um from Cc's strap past the mirror to Rf's first strip.
 
-Extraction (``signoff extract``, capacitance only, this revision): 363.5 fF of wiring in all.
+Planted faults of the core (``signoff/tia_core.toml``): ``tests/faults/swapped_unit.patch``
+puts one cut of the n3 strap on M2's column in place of M3C's, a swapped unit of the
+common-centroid row, and lvs fails it. ``tests/faults/mirror_units.patch``, the circuit slip
+that wires three M3 units as dummies in the schematic, was judged by the typical function row
+while the rows ran on the schematics; the rows now simulate the extracted layout, which the
+slip does not change, so it is judged by lvs against the drawn core. Both fail in the faults
+check of this revision's CI run.
+
+Extraction (Magic through signoff, capacitance only): 363.5 fF of wiring in all (signoff's
+figure tia_core.wiring_fF in this revision's CI run; the split by net below is read from
+``build/extracted/tia_core.spice`` of ``make pex`` on the same layout).
 The largest are ``y_gate`` 87 fF (73 fF of it to ``vss``, mostly the Cc bottom plates over the
 substrate), ``mic`` 58 fF (44 fF to ``vb_fvf`` inside M1's well), ``vb_fvf`` 49 fF, ``out``
 41 fF (12 fF of it to ``y_gate``), ``pbias`` 37 fF and ``nbias`` 31 fF. The schematics had
@@ -769,6 +780,15 @@ Each entry is a failure seen in simulation, its cause and the fix.
   note on decks). Fix: the decks read the unit drains' nets instead and print each group's
   least Vds (``headroom_*_mv``); the units' vdsat at the same points is kept from the
   schematic runs under saturation margins.
+
+- **Restart reference on the extracted core.** The first sign-off run on the extracted core
+  found no reference operating point for the restart bench at slow, 5 uA, solved from zero
+  ('Too many iterations without convergence'; its 122 ms power-up transient ran regardless).
+  Fix: the restart deck takes the nodesets, and with them the transient's own operating
+  point at reltol 1e-4 solved at all six corner cases (tried by hand on copies of the
+  sign-off decks), so the deck now starts from it, drops ``en`` at 1 ms and runs 60 ms past
+  the rising edge, in 63 ms in place of 122 ms; power-up from 0 stays the start-up benches'
+  part. Restart settles in 0.77 to 1.17 ms (this revision's CI run, extracted core).
 
 Budgets the blocks miss
 -----------------------

@@ -114,9 +114,10 @@ for anything else that signoff checks.
 
 ## Run time
 
-On this machine (8 cores), in this revision's last CI run (commit 297ba63), the sign-off took
-760 s for the rows and 15 s for the planted fault, and the whole `.ci/run` (installs included,
-empty HOME) 784 s, within the 15 minute aim; the run before it (ed1d500) took 815 s. The longest single runs are the start-up benches with their 1 us
-step limit: 60 ms after a 1 ms ramp, 100 ms with a 50 ms ramp, and 122 ms for the restart,
-2 to 5 minutes each, so the 2 minute aim per bench is missed. The CI run prints its own wall
-time as its last line.
+On this machine (8 cores), in this revision's CI run (commit 362879b), preamp's rows took 601 s
+and tia_core's checks 11 s as signoff printed them (drc 5, lvs 1, pex 1, spec 2, faults 2),
+and the whole `.ci/run` (installs included, empty HOME) 625 s, within the 15 minute aim. The
+longest single runs are the start-up benches with their 1 us step limit: 60 ms after a 1 ms
+ramp, 100 ms with a 50 ms ramp, and 63 ms for the restart, which now starts from the operating
+point, 3 to 6 minutes each, so the 2 minute aim per bench is missed. The CI run prints its own
+wall time as its last line.
