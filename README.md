@@ -114,9 +114,10 @@ for anything else that signoff checks.
 
 ## Run time
 
-On this machine (8 cores), in this revision's CI run (commit 362879b), preamp's rows took 601 s
-and tia_core's checks 11 s as signoff printed them (drc 5, lvs 1, pex 1, spec 2, faults 2),
-and the whole `.ci/run` (installs included, empty HOME) 625 s, within the 15 minute aim. The
+On this machine (8 cores), in this revision's CI run (commit 272b74d), preamp's rows took 573 s
+and tia_core's checks 15 s as signoff printed them (drc 6, lvs 1, pex 1, spec 3, faults 4),
+and the whole `.ci/run` (installs included, empty HOME) 595 s, within the 15 minute aim; the
+run before it (362879b, comments only apart) took 625 s. The
 longest single runs are the start-up benches with their 1 us step limit: 60 ms after a 1 ms
 ramp, 100 ms with a 50 ms ramp, and 63 ms for the restart, which now starts from the operating
 point, 3 to 6 minutes each, so the 2 minute aim per bench is missed. The CI run prints its own
