@@ -561,8 +561,9 @@ signoff's figure):
 
 Substrate ties: a p+ rail under and over the NMOS rows and p+ strips at both ends of them,
 so no n+ diffusion is more than 20 um from a tie (LU.b), and p+ strips beside Rf for its
-dummies. Wide metal (the Cc plates, the tie rails) keeps at least 0.6 um from other metal of
-its layer.
+dummies. Wide metal (the Cc plates, the tie rails, the gate straps) is spaced generously
+from other metal of its layer, 0.6 um or more for the Cc plates; signoff's drc with the kit's
+deck finds no M1.e, M1.f or Mn.e violation (this revision's CI run).
 
 Two nets leave the core in two pins each, which the level above joins: ``fb`` meets ``mic``
 (Rf's far end, as before), and ``y_gate`` (the unit gates and Cc) meets ``y`` (Ib and M1's

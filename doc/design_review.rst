@@ -150,10 +150,13 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
      - Load units 8u/8u (W/L 1) with the pbias stack of the same units, vcasn's PTAT drop
        raised to 0.28 to 0.31 V and vcasp's to 0.20 to 0.23 V. At the 1 uA peaks M2 keeps 74 to
        91 mV, M3 68 to 85 mV and the load units 69 to 74 mV; at ff, 1.08 V, 70 C 74, 68 and
-       66 mV. The cascodes are not printed; estimated from their rest margins they keep about
-       45 to 55 mV at the peaks (design notes).
-     - idle and thd benches print margin_m2_mv, margin_m3_mv and margin_load_mv; the
-       crossings in the design notes
+       66 mV (sign-off run on the schematics). The cascodes are not printed; estimated from
+       their rest margins they keep about 45 to 55 mV at the peaks (design notes). On the
+       extracted core the drain levels are the same within the printed figures, and vdsat is
+       not printed (design notes, saturation margins).
+     - on the schematics the idle and thd benches printed margin_m2_mv, margin_m3_mv and
+       margin_load_mv; on the extracted core they print headroom_m2_mv, headroom_m3_mv and
+       headroom_load_mv; the crossings in the design notes
    * - 10
      - The start-up reference fell back to a transient that returned ``out`` = 0 V, and runs
        stopped early at the crossings.
