@@ -7,6 +7,7 @@ BLOCKS := fvf_sense current_amp dc_servo bias_gen
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/tia_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+comma := ,
 
 CORNER ?= typ
 TEMP ?=
@@ -19,7 +20,8 @@ IMIC ?= 10u
 SIM := signoff sim signoff/preamp.toml
 corner_args = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at imic=$(IMIC)
 
-.PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex layout-png model-check datasheet clean
+.PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex layout-png model-check \
+	model-parameters sweep dynamic-range datasheet clean
 
 all: netlists
 
@@ -63,16 +65,16 @@ pex: layout netlists
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png 1400
 
-typ: netlists
+typ: netlists layout
 	$(SIM) function ac idle --corner typ --at imic=$(IMIC) --samples 0 --out build/sim/typ
 
-corners: netlists
+corners: netlists layout
 	$(SIM) function ac noise thd psrr idle stability startup $(corner_args) --samples 0 --out build/sim/corners
 
-noise: netlists
+noise: netlists layout
 	$(SIM) noise $(corner_args) --samples 0 --out build/sim/noise
 
-mc: netlists
+mc: netlists layout
 	$(SIM) ac $(corner_args) --samples $(SAMPLES) --seed $(SEED) --out build/sim/mc
 
 unit:
@@ -85,8 +87,30 @@ signoff: netlists layout
 
 test: unit signoff
 
-model-check datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The real-number model: its bench at one corner, then its records at the three corners, from the
+# parameters that the model bench extracts there. The records are committed, failures too.
+MODEL_CORNERS := typ slow fast
+MODEL_RUNS := build/sim/model
+MODEL_PARAMETERS = $(MODEL_CORNERS:%=$(MODEL_RUNS)/spec/model/%/model_parameters.json)
+
+model-check: netlists layout
+	$(SIM) model --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
+	  --samples 0 --out build/sim/model-check
+
+model-parameters: netlists layout
+	-$(SIM) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 --out $(MODEL_RUNS)
+
+sweep: model-parameters
+	@mkdir -p doc/records
+	$(PYTHON) model/simulate.py sweep $(MODEL_PARAMETERS) --out doc/records/thd_sweep.csv
+
+dynamic-range: model-parameters
+	@mkdir -p doc/records
+	$(PYTHON) model/simulate.py dynamic-range $(MODEL_PARAMETERS) --out doc/records/dynamic_range.csv
+
+# doc/datasheet.md and its plots, from the last sign-off run and the model's records
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/preamp
 
 clean:
 	rm -rf build

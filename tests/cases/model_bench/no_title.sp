@@ -1,0 +1,2 @@
+.include spice/preamp.sp
+.end
