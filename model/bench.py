@@ -271,17 +271,23 @@ def noise_fit(frequency, density, low=100.0, high=10e3):
     """(white density, flicker corner) of density^2 (1 + fc / f), with the band's power kept.
 
     A least-squares fit of the power against 1 and 1/f, weighted for relative error, sets the
-    shape; the white level is then scaled so the integral from low to high is the circuit's.
+    shape. Where the servo's share falls faster than 1/f the fit leaves no white floor, and the
+    floor is then taken as the least power in the band, with the flicker fitted to the rest.
+    The levels are then scaled so the integral from low to high is the circuit's.
     """
     inside = (frequency >= low) & (frequency <= high)
     if np.count_nonzero(inside) < 5:
         raise MeasureError("too few noise points in the band")
     f, power = frequency[inside], np.abs(density[inside]) ** 2
+    if not np.all(power > 0):
+        raise MeasureError("the noise density is not positive in the band")
     basis = np.column_stack([np.ones_like(f), 1 / f]) / power[:, None]
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
-    if white <= 0:
-        raise MeasureError("the noise does not flatten within the band")
-    corner = max(float(flicker / white), 0.0)
+    if white <= 0 or flicker < 0:
+        white = float(np.min(power))
+        rest = power - white
+        flicker = max(float(np.sum(rest * f / power ** 2) / np.sum(1 / power ** 2)), 0.0)
+    corner = float(flicker / white)
     total = measure.integrated_rms(frequency, density, low, high) ** 2
     shape = (high - low) + corner * math.log(high / low)
     return math.sqrt(total / shape), corner

@@ -211,6 +211,16 @@ def test_noise_fit_keeps_the_band_power():
             == pytest.approx(bench.measure.integrated_rms(frequency, density, 100, 10e3), rel=1e-3))
 
 
+def test_noise_fit_steeper_than_flicker():
+    frequency = np.geomspace(100, 10e3, 101)
+    density = 1e-12 * np.sqrt(1 + (3000 / frequency) ** 2)
+    white, corner = bench.noise_fit(frequency, density)
+    assert white > 0 and corner > 0
+    fitted = white * np.sqrt(1 + corner / frequency)
+    assert (bench.measure.integrated_rms(frequency, fitted, 100, 10e3)
+            == pytest.approx(bench.measure.integrated_rms(frequency, density, 100, 10e3), rel=1e-3))
+
+
 def test_noise_fit_needs_the_band():
     frequency = np.geomspace(10e3, 100e3, 11)
     with pytest.raises(MeasureError):
