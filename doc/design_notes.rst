@@ -589,6 +589,124 @@ substrate), ``mic`` 58 fF (44 fF to ``vb_fvf`` inside M1's well), ``vb_fvf`` 49 
 carried estimated wire loads of 8 to 25 fF on each of these nets; they are removed now that
 every row runs on the extracted core.
 
+Real-number model
+-----------------
+
+``model/preamp_model.sv`` is the preamplifier as a system designer sees it: the microphone's
+signal current in, the supply ripple in, ``out`` out. It is written as its equations, with
+
+.. math::
+
+   R_{m0} = R_f \frac{\alpha}{1 + \alpha}, \qquad
+   \omega_c = \frac{R_{m0} G_s g_p}{C_I}, \qquad
+   \omega_z = \frac{g_i}{C_{INT}}, \qquad
+   \omega_l = \frac{g_l}{C_{INT}}
+
+   R_m(s) = R_{m0} \, \frac{s (s + \omega_l)}{s^2 + (\omega_c + \omega_l) s + \omega_c (\omega_l + \omega_z)}
+   \, \frac{\omega_n^2}{s^2 + 2 \zeta \omega_n s + \omega_n^2}
+
+The first fraction is the type-2 servo's 1 / (1 + L) with L = (w_c / s)(1 + w_z / (s + w_l)),
+the second the core's complex pole pair. The input-referred noise (density^2 (1 + f_c / f),
+white from a seeded Gaussian source and flicker from a bank of first-order sections) is added
+to the input, and out = level + v + k2 v^2 + k3 v^3 + supply gain times ripple, held between
+the output floor and ceiling. Both second-order sections are bilinear transforms at the
+model's step, so any step is stable. ``model/simulate.py`` runs it in Icarus and measures it
+with the Fourier code of ``benches/measure.py``.
+
+The model bench (``model/bench.py``, signoff's command bench ``model``) takes every parameter
+from block runs at the corner it runs at, through the corner's header and the configured
+netlist (extracted core, servo and bias generator as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - run
+   * - Rf, alpha
+     - ``benches/model_core_dc.sp``: the core with every pin held at the operating point; Rf
+       as the DC drop over its current, alpha as the ratio of M3's and M2's small-signal
+       currents for a step on the mirror gates
+   * - G_s, g_p, g_i, g_l
+     - ``benches/model_servo.sp``: the servo's sense input reaches ``out`` through 1 GH and is
+       driven through 1 F, so the servo is closed at DC and open in its band; the servo gate
+       and its current into ``mic`` against sense, fitted from 8 to 100 Hz
+   * - C_I, C_INT
+     - ``benches/model_capacitors.sp``: copies of the netlist's CI and CINT lines at the corner
+   * - f_n, zeta
+     - the same servo deck, the core's response to a current at ``mic`` with the servo held,
+       normalised at 1 kHz and fitted up to twice its -3 dB frequency
+   * - floor, ceiling
+     - the same deck, a slow ramp to +12 uA and one to -12 uA from the operating point; the
+       level where ``out`` leaves the straight line by 10 % of its swing
+   * - k2, k3
+     - the sign-off thd deck (whole circuit, 1 uA peak at 1 kHz), from the second and third
+       harmonics
+   * - noise density, corner
+     - the sign-off noise deck, fitted in shape and scaled to keep the circuit's power from
+       100 Hz to 10 kHz
+   * - supply gain
+     - the sign-off psrr deck, ``out`` per volt of ``vdd`` at 1 kHz
+
+It then runs the model with a 1 kHz tone and compares the model's transimpedance with the
+whole circuit's from the sign-off ac deck, run by the bench itself at the same corner. No
+parameter is taken from that ac run. The bench also prints the circuit's band edges from the
+same run beside the model's, which no row judges.
+
+.. list-table:: Model against the transistors at 10 uA (``make sweep``'s model bench runs,
+   ``signoff sim signoff/preamp.toml model --corner typ,slow,fast``, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - transimpedance, model and circuit (dBOhm)
+     - error (dB)
+     - low corner, model and circuit (Hz)
+     - high corner, model and circuit (kHz)
+     - THD at 1 uA, model (%)
+   * - typ
+     - 100.03, 99.97
+     - 0.063
+     - 69.7, 69.3
+     - 152, 155
+     - 0.24
+   * - slow
+     - 100.82, 100.76
+     - 0.060
+     - 59.0, 58.6
+     - 133, 129
+     - 0.23
+   * - fast
+     - 99.06, 99.10
+     - 0.038
+     - 88.7, 89.3
+     - 175, 183
+     - 0.28
+
+The error of about 0.06 dB is the core's finite loop gain, which R_m0 = Rf alpha / (1 + alpha)
+leaves out. The extracted parameters at typical are Rf 124.9 kOhm, alpha 3.998, G_s 57.6 uS,
+g_p 43.5 nS, C_I 486 pF, f_z 13.5 Hz, f_l 1.1 Hz, f_n 122 kHz with a damping of 0.52, a white
+density of 1.24 pA per root hertz with its corner at 7.4 kHz, k2 0.024 per V, k3 0.85 per V^2,
+an output window of 0.144 to 0.885 V and a supply gain of 0.0064.
+
+Records on the model (``make sweep`` and ``make dynamic-range``, committed in
+``doc/records/``): THD at 1 kHz reaches 1 % at 2.2 uA peak at typical, 2.2 uA at slow and
+2.0 uA at fast, and the dynamic range (output rms at 1 % THD over the output noise from 100 Hz
+to 10 kHz) is 76.2, 77.5 and 72.6 dB. Above about 3 uA the output window clips and THD climbs
+to 30 to 60 % at 10 uA. The distortion coefficients are fitted at the 1 uA peak alone, so the
+sweep between 1 uA and the clipping level is an extrapolation: most of the third harmonic
+comes from the servo's OTA, whose input sees the whole output swing.
+The sign-off thd deck run once by hand at typical and 10 uA with a 2.154 uA peak (extracted
+core) gives 0.29 % (third harmonic 0.26 %, second 0.10 %), where the model gives 0.98 %: the
+OTA saturates, so its share of the third harmonic stops growing as the square of the signal.
+The model's THD above 1 uA and its full scale of about 2 uA are therefore pessimistic, and the
+circuit's 1 % point lies nearer the clipping level. This is kept as a limit of the model rather
+than fitted away, since the coefficients are defined at the specification's 1 uA peak.
+
+The planted circuit fault of the model (``tests/faults/servo_tail_units.patch``) draws the
+proportional OTA's tail as four itail units, as the follower bias beside it is, in place of
+one. The servo's crossover rises about four times, and the model's low corner with it (285 and
+339 Hz at typical and fast, with the circuit's ac low corner at 248 Hz at typical, a
+``signoff sim`` of the patched copy); the row ``model_low_corner`` fails it.
+
 Departures from the plan
 ------------------------
 
@@ -790,6 +908,29 @@ Each entry is a failure seen in simulation, its cause and the fix.
   sign-off decks), so the deck now starts from it, drops ``en`` at 1 ms and runs 60 ms past
   the rising edge, in 63 ms in place of 122 ms; power-up from 0 stays the start-up benches'
   part. Restart settles in 0.77 to 1.17 ms (this revision's CI run, extracted core).
+
+- **Held core without a DC solution.** The first model bench swept the mirror gates and fb
+  of the held core with ``.dc``, and the second point never converged; with the sweeps in one
+  deck the first point of the second sweep failed as well (the model_core_dc deck run by
+  hand at typical, extracted core). Cause: the sources that hold the pins carry differences of
+  uA device currents, which Newton could not settle to the default abstol of 1 pA. Fix: one
+  operating point at an abstol of 0.1 nA, Rf from its DC current, and alpha from an ac step on
+  the gates at 1 mHz.
+- **Servo fit biased by the integrator's leak.** Fitted as (g_p / s C_I)(1 + w_z / s), the
+  model's low corner at fast was 106 Hz against the circuit's 89 Hz (the model bench at fast).
+  Cause: the integrator's own output conductance puts a pole at 3.5 Hz at fast (1.1 Hz at
+  typical), which lifts the real part of the servo's response well into its band. Fix: the leak
+  is a model parameter (g_l, so w_l = g_l / C_INT), fitted with the others; the low corners now
+  agree within 1.5 %.
+- **Distortion of the core alone.** With the servo held, the core's harmonics gave
+  k2 = -0.003 per V and k3 = -0.016 per V^2, a THD of about 0.02 % at 1 uA against 0.20 to
+  0.30 % in the thd bench. Cause: most of the distortion at 1 kHz comes from the servo's
+  subthreshold OTA, whose input sees the whole output swing. Fix: k2 and k3 from the sign-off
+  thd deck on the whole circuit, with their magnitudes kept whole.
+- **Noise fit without a white floor.** With the planted servo fault the input noise falls
+  faster than 1/f, and the fit of the power against 1 and 1/f left a negative white level, so
+  the model bench stopped at typical and fast. Fix: where that happens the white level is the
+  least power in the band and the flicker is fitted to the rest.
 
 Budgets the blocks miss
 -----------------------

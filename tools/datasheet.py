@@ -668,7 +668,10 @@ def document(inputs):
     out.append("### THD sweep")
     out.append("")
     out.append(f"The THD sweep runs on the model. Its record is `{shown(inputs['thd_path'])}`, whose first line "
-               f"reads `# {thd_source}`.")
+               f"reads `# {thd_source}`. The model's second and third order coefficients are taken at the "
+               "1 uA peak, so between 1 uA and the clipping of the output window the sweep extrapolates them. "
+               "Most of the third harmonic comes from the servo's OTA, which saturates, so the sweep is "
+               "pessimistic there (design notes, Real-number model).")
     out.append("")
     out.append(table(["corner", "input peak (uA)", "THD (%)", "transimpedance (dBohm)", "status"],
                      [(one["corner"], show(one["peak_ua"]), show(one["thd_pct"]), show(one["transimpedance_db"]),

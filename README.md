@@ -33,52 +33,81 @@ the bias generator and the DC servo are transistor schematics. Signoff's own tab
 row of preamp "on the schematic", because those two blocks are not drawn. The corners are the
 specification's (typ: tt, 1.2 V, 27 C; slow: ss, wcs resistors and capacitors, 1.08 V, 0 C;
 fast: ff, bcs, 1.32 V, 70 C), at 5 and 15 uA of microphone current; the range is the least and
-greatest value over those runs.
+greatest value over those runs. The model rows run at 10 uA.
 
-| row | limit | extracted core, range | status |
-|---|---|---|---|
-| transimpedance at 1 kHz, transient from the capsule, typical | 97 to 103 dBOhm | 100.0 | met |
-| the same at every corner | 97 to 103 dBOhm | 99.1 to 100.8 | met |
-| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | 99.1 to 100.8 | met |
-| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | 99.1 to 100.8 | met |
-| the drawn core alone (tia_core's core_ac bench) | 97 to 103 dBOhm | 99.1 to 100.8 | met |
-| low corner | at most 150 Hz | 54 to 93 | met |
-| high corner into 5 pF | at least 12 kHz | 105 to 211 kHz | met |
-| input noise, 100 Hz to 10 kHz | at most 300 pA rms | 200 to 381 (typical 236 and 280) | missed at fast, open |
-| THD, 1 uA peak at 1 kHz | at most 1 % | 0.20 to 0.30 | met |
-| THD at ff, 1.08 V, 70 C, 15 uA | at most 1 % | 0.30 | met |
-| supply rejection, 100 Hz to 10 kHz | at least 36 dB | 37.9 to 49.1 | met (stretch 50 dB missed) |
-| power at idle, typical | at most 12 uW | 4.77 to 4.78 | met |
-| mic node | at least 0.6 V | 0.64 to 0.66 | met |
-| output offset from vref | within 5 mV | -3.7 to 0.1 | met |
-| output offset under mismatch, 15 uA | within 20 mV | -6.6 to 5.6 | met |
-| transimpedance loop margin (`fb`) | at least 55 deg | 72.8 to 86.3 | met |
-| loop margin at `y` | at least 55 deg | 58.2 to 74.0 | met |
-| servo loop margin | at least 60 deg | 78.6 to 84.8 | met |
-| settling after a 1 ms supply ramp | at most 20 ms | 3.8 to 5.2 | met |
-| settling after a 50 ms supply ramp, from its end | at most 20 ms | -9.7 to 8.3 | met |
-| settling after `en` low for 2 ms | at most 20 ms | 0.77 to 1.17 | met |
-| model against transistors | at most 0.5 dB | no model yet | open |
+| row | limit | view | range | status |
+|---|---|---|---|---|
+| transimpedance at 1 kHz, transient from the capsule, typical | 97 to 103 dBOhm | extracted core | 100.0 | met |
+| the same at every corner | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
+| small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
+| transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
+| the drawn core alone (tia_core's core_ac bench) | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
+| low corner | at most 150 Hz | extracted core | 54 to 93 | met |
+| high corner into 5 pF | at least 12 kHz | extracted core | 105 to 211 kHz | met |
+| input noise, 100 Hz to 10 kHz | at most 300 pA rms | extracted core | 200 to 381 (typical 236 and 280) | missed at fast, open |
+| THD, 1 uA peak at 1 kHz | at most 1 % | extracted core | 0.20 to 0.30 | met |
+| THD at ff, 1.08 V, 70 C, 15 uA | at most 1 % | extracted core | 0.30 | met |
+| supply rejection, 100 Hz to 10 kHz | at least 36 dB | extracted core | 37.9 to 49.1 | met (stretch 50 dB missed) |
+| power at idle, typical | at most 12 uW | extracted core | 4.77 to 4.78 | met |
+| mic node | at least 0.6 V | extracted core | 0.64 to 0.66 | met |
+| output offset from vref | within 5 mV | extracted core | -3.7 to 0.1 | met |
+| output offset under mismatch, 15 uA | within 20 mV | extracted core | -6.6 to 5.6 | met |
+| transimpedance loop margin (`fb`) | at least 55 deg | extracted core | 72.8 to 86.3 | met |
+| loop margin at `y` | at least 55 deg | extracted core | 58.2 to 74.0 | met |
+| servo loop margin | at least 60 deg | extracted core | 78.6 to 84.8 | met |
+| settling after a 1 ms supply ramp | at most 20 ms | extracted core | 3.8 to 5.2 | met |
+| settling after a 50 ms supply ramp, from its end | at most 20 ms | extracted core | -9.7 to 8.3 | met |
+| settling after `en` low for 2 ms | at most 20 ms | extracted core | 0.77 to 1.17 | met |
+| model against transistors, transimpedance at 1 kHz | at most 0.5 dB | model and extracted core | 0.038 to 0.063 | met |
+| the model's transimpedance at 1 kHz | 97 to 103 dBOhm | model | 99.06 to 100.82 | met |
+| the model's low corner | at most 150 Hz | model | 59 to 89 | met |
+| the model's high corner | at least 12 kHz | model | 133 to 175 kHz | met |
 
 The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff's figures
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
 an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
 benches print the least drain voltage of M2, M3 and the load units: at the 1 uA peaks at least
 265 mV for M2 and M3 and 199 mV for the load. The crossing ss, 1.32 V, 0 C, run once outside
-CI on the schematics, finds no DC operating point at 5 uA and is listed. The open rows, with
-their reasons, are in `signoff/pending`. The design, the layout, the noise shares, the
-crossings and the reasons for the sizes are in `doc/design_notes.rst`, the reviews of the plan
-in `doc/design_review.rst`.
+CI on the schematics, finds no DC operating point at 5 uA and is listed. The design, the
+layout, the noise shares, the model, the crossings and the reasons for the sizes are in
+`doc/design_notes.rst`, the reviews of the plan in `doc/design_review.rst`, and the port from
+the 0.35 um original in `doc/porting.rst`. `doc/datasheet.md` is the datasheet, written by
+`make datasheet`.
+
+### The real-number model
+
+`model/preamp_model.sv` is a real-number SystemVerilog model of the whole preamplifier, with
+the microphone's signal current and the supply ripple as inputs and `out` as its output. It
+holds the transimpedance Rf alpha / (1 + alpha), the type-2 servo's high pass, the core's pole
+pair, the input-referred noise density with its flicker corner, second and third order
+distortion, the output window and a supply gain. The model bench (`model/bench.py`) takes every
+parameter from block runs at the corner it runs at and compares the model's transimpedance at
+1 kHz with the whole circuit's from an ac run of its own. On the model (`make sweep` and
+`make dynamic-range`, records in `doc/records/`), THD reaches 1 % at about 2.0 to 2.2 uA peak
+and the dynamic range is 72.6 to 77.5 dB. The distortion coefficients are fitted at the 1 uA
+peak, and a run of the circuit at 2.15 uA gives 0.29 % where the model gives 0.98 %, so these
+two records are pessimistic (design notes, Real-number model).
+
+### Open items
+
+`signoff/pending` holds what is not met. It has two entries: the input noise at the fast corner
+(200 to 381 pA against 300, with four recorded attempts) and the crossing ss, 1.32 V, 0 C,
+which was last run on the schematics. The model's distortion above the 1 uA peak is not a row
+of the specification and is kept as a limit of the model in the design notes.
 
 ## Use
 
 ```
-make typ      # function, ac and idle at typical, driven by the microphone model
-make layout   # the core's layout from layout/tia_core.tcl (build/layout/tia_core.gds)
-make drc      # signoff's drc of the core: the kit's KLayout deck
-make lvs      # signoff's lvs of the core: Magic's extraction against its schematic, by Netgen
-make pex      # the extracted netlist that the rows simulate (build/extracted/tia_core.spice)
-make test     # the project's own tests, then signoff run on every configuration in signoff/
+make typ            # function, ac and idle at typical, driven by the microphone model
+make layout         # the core's layout from layout/tia_core.tcl (build/layout/tia_core.gds)
+make drc            # signoff's drc of the core: the kit's KLayout deck
+make lvs            # signoff's lvs of the core: Magic's extraction against its schematic, by Netgen
+make pex            # the extracted netlist that the rows simulate (build/extracted/tia_core.spice)
+make model-check    # the model bench at one corner (CORNER=typ): parameters, model, comparison
+make sweep          # THD against input peak on the model at the three corners (doc/records/)
+make dynamic-range  # noise to the 1 % THD input on the model at the three corners (doc/records/)
+make datasheet      # doc/datasheet.md and its plots from the last sign-off run and the records
+make test           # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
 `make layout-png` redraws `doc/tia_core_layout.png` from the layout with KLayout's Python
@@ -87,12 +116,14 @@ module (`$PYTHON_EXE`).
 `make corners CORNER=slow TEMP=0 VDD=1.08` runs every bench at one corner, `make noise
 CORNER=fast` the noise bench with its per-block shares, and `make mc SEED=7` a short mismatch
 run of the ac bench (`SAMPLES=5`). `IMIC=15u` sets the microphone current of any of them. Each
-runs `signoff sim`, so the corners come only from the locked limits, and leaves its decks and
-logs under build/sim.
+runs `signoff sim`, builds the netlists and the layout that it simulates, and leaves its decks
+and logs under build/sim. `make sweep` and `make dynamic-range` run the model bench at the three
+corners first and then the model in Icarus; a corner that fails is written into the record as
+failed.
 
 The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45,
-xschem, Magic, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under
-`$PDK_ROOT`. `make test` ends with its verdict, and only a
+xschem, Magic, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), matplotlib and the IHP
+SG13G2 kit under `$PDK_ROOT`. `make test` ends with its verdict, and only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on
 the list of open items in `signoff/pending`, which CI prints. The kit's latch-up rule LU.b and
 its wide-metal spacing rules M1.e, M1.f and Mn.e are checked by signoff's drc, which runs the
@@ -106,11 +137,12 @@ for anything else that signoff checks.
 | xschem/ | the four leaf blocks: fvf_sense, current_amp, dc_servo, bias_gen; dc_servo.sch and bias_gen.sch are written by dc_servo_sch.py and bias_gen_sch.py from their device tables |
 | spice/ | tia_core.sp (the drawn core's schematic, joining fvf_sense and current_amp) and preamp.sp (the top level) |
 | layout/ | tia_core.tcl, the Magic script that draws the core with the kit's devices |
-| benches/ | the microphone model, one ngspice deck per bench, measure.py for the figures, nodeset_preamp.inc and nodeset_blocks.inc (written by tools/nodeset.py) |
-| signoff/ | preamp.toml (the whole preamplifier), tia_core.toml (the drawn core), the locked limits and the list of open items |
-| tests/ | tests of measure.py and the planted faults |
-| tools/ | nodeset.py, which writes the decks' nodesets from the state bench's operating point at each corner (`python3 tools/nodeset.py` after a change of any block or of the layout); extblock.py, which adds EXTBlock over the rppd strips of Magic's GDS; layout_png.py, which draws doc/tia_core_layout.png |
-| doc/ | design notes, the design review and tia_core_layout.png (generated by `make layout-png`) |
+| benches/ | the microphone model, one ngspice deck per bench, the model bench's block decks (model_*.sp), measure.py for the figures, nodeset_preamp.inc and nodeset_blocks.inc (written by tools/nodeset.py) |
+| model/ | preamp_model.sv and its testbench, simulate.py (runs the model in Icarus and measures it), bench.py (the model bench: parameters from block runs, then the comparison) |
+| signoff/ | preamp.toml (the whole preamplifier and the model), tia_core.toml (the drawn core), the locked limits and the list of open items |
+| tests/ | tests of measure.py, of the model and its bench, of the datasheet generator, their cases, and the planted faults |
+| tools/ | nodeset.py, which writes the decks' nodesets from the state bench's operating point at each corner (`python3 tools/nodeset.py` after a change of any block or of the layout); extblock.py, which adds EXTBlock over the rppd strips of Magic's GDS; layout_png.py, which draws doc/tia_core_layout.png; datasheet.py, which writes doc/datasheet.md and its plots |
+| doc/ | design notes, the design review, the porting note, the datasheet and its plots (generated by `make datasheet`), the model's records (generated by `make sweep` and `make dynamic-range`) and tia_core_layout.png (generated by `make layout-png`) |
 
 ## Run time
 
