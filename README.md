@@ -146,11 +146,12 @@ for anything else that signoff checks.
 
 ## Run time
 
-On this machine (8 cores), in this revision's CI run (commit 272b74d), preamp's rows took 573 s
-and tia_core's checks 15 s as signoff printed them (drc 6, lvs 1, pex 1, spec 3, faults 4),
-and the whole `.ci/run` (installs included, empty HOME) 595 s, within the 15 minute aim; the
-run before it (362879b, comments only apart) took 625 s. The
-longest single runs are the start-up benches with their 1 us step limit: 60 ms after a 1 ms
-ramp, 100 ms with a 50 ms ramp, and 63 ms for the restart, which now starts from the operating
-point, 3 to 6 minutes each, so the 2 minute aim per bench is missed. The CI run prints its own
-wall time as its last line.
+On this machine (8 cores), in this revision's CI run (commit 87c4f78), preamp's rows took 640 s and its planted fault 71 s as
+signoff printed them, tia_core's checks 23 s (drc 9, lvs 3, pex 3, spec 5, faults 3), the unit
+tests 38 s, and the whole `.ci/run` (installs included, empty HOME) 773 s, within the 15 minute
+aim. The model bench takes about 75 s a corner: its block decks, the sign-off noise, thd, psrr
+and ac decks, and about 5 s of Icarus. The longest single runs are the start-up benches with
+their 1 us step limit: 60 ms after a 1 ms ramp, 100 ms with a 50 ms ramp, and 63 ms for the
+restart, which starts from the operating point, 3 to 6 minutes each, so the 2 minute aim per
+bench is missed. The CI run prints its own wall time as its last line. The committed
+`doc/datasheet.md` was written by `make datasheet` from that run's sign-off folder.

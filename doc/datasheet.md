@@ -26,7 +26,7 @@ Every row holds at every corner unless it names fewer, with the microphone biase
 
 ## Results
 
-The figures come from the sign-off run `build/signoff/preamp`, whose verdict was SIGNOFF FAIL. The tia_core cell is simulated as extracted from its layout (capacitance only), and dc_servo and bias_gen as transistor schematics. Signoff's netlist column and status still say schematic, because those blocks are not drawn. The least and greatest values are taken over every run of the row.
+The figures come from the sign-off run `build/signoff/preamp`, whose verdict was SIGNOFF OPEN. The tia_core cell is simulated as extracted from its layout (capacitance only), and dc_servo and bias_gen as transistor schematics. Signoff's netlist column and status still say schematic, because those blocks are not drawn. The least and greatest values are taken over every run of the row.
 
 | row | limit | least | greatest | worst at | status | view | runs |
 |---|---|---|---|---|---|---|---|
