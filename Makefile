@@ -108,8 +108,15 @@ dynamic-range: model-parameters
 	@mkdir -p doc/records
 	$(PYTHON) model/simulate.py dynamic-range $(MODEL_PARAMETERS) --out doc/records/dynamic_range.csv
 
-# doc/datasheet.md and its plots, from the last sign-off run and the model's records
-datasheet:
+# doc/datasheet.md and its plots, from the last sign-off run and the model's records; a clone
+# with no sign-off run makes one first (a SIGNOFF OPEN or FAIL run still leaves its figures)
+SIGNOFF_VALUES := build/signoff/preamp/spec/values.csv
+
+$(SIGNOFF_VALUES): | netlists layout
+	-signoff run signoff/preamp.toml
+	@test -s $@ || { echo "no sign-off figures in $@"; exit 1; }
+
+datasheet: $(SIGNOFF_VALUES)
 	$(PYTHON) tools/datasheet.py build/signoff/preamp
 
 clean:

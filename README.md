@@ -106,7 +106,7 @@ make pex            # the extracted netlist that the rows simulate (build/extrac
 make model-check    # the model bench at one corner (CORNER=typ): parameters, model, comparison
 make sweep          # THD against input peak on the model at the three corners (doc/records/)
 make dynamic-range  # noise to the 1 % THD input on the model at the three corners (doc/records/)
-make datasheet      # doc/datasheet.md and its plots from the last sign-off run and the records
+make datasheet      # doc/datasheet.md and its plots from the last sign-off run (one first if none)
 make test           # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
