@@ -21,7 +21,7 @@ SIM := signoff sim signoff/preamp.toml
 corner_args = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at imic=$(IMIC)
 
 .PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex layout-png model-check \
-	model-parameters sweep dynamic-range datasheet clean
+	crossings model-parameters sweep dynamic-range datasheet clean
 
 all: netlists
 
@@ -76,6 +76,10 @@ noise: netlists layout
 
 mc: netlists layout
 	$(SIM) ac $(corner_args) --samples $(SAMPLES) --seed $(SEED) --out build/sim/mc
+
+# idle, ac, stability and thd at the four crossings and both currents, each from its own nodesets
+crossings: netlists layout
+	$(PYTHON) tools/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -436,8 +436,53 @@ Every deck that solves the preamplifier's operating point starts Newton from nod
 ``benches/nodeset_preamp.inc`` for the decks built on ``preamp`` and
 ``benches/nodeset_blocks.inc`` for the stability bench, which wires the blocks itself. Both
 are written by ``tools/nodeset.py`` from the state bench, which solves the operating point at
-10 uA at each sign-off corner from zero with no nodesets, and a deck picks the set by its
-supply. A nodeset is released after the first iterations, so the solution is the deck's own.
+10 uA from zero with no nodesets at each sign-off corner and at each of the four crossings
+below. A deck picks the set by its ``crossing`` parameter. At its default of 0 the supply
+picks one of the three sign-off corners, and 1 to 4 pick a crossing's own set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``crossing``
+     - transistors
+     - supply (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - 0
+     - the sign-off corner of the supply
+     - 1.08, 1.2 or 1.32
+     -
+     -
+   * - 1
+     - ff
+     - 1.08
+     - 70
+     - bcs
+   * - 2
+     - ss
+     - 1.32
+     - 0
+     - wcs
+   * - 3
+     - tt
+     - 1.2
+     - 27
+     - wcs
+   * - 4
+     - tt
+     - 1.2
+     - 27
+     - bcs
+
+A deck's ``.if`` sees the supply and the row's parameters but not the process or the
+temperature, so a run at a crossing must name it. Without ``crossing`` it starts from the
+state of the sign-off corner with the same supply. The row thd_fast_low_supply sets
+``crossing = 1``. The include holds the default and a copy of the parameter,
+``nodeset_crossing``, which the ``.if`` lines read, because signoff counts a row's parameter as
+used only where it stands in braces and ``.if`` takes none. ``tests/test_nodeset.py`` runs both
+include files in ngspice with the parameters appended after the deck, as signoff appends
+them, and checks that each case keeps exactly its own set. A nodeset is released after the
+first iterations, so the solution is the deck's own.
 The start-up decks carry none, since their transients start from vdd = 0. The restart deck
 carries them since the core is drawn (the design failure on the restart reference below), and
 its transient starts from its own operating point.
@@ -455,62 +500,68 @@ nominal operating point at 10 uA at the same supply solved, in the revision befo
 saturation-margin changes below, all 20 slow samples at 15 uA, six at 5 uA, four each at
 typical and fast, the nominal corners at both currents and both supply crossings (44 of 44
 operating points of the idle deck, run by hand). With this revision's circuit the sign-off
-run solves every corner and all 60 samples of each mismatch row; ss, 1.32 V, 0 C solves at
-15 uA only (crossings below). A run started from the nodesets takes a few Newton steps, so
+run solves every corner and all 60 samples of each mismatch row, and every crossing solves
+from its own set (crossings below). A run started from the nodesets takes a few Newton steps, so
 those runs are also shorter.
 
 Crossings and mismatch
 ----------------------
 
-Each block's shortest benches (idle, ac, stability, thd) were run once at the crossings that
-the three corners miss, outside CI: ``signoff sim signoff/preamp.toml idle ac stability thd
---corner fast --at vdd=1.08`` and ``--corner slow --at vdd=1.32``, both at 5 and 15 uA, and
-typical transistors with wcs and with bcs passives from a scratch configuration with those two
-corners (not committed). Schematic.
+``make crossings`` (``tools/crossings.py``) runs each block's shortest benches (idle, ac,
+stability and thd) at the four crossings that the three corners miss, at 5 and 15 uA, each
+from its own nodesets. The two crossings of passives against transistors need corners of their
+own, so ``tools/nodeset.py`` writes all four into a scratch configuration,
+``build/crossings.toml``, which includes ``signoff/preamp.toml`` and is not committed. Each case
+is one ``signoff sim`` of that configuration with ``vdd``, ``crossing`` and ``imic`` given on
+the command line, and a run that gives no figures is printed as failed and fails the target.
+The figures below come from that target on this revision, on the extracted core (bias
+generator and servo as schematics). Every one of the 32 runs solved.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
-     - transimpedance (dBohm)
+     - transimpedance (dBOhm)
      - low, high corner
      - THD (%)
      - offset (mV)
-     - least margins at y, fb, servo (deg)
+     - least margins at fb, y, servo (deg)
+     - servo crossover (Hz)
    * - ff, 1.08 V, 70 C
-     - 99.0
-     - 75 to 86 Hz, 155 to 212 kHz
-     - 0.22 to 0.30
-     - -2.1 to -1.0
-     - 58.1, 72.8, 76.0
-   * - tt, wcs passives
-     - 100.7
-     - 52 to 57 Hz, 99 to 152 kHz
-     - 0.19 to 0.22
-     - -1.9 to -0.9
-     - 65.1, 78.7, 78.3
-   * - tt, bcs passives
-     - 99.0
-     - 77 to 88 Hz, 172 to 227 kHz
-     - 0.24 to 0.31
-     - -1.4 to -0.9
-     - 58.6, 73.2, 80.0
+     - 99.1
+     - 75 to 87 Hz, 153 to 210 kHz
+     - 0.23 to 0.30
+     - -2.1 to -1.2
+     - 72.8, 58.2, 76.1
+     - 94 to 114
    * - ss, 1.32 V, 0 C
-     - 100.7 at 15 uA
-     - 62 Hz, 107 kHz at 15 uA
-     - 0.24 at 15 uA
-     - -0.1 at 15 uA
-     - no DC operating point
+     - 100.8
+     - 56 to 62 Hz, 106 to 158 kHz
+     - 0.20 to 0.24
+     - -1.1 to -0.4
+     - 78.5, 65.0, 82.0
+     - 62 to 72
+   * - tt, wcs passives
+     - 100.8
+     - 53 to 58 Hz, 98 to 151 kHz
+     - 0.19 to 0.23
+     - -1.8 to -0.9
+     - 78.7, 65.1, 78.4
+     - 62 to 72
+   * - tt, bcs passives
+     - 99.1
+     - 78 to 88 Hz, 170 to 225 kHz
+     - 0.24 to 0.31
+     - -1.5 to -0.9
+     - 73.2, 58.6, 80.1
+     - 90 to 107
 
-The ff, 1.08 V case is kept as the row thd_fast_low_supply; its saturation margins at the peaks
-are 74 mV (M2), 68 mV (M3) and 66 mV (load). At ss, 1.32 V, 0 C the 15 uA runs of idle, ac and
-thd solve from the nodesets, which the deck takes from the fast corner (the same supply); the
-5 uA runs and both stability runs find no DC operating point. Taken by hand on the idle deck,
-that crossing is numerically marginal: with the slow corner's nodesets the 5 uA case solves
-and the 15 uA case does not, and the finer gmin stepping ``gminsteps=1000 gminfactor=1.3``
-solved both once but not again after the nodesets were retaken with it. In the previous
-revision the stability bench at 15 uA solved there with that crossing's own state as
-nodesets (85.8, 73.2 and 82.0 degrees). The case stays listed.
+The ff, 1.08 V case is kept as the row thd_fast_low_supply. Its saturation margins at the
+peaks were 74 mV (M2), 68 mV (M3) and 66 mV (load) on the schematics, and on the extracted core
+the least drain voltages there are 303 mV (M2), 297 mV (M3) and 225 mV (load) in the same run.
+ss, 1.32 V, 0 C found no DC operating point at 5 uA and in the stability bench while its decks
+took the fast corner's nodesets (design failures below). From its own state every run there
+solves.
 
 Mismatch (this revision's sign-off run, 20 samples at each corner, schematic): every sample
 now solves at DC. The small-signal transimpedance spans 99.03 to 100.73 dBOhm over the 60 ac
@@ -863,7 +914,17 @@ Each entry is a failure seen in simulation, its cause and the fix.
   the loop itself has one smooth solution (the entry on operating points above). Fix: every
   deck built on ``preamp`` starts from nodesets of the nominal operating point at the same
   supply (``tools/nodeset.py``, state bench); all 60 samples of each mismatch row now solve.
-  ss, 1.32 V, 0 C still fails at 5 uA and in the stability bench, and is listed.
+  ss, 1.32 V, 0 C still failed at 5 uA and in the stability bench (next entry).
+- **A crossing started from another corner's state.** At ss, 1.32 V, 0 C the 5 uA runs and
+  both stability runs found no DC operating point on the schematics, and with the slow
+  corner's nodesets the 5 uA case solved and the 15 uA case did not (the idle deck run by
+  hand). On the extracted core the stability bench still finds none there at either current
+  from the fast corner's nodesets (``signoff sim`` of idle and stability at slow with
+  ``--at vdd=1.32``). Cause: the decks picked their nodesets by the supply alone, so
+  that crossing started from the ff, 70 C state and ff, 1.08 V, 70 C from the ss, 0 C state.
+  Fix: the state bench also solves the four crossings, and a deck's ``crossing`` parameter
+  picks each one's own set (operating points above). Every run of ``make crossings`` now
+  solves.
 - **Load units in triode, M2 and M3 at the edge.** The load units had Vsd 0.17 to 0.20 V
   against a vdsat of 0.26 to 0.32 V (2u/20u, W/L 0.1), so ``vcasp`` and not pbias set their
   current, and M2 and M3 kept -41 to +14 mV at the 1 uA peaks (previous revision's sign-off

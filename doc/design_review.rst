@@ -165,8 +165,8 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
        operating point that does not converge at DC ends the run. The start-up figures fail
        when the run is shorter than 60 ms or ends less than 20 ms after ``acquire`` or the
        filter bypass has fallen. The other decks start Newton from nodesets of the nominal
-       operating point at the same supply, so that every mismatch sample solves at DC;
-       ss, 1.32 V, 0 C still does not at 5 uA and is listed.
+       operating point at the same supply, so that every mismatch sample solves at DC, and
+       a run at a crossing names it (``crossing``) and starts from that crossing's own state.
      - startup, startup_slow and restart benches at every corner; the crossings in the
        design notes; tests/test_measure.py
    * - 11

@@ -235,6 +235,5 @@ Not checked
 
 The original was not simulated in SG13G2, so the cost of the port is argued from our own runs
 and not measured against it. No sg13_lv threshold is quoted, and the cascode margins at the
-signal peaks are estimates. The crossing ss, 1.32 V, 0 C finds no DC operating point at 5 uA and
-is listed. The real-number model is fitted to this design's own runs (design notes, Real-number
-model) and says nothing about the original.
+signal peaks are estimates. The real-number model is fitted to this design's own runs (design
+notes, Real-number model) and says nothing about the original.

@@ -1,0 +1,126 @@
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import nodeset  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+INCLUDES = ("nodeset_preamp.inc", "nodeset_blocks.inc")
+# supply, crossing (None: the deck's default), the corner whose set must be taken
+CASES = [
+    (1.2, None, "typ"),
+    (1.08, None, "slow"),
+    (1.32, None, "fast"),
+    (1.2, 0, "typ"),
+    (1.08, 1, "fast_low"),
+    (1.32, 2, "slow_high"),
+    (1.2, 3, "typ_wcs"),
+    (1.2, 4, "typ_bcs"),
+    (1.32, 1, "fast_low"),
+    (1.08, 2, "slow_high"),
+]
+
+
+def sets_of(text):
+    """{.if condition: its nodeset lines} of an include."""
+    found = {}
+    for condition, body in re.findall(r"(?ms)^\.if \((.*?)\)\n(.*?)^\.endif$", text):
+        found[condition] = body.split("\n")[:-1]
+    return found
+
+
+def taken(include, vdd, crossing, folder):
+    """The nodeset lines that ngspice keeps, with the parameters appended after the deck as signoff does.
+
+    The deck has none of the nodes, so ngspice names every nodeset that it keeps in a warning.
+    """
+    lines = ["nodeset selection", f".include {os.path.abspath(os.path.join(ROOT, 'benches', include))}",
+             "v1 a 0 1", "r1 a 0 1", ".control", "op", ".endc", f".param vdd={vdd}"]
+    if crossing is not None:
+        lines.append(f".param crossing={crossing}")
+    lines += [".param signoff_spare0=0 signoff_spare1=0", ".end"]
+    deck = folder / "selection.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return re.findall(r"Please check line (\.nodeset .*)", done.stdout + done.stderr)
+
+
+@pytest.mark.parametrize("include", INCLUDES)
+@pytest.mark.parametrize("vdd, crossing, corner", CASES)
+def test_each_run_takes_its_own_set(tmp_path, include, vdd, crossing, corner):
+    with open(os.path.join(ROOT, "benches", include)) as handle:
+        sets = sets_of(handle.read())
+    conditions = dict(nodeset.conditions())
+    assert set(sets) == set(conditions.values())
+    wanted = sets[conditions[corner]]
+    assert len(wanted) > 100
+    assert all(wanted != lines for condition, lines in sets.items() if condition != conditions[corner])
+    assert [line.strip() for line in taken(include, vdd, crossing, tmp_path)] == wanted
+
+
+def test_include_text_keys_each_state():
+    states = [("nodeset_crossing == 0 && vdd <= 1.14", [("xdut.vref", 0.6), ("xdut.xbias.xm1.dt", 1.0)]),
+              ("nodeset_crossing == 2", [("mic", 0.65)])]
+    text = nodeset.include_text(states, nodeset.preamp_name)
+    assert ".param crossing=0\n" in text
+    assert sets_of(text) == {"nodeset_crossing == 0 && vdd <= 1.14": [".nodeset v(xdut.vref)=0.6"],
+                             "nodeset_crossing == 2": [".nodeset v(mic)=0.65"]}
+    assert text.index(".param nodeset_crossing={crossing}") < text.index("\n.if (")
+
+
+def test_config_holds_each_crossing():
+    config = tomllib.loads(nodeset.config_text())
+    assert config["include"] == "signoff/preamp.toml"
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert corners["slow_high"] == {"name": "slow_high", "process": "ss", "vdd": 1.32, "temp": 0, "res": "wcs",
+                                    "cap": "wcs", "hbt": "wcs", "params": {"crossing": 2}}
+    assert (corners["typ_bcs"]["process"], corners["typ_bcs"]["res"], corners["typ_bcs"]["cap"]) == ("tt", "bcs", "bcs")
+    conditions = dict(nodeset.conditions())
+    for name, corner in corners.items():
+        assert conditions[name] == f"nodeset_crossing == {corner['params']['crossing']}"
+
+
+def write_raw(path, names, rows):
+    lines = ["Title: state", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_op_state_keeps_circuit_nodes(tmp_path):
+    names = ["v(mic)", "v(xdut.vref)", "v(xdut.xbias.level)", "i(vdd)", "v(xdut.xbias.xm1.dt)", "v(unrelated)"]
+    write_raw(tmp_path / "state.raw", names, [[0.66, 0.595, 0.63, -5e-6, 0.2, 9.0]])
+    state = nodeset.op_state(str(tmp_path / "state.raw"))
+    assert state == [("mic", 0.66), ("xdut.vref", 0.595), ("xdut.xbias.level", 0.63)]
+
+
+def test_op_state_two_points_fail(tmp_path):
+    write_raw(tmp_path / "state.raw", ["v(xdut.vref)"], [[0.5], [0.6]])
+    with pytest.raises(MeasureError):
+        nodeset.op_state(str(tmp_path / "state.raw"))
+
+
+def test_op_state_without_block_nodes_fails(tmp_path):
+    write_raw(tmp_path / "state.raw", ["v(mic)", "v(out)"], [[0.66, 0.59]])
+    with pytest.raises(MeasureError):
+        nodeset.op_state(str(tmp_path / "state.raw"))
+
+
+def test_op_state_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        nodeset.op_state(str(tmp_path / "absent.raw"))
+    write_raw(tmp_path / "state.raw", ["v(xdut.vref)", "v(mic)"], [[0.5, 0.6]])
+    (tmp_path / "state.raw").write_text((tmp_path / "state.raw").read_text().replace("6.0", "6.x"))
+    with pytest.raises(MeasureError):
+        nodeset.op_state(str(tmp_path / "state.raw"))

@@ -67,12 +67,13 @@ The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
 an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
 benches print the least drain voltage of M2, M3 and the load units: at the 1 uA peaks at least
-265 mV for M2 and M3 and 199 mV for the load. The crossing ss, 1.32 V, 0 C, run once outside
-CI on the schematics, finds no DC operating point at 5 uA and is listed. The design, the
-layout, the noise shares, the model, the crossings and the reasons for the sizes are in
-`doc/design_notes.rst`, the reviews of the plan in `doc/design_review.rst`, and the port from
-the 0.35 um original in `doc/porting.rst`. `doc/datasheet.md` is the datasheet, written by
-`make datasheet`.
+265 mV for M2 and M3 and 199 mV for the load. `make crossings` runs the idle, ac, stability and
+thd benches outside CI at the four crossings that the corners miss (fast transistors at 1.08 V,
+slow ones at 1.32 V, and typical transistors with wcs and with bcs passives), each from its own
+nodesets, and every run there solves. The design, the layout, the noise shares, the model, the
+crossings and the reasons for the sizes are in `doc/design_notes.rst`, the reviews of the plan
+in `doc/design_review.rst`, and the port from the 0.35 um original in `doc/porting.rst`.
+`doc/datasheet.md` is the datasheet, written by `make datasheet`.
 
 ### The real-number model
 
@@ -90,10 +91,10 @@ two records are pessimistic (design notes, Real-number model).
 
 ### Open items
 
-`signoff/pending` holds what is not met. It has two entries: the input noise at the fast corner
-(200 to 381 pA against 300, with four recorded attempts) and the crossing ss, 1.32 V, 0 C,
-which was last run on the schematics. The model's distortion above the 1 uA peak is not a row
-of the specification and is kept as a limit of the model in the design notes.
+`signoff/pending` holds what is not met. It has one entry, the input noise at the fast corner
+(200 to 381 pA against 300, with four recorded attempts). The model's distortion above the
+1 uA peak is not a row of the specification and is kept as a limit of the model in the design
+notes.
 
 ## Use
 
@@ -106,6 +107,7 @@ make pex            # the extracted netlist that the rows simulate (build/extrac
 make model-check    # the model bench at one corner (CORNER=typ): parameters, model, comparison
 make sweep          # THD against input peak on the model at the three corners (doc/records/)
 make dynamic-range  # noise to the 1 % THD input on the model at the three corners (doc/records/)
+make crossings      # idle, ac, stability and thd at the four crossings, as one table (build/sim/crossings)
 make datasheet      # doc/datasheet.md and its plots from the last sign-off run (one first if none)
 make test           # the project's own tests, then signoff run on every configuration in signoff/
 ```
@@ -117,9 +119,12 @@ module (`$PYTHON_EXE`).
 CORNER=fast` the noise bench with its per-block shares, and `make mc SEED=7` a short mismatch
 run of the ac bench (`SAMPLES=5`). `IMIC=15u` sets the microphone current of any of them. Each
 runs `signoff sim`, builds the netlists and the layout that it simulates, and leaves its decks
-and logs under build/sim. `make sweep` and `make dynamic-range` run the model bench at the three
-corners first and then the model in Icarus; a corner that fails is written into the record as
-failed.
+and logs under build/sim. A deck cannot see the process or the temperature, so a run by hand at
+a crossing names it, as in `signoff sim signoff/preamp.toml thd --corner fast --at vdd=1.08
+--at crossing=1`, or it starts from the nodesets of the corner with the same supply. The
+crossings are numbered in the design notes (Operating points). `make sweep` and `make
+dynamic-range` run the model bench at the three corners first and then the model in Icarus; a
+corner that fails is written into the record as failed.
 
 The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45,
 xschem, Magic, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), matplotlib and the IHP
@@ -140,8 +145,8 @@ for anything else that signoff checks.
 | benches/ | the microphone model, one ngspice deck per bench, the model bench's block decks (model_*.sp), measure.py for the figures, nodeset_preamp.inc and nodeset_blocks.inc (written by tools/nodeset.py) |
 | model/ | preamp_model.sv and its testbench, simulate.py (runs the model in Icarus and measures it), bench.py (the model bench: parameters from block runs, then the comparison) |
 | signoff/ | preamp.toml (the whole preamplifier and the model), tia_core.toml (the drawn core), the locked limits and the list of open items |
-| tests/ | tests of measure.py, of the model and its bench, of the datasheet generator, their cases, and the planted faults |
-| tools/ | nodeset.py, which writes the decks' nodesets from the state bench's operating point at each corner (`python3 tools/nodeset.py` after a change of any block or of the layout); extblock.py, which adds EXTBlock over the rppd strips of Magic's GDS; layout_png.py, which draws doc/tia_core_layout.png; datasheet.py, which writes doc/datasheet.md and its plots |
+| tests/ | tests of measure.py, of the model and its bench, of the datasheet generator, of the nodesets and the crossings' table, their cases, and the planted faults |
+| tools/ | nodeset.py, which writes the decks' nodesets from the state bench's operating point at each corner and crossing, and the crossings' scratch configuration build/crossings.toml (`python3 tools/nodeset.py` after a change of any block or of the layout); crossings.py, which runs `make crossings`; extblock.py, which adds EXTBlock over the rppd strips of Magic's GDS; layout_png.py, which draws doc/tia_core_layout.png; datasheet.py, which writes doc/datasheet.md and its plots |
 | doc/ | design notes, the design review, the porting note, the datasheet and its plots (generated by `make datasheet`), the model's records (generated by `make sweep` and `make dynamic-range`) and tia_core_layout.png (generated by `make layout-png`) |
 
 ## Run time
@@ -153,5 +158,7 @@ aim. The model bench takes about 75 s a corner: its block decks, the sign-off no
 and ac decks, and about 5 s of Icarus. The longest single runs are the start-up benches with
 their 1 us step limit: 60 ms after a 1 ms ramp, 100 ms with a 50 ms ramp, and 63 ms for the
 restart, which starts from the operating point, 3 to 6 minutes each, so the 2 minute aim per
-bench is missed. The CI run prints its own wall time as its last line. The committed
-`doc/datasheet.md` was written by `make datasheet` from that run's sign-off folder.
+bench is missed. Outside CI, `make crossings` takes 75 to 110 s (32 runs, eight at a
+time), and `python3 tools/nodeset.py` about 10 s. The CI run prints its own wall time as its
+last line. The committed `doc/datasheet.md` was written by `make datasheet` from that run's
+sign-off folder.
