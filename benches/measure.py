@@ -281,17 +281,70 @@ def phase_margin(frequency, gain):
     return crossover, margin
 
 
+def loop_zero(frequency, gain, crossover, low=1 / 30, high=1 / 2, least_points=8, worst_condition=1e6,
+              worst_error=0.05):
+    """Zero of a type-2 loop with leaky integrators, fitted below the crossover.
+
+    Fits L(s) = (b s + c) / (s^2 + d s + e) from crossover * low to crossover * high and
+    returns f_z = c / (2 pi b) in Hz. The two poles are the leaks of the integrating nodes. The
+    fit is linear in (b, c, d, e) written as L s^2 + d L s + e L = b s + c, solved by least
+    squares on real and imaginary parts.
+    """
+    inside = (frequency >= crossover * low * (1 - 1e-9)) & (frequency <= crossover * high * (1 + 1e-9))
+    if np.count_nonzero(inside) < least_points:
+        raise MeasureError(f"{np.count_nonzero(inside)} points below the crossover, fewer than {least_points}")
+
+    # s scaled to the crossover keeps the columns of the same order
+    scale = 2 * math.pi * crossover
+    s = 2j * math.pi * frequency[inside] / scale
+    loop = gain[inside]
+    system = np.column_stack((s, np.ones_like(s), -loop * s, -loop))
+    target = loop * s ** 2
+    system = np.vstack((system.real, system.imag))
+    target = np.concatenate((target.real, target.imag))
+    norms = np.linalg.norm(system, axis=0)
+    if np.any(norms == 0) or np.linalg.cond(system / norms) > worst_condition:
+        raise MeasureError("the fit of the loop gain below the crossover is ill-conditioned")
+    (b, c, d, e), *_ = np.linalg.lstsq(system / norms, target, rcond=None)
+    b, c, d, e = np.array((b, c, d, e)) / norms
+    error = np.max(np.abs((b * s + c) / (s ** 2 + d * s + e) / loop - 1))
+    if error > worst_error:
+        raise MeasureError(f"the loop gain below the crossover departs {error:.1%} from the fitted form")
+    if b == 0 or c / b <= 0:
+        raise MeasureError("the fitted zero of the loop lies in the right half-plane or at infinity")
+    return crossover * c / b
+
+
 # settling
 
 def settle_time(time, signal, final, tolerance):
-    """Last time the signal lies farther than tolerance from final (the start if never)."""
-    outside = np.where(np.abs(signal - final) > tolerance)[0]
+    """Time at which the signal last enters the band of tolerance around final, interpolated.
+
+    The start if it never leaves the band, the end if it is outside at the end. The start-up
+    decks take steps of milliseconds once the timer is done, hence the interpolation.
+    """
+    deviation = signal - final
+    outside = np.where(np.abs(deviation) > tolerance)[0]
     if len(outside) == 0:
         return float(time[0])
     k = outside[-1]
     if k + 1 >= len(time):
         return float(time[-1])
-    return float(time[k + 1])
+    edge = math.copysign(tolerance, deviation[k])
+    t = (deviation[k] - edge) / (deviation[k] - deviation[k + 1])
+    return float(time[k] + t * (time[k + 1] - time[k]))
+
+
+def stays_below(time, signal, level):
+    """Time after which the signal no longer exceeds level, interpolated (the end if it never returns)."""
+    above = np.where(signal > level)[0]
+    if len(above) == 0:
+        return float(time[0])
+    k = above[-1]
+    if k + 1 >= len(time):
+        return float(time[-1])
+    t = (signal[k] - level) / (signal[k] - signal[k + 1])
+    return float(time[k] + t * (time[k + 1] - time[k]))
 
 
 # drain headroom of the mirror and load units
@@ -313,6 +366,15 @@ def drain_headroom(table, path, start=None):
             raise MeasureError(f"{path}: no samples in the headroom window")
         figures[f"headroom_{group}_mv"] = float(np.min(np.abs(vds))) * 1e3
     return figures
+
+
+# start-up
+
+# The output-offset row allows 5 mV between out and vref, so settling to vref gets 10 mV plus
+# those 5 mV. The tail is released once it stays below 1.25 times its idle current.
+SETTLE_OP = 10e-3
+SETTLE_VREF = 15e-3
+RELEASE_RATIO = 1.25
 
 
 # mode changes
@@ -437,6 +499,10 @@ def bench_stability():
         crossover, margin = phase_margin(frequency, gain)
         figures[name] = margin
         figures[f"{probe}_crossover_hz"] = crossover
+        if probe == "sense":
+            zero = loop_zero(frequency, gain, crossover)
+            figures["servo_zero_hz"] = zero
+            figures["servo_zero_ratio"] = zero / crossover
     return figures
 
 
@@ -445,19 +511,46 @@ def bench_startup(name="startup.txt", least_run=60e-3, after_last_mode=20e-3):
     time = transient(table, path)
     out = column(table, "out", path)
     mic = column(table, "mic", path)
+    vref = column(table, "vref", path)
+    tail = column(table, "tail", path)
     final = float(column(table, "out_op", path)[0])
+    tail_idle = float(column(table, "tail_op", path)[0])
     origin = float(column(table, "origin", path)[0])
+    if tail_idle <= 0:
+        raise MeasureError(f"{path}: idle tail current {tail_idle:.3g} A is not positive")
+    if time[-1] < least_run * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run covers {time[-1] * 1e3:.1f} ms, short of {least_run * 1e3:g} ms")
+
+    # mode changes, the tail's release among them once it is seen
     ends = {mode: mode_end(time, column(table, mode, path), mode) for mode in ("acquire", "bypass")}
-    if time[-1] - time[0] < least_run * (1 - 1e-6):
-        raise MeasureError(f"{path}: the run covers {(time[-1] - time[0]) * 1e3:.1f} ms, short of {least_run * 1e3:g} ms")
-    last = max(ends.values())
-    if time[-1] - last < after_last_mode * (1 - 1e-6):
-        raise MeasureError(f"{path}: the run ends {(time[-1] - last) * 1e3:.1f} ms after the last mode change")
-    settled = settle_time(time, out, final, 10e-3)
+    fine_end = float(column(table, "fine_end", path)[0])
+    for mode, end in ends.items():
+        if end > fine_end:
+            raise MeasureError(f"{path}: {mode} ends at {end * 1e3:.2f} ms, after the fine steps end at {fine_end * 1e3:g} ms")
+    release = stays_below(time, tail, RELEASE_RATIO * tail_idle)
+    changes = dict(ends)
+    if release < time[-1]:
+        changes["the tail's release"] = release
+    last = max(changes, key=changes.get)
+    if time[-1] - changes[last] < after_last_mode * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends {(time[-1] - changes[last]) * 1e3:.1f} ms after the last mode change "
+                           f"({last} at {(changes[last] - origin) * 1e3:.1f} ms from the origin)")
+
+    # settling, to the deck's operating point and to vref at the end
+    settled_op = settle_time(time, out, final, SETTLE_OP)
+    settled_vref = settle_time(time, out, float(vref[-1]), SETTLE_VREF)
     if mic[-1] < 0.6:
-        settled = float(time[-1])
-    figures = {"settle_ms": (settled - origin) * 1e3, "mic_end_v": float(mic[-1]),
-               "out_end_offset_mv": (out[-1] - final) * 1e3}
+        settled_op = settled_vref = float(time[-1])
+
+    figures = {
+        "settle_ms": (max(settled_op, settled_vref) - origin) * 1e3,
+        "settle_op_ms": (settled_op - origin) * 1e3,
+        "settle_vref_ms": (settled_vref - origin) * 1e3,
+        "mic_end_v": float(mic[-1]),
+        "out_end_offset_mv": (out[-1] - final) * 1e3,
+        "tail_end_ratio": float(tail[-1]) / tail_idle,
+        "release_ms": (release - origin) * 1e3,
+    }
     for mode, end in ends.items():
         figures[f"{mode}_end_ms"] = (end - origin) * 1e3
     return figures

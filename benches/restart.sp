@@ -32,18 +32,31 @@ option reltol=1e-3
 option gminsteps=100
 op
 let out_op = v(out)
+* proportional tail of the servo, its input pair's drain currents
+let tail_op = @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] + @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
 option reltol=1e-4
-save v(out) v(mic) v(xdut.acquire) v(xdut.xbias.bypass) i(vdd)
-* from the transient's own operating point at reltol 1e-4, 60 ms past the rising edge
-tran 1u 63m 0 1u
+save v(out) v(mic) v(xdut.vref) v(xdut.acquire) v(xdut.xbias.bypass) i(vdd) @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
+* from the transient's own operating point at reltol 1e-4, 175 ms past the rising edge, so
+* that a tail release of up to 150 ms is followed by 20 ms. The step limit is 1 us until
+* 15 ms, past the timer's last latch at every corner, and then ngspice's own step control,
+* as in the start-up decks.
+stop when time > 15m
+tran 1u 178m 0
+delete all
+set nostepsizelimit
+resume
 let out = v(out)
 let mic = v(mic)
+let vref = v(xdut.vref)
+let tail = @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] + @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
 let acquire = v(xdut.acquire)
 let bypass = v(xdut.xbias.bypass)
 let out_op = 0*out + op1.out_op
+let tail_op = 0*out + op1.tail_op
+let fine_end = 0*out + 15m
 let origin = 0*out + 3m
 let supply = -i(vdd)
-let tstop = 0*out + 63m
-wrdata restart.txt out mic out_op origin tstop acquire bypass supply
+let tstop = 0*out + 178m
+wrdata restart.txt out mic vref tail out_op tail_op origin fine_end tstop acquire bypass supply
 .endc
 .end

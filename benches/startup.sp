@@ -26,16 +26,32 @@ option reltol=1e-3
 option gminsteps=100
 op
 let out_op = v(out)
+* proportional tail of the servo, its input pair's drain currents
+let tail_op = @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] + @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
 option reltol=1e-4
-save v(out) v(mic) v(xdut.acquire) v(xdut.xbias.bypass)
-tran 1u 60m 0 1u uic
+save v(out) v(mic) v(xdut.vref) v(xdut.acquire) v(xdut.xbias.bypass) @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
+* 175 ms past the ramp, so that a tail release of up to 150 ms is followed by 20 ms.
+* The step limit is 1 us until 12 ms, past the timer's last latch at every corner, and
+* then ngspice's own step control, for the slow release and settling. With a fixed limit of
+* 2 to 20 us the start-up and restart runs stopped with 'timestep too small' where a timer
+* latch flips or en rises. Without tmax the limit is tstep, and a run resumed under
+* nostepsizelimit takes a fiftieth of the run.
+stop when time > 12m
+tran 1u 176m 0 uic
+delete all
+set nostepsizelimit
+resume
 let out = v(out)
 let mic = v(mic)
+let vref = v(xdut.vref)
+let tail = @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] + @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
 let acquire = v(xdut.acquire)
 let bypass = v(xdut.xbias.bypass)
 let out_op = 0*out + op1.out_op
+let tail_op = 0*out + op1.tail_op
+let fine_end = 0*out + 12m
 let origin = 0*out
-let tstop = 0*out + 60m
-wrdata startup.txt out mic out_op origin tstop acquire bypass
+let tstop = 0*out + 176m
+wrdata startup.txt out mic vref tail out_op tail_op origin fine_end tstop acquire bypass
 .endc
 .end

@@ -26,16 +26,30 @@ option reltol=1e-3
 option gminsteps=100
 op
 let out_op = v(out)
+* proportional tail of the servo, its input pair's drain currents
+let tail_op = @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] + @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
 option reltol=1e-4
-save v(out) v(mic) v(xdut.acquire) v(xdut.xbias.bypass)
-tran 1u 100m 0 1u uic
+save v(out) v(mic) v(xdut.vref) v(xdut.acquire) v(xdut.xbias.bypass) @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
+* 175 ms past the end of the ramp, so that a tail release of up to 150 ms is followed by
+* 20 ms. The step limit is 1 us until 60 ms, 10 ms past the ramp, and then ngspice's own
+* step control, as in the 1 ms start-up deck. The timer runs during the ramp, and a switch
+* at 35 ms, past its last latch, stalled at 36 ms while out was still slewing.
+stop when time > 60m
+tran 1u 225m 0 uic
+delete all
+set nostepsizelimit
+resume
 let out = v(out)
 let mic = v(mic)
+let vref = v(xdut.vref)
+let tail = @n.xdut.xservo.xmis.nsg13_lv_nmos[ids] + @n.xdut.xservo.xmir.nsg13_lv_nmos[ids]
 let acquire = v(xdut.acquire)
 let bypass = v(xdut.xbias.bypass)
 let out_op = 0*out + op1.out_op
+let tail_op = 0*out + op1.tail_op
+let fine_end = 0*out + 60m
 let origin = 0*out + 50m
-let tstop = 0*out + 100m
-wrdata startup_slow.txt out mic out_op origin tstop acquire bypass
+let tstop = 0*out + 225m
+wrdata startup_slow.txt out mic vref tail out_op tail_op origin fine_end tstop acquire bypass
 .endc
 .end

@@ -181,6 +181,15 @@ The zero stays at or below 0.21 of the crossover although gm_2 follows the gate 
 (0.22 nA at slow to 1.8 nA at ff, 1.08 V, 70 C), because gm_1 and gm_p come from the same
 itail units and only gm_2 moves.
 
+The stability bench measures the zero as well. It fits the servo's loop gain from a thirtieth
+to a half of the crossover to (b s + c) / (s^2 + d s + e), whose two poles are the leaks of
+the servo gate and of the integrator, and prints f_z = c / (2 pi b) (servo_zero_hz) and its
+ratio to the crossover (servo_zero_ratio). At typical and 15 uA the fit gives 17.4 Hz, 0.200
+of the 87.1 Hz crossover, with the leaks at 0.85 and 0.38 Hz and the fitted gain within 0.2 %
+of the measured one (``signoff sim`` of the stability bench, extracted core). The fit stops
+the bench when it is ill-conditioned, departs more than 5 % from the measured loop gain or
+puts the zero in the right half-plane.
+
 ``acquire`` and the graded release. While ``acquire`` is high, a 24-unit PMOS feed holds a
 replica stack (MBREP) at the gate voltage for 24 units, and MBSW copies that level onto
 ``boost``. MAP (the replica's geometry) adds 24 units to the proportional tail and MAI a
@@ -245,6 +254,48 @@ operating point at slow and 15 uA, and -2.9 to -3.4 mV at typical and fast at 15
 (out_end_offset_mv of the start-up bench). Its cause was not simulated apart; the likely one
 is the pseudo-resistor filters of nbias and ``vb_fvf``, whose time constants after the bypass
 is released are tens of ms at 0 C. It is inside the 10 mV band of the start-up row.
+
+The start-up and restart benches run 175 ms past their origin (the end of the ramp, or the
+rising ``en``) and print more than the settling to the deck's own operating point
+(settle_op_ms, 10 mV). settle_vref_ms is the settling to ``vref`` at the end of the run within
+15 mV, the 10 mV band plus the 5 mV that the output-offset row allows, and settle_ms is the
+later of the two. The servo's proportional tail is the sum of the drain currents of MIS and
+MIR, taken against its value at the deck's operating point, where ``acquire`` is low.
+release_ms is the time from the origin after which it stays below 1.25 times that value, or
+the whole run if it never does, and tail_end_ratio is the ratio at the end. A run must go on
+20 ms past its last mode change, and the release counts as one.
+
+.. list-table:: Start-up figures at typical and 15 uA (``signoff sim`` of each bench,
+   extracted core)
+   :header-rows: 1
+
+   * - bench
+     - settle_op_ms, settle_vref_ms
+     - release_ms
+     - tail_end_ratio
+     - out_end_offset_mv
+   * - startup (1 ms ramp)
+     - 4.18, 3.83
+     - 158.2
+     - 1.145
+     - -0.70
+   * - startup_slow (50 ms ramp)
+     - 8.31, 6.44
+     - -10.6
+     - 1.0005
+     - -0.24
+   * - restart
+     - 1.17, 0.67
+     - 162.1
+     - 1.170
+     - -0.56
+
+The tail is 26 times its idle 3.2 nA at 3 ms and decays slowly, so after a 1 ms ramp and after
+a restart it releases later than 155 ms, and those two benches stop with a run that ends
+17.8 and 12.9 ms after the release. The figures above are read from the same tables. On the
+slow ramp ``acquire`` ends at 20 ms, with vdd near 0.5 V, and the tail is released before the
+ramp ends. By the end of the longer runs ``out`` is within 0.7 mV of the operating point,
+where it was 2.9 mV away 60 ms after the ramp.
 
 The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
 
@@ -430,7 +481,8 @@ and the row reports no value. The sign-off configuration adds ``gminsteps=100 gm
 to every run: with the quieter bias lines, gmin stepping at its default step did not converge
 at the slow corner with 15 uA, and with these options every corner and crossing of the
 nominal circuit solves at DC. The start-up decks solve their reference at reltol 1e-3 and
-run their transients at 1e-4 with a 1 us step limit.
+run their transients at 1e-4, with a 1 us step limit until the timer is done and ngspice's
+own step control after it (the design failure on longer start-up runs below).
 
 Every deck that solves the preamplifier's operating point starts Newton from nodesets:
 ``benches/nodeset_preamp.inc`` for the decks built on ``preamp`` and
@@ -770,6 +822,21 @@ Each entry is a failure seen in simulation, its cause and the fix.
   latch nodes had only a few fF, so the flip was too fast for the step control. Fix: 50 to
   100 fF on the latch nodes, a 1 us step limit in the start-up benches and 1 fF (``cshunt``) on
   every node.
+- **Longer start-up runs.** Run to 175 ms past their origin, the start-up and restart decks
+  stopped with 'timestep too small' under any fixed step limit above 1 us (typical, 15 uA,
+  copies of the sign-off decks run by hand). The 1 ms start-up stalled at 3.4 ms, where the
+  bypass is released, with 12 to 50 us, the restart at 3.04 ms on the rising ``en`` with 5 and
+  10 us and at 6.1 ms with 2 us, and the slow start-up at a timer latch at 20.4 ms with
+  10 us. A tighter trtol or vntol, maxord 2, trapezoidal integration, more iterations, a
+  larger gmin and the JFET's capacitances outside its model each moved the stall to another
+  deck. Fix: each deck keeps the 1 us limit until the timer is done (12 ms, 15 ms for the
+  restart, 60 ms for the slow ramp, where ``out`` slews until the ramp ends and a switch at
+  35 ms stalled at 36 ms) and then resumes under ``nostepsizelimit``, which leaves the step to
+  ngspice up to a fiftieth of the run. On the 60 ms start-up deck this left settle_ms at
+  4.1772 ms and moved out_end_offset_mv by 1 uV, with ``out`` within 15 uV of the 1 us run
+  throughout, and cut the run from 157 to 37 s. The bench fails a run whose ``acquire`` or
+  bypass ends after the 1 us part, and it interpolates the settling time, since the later
+  steps are milliseconds long.
 - **Operating point at the slow corner.** ngspice's gmin and source stepping did not find the
   working state of bias_gen at ss/1.08 V/0 C, and its default 10 us pseudo-transient left the
   bias dead, so the JFET was off in the ac runs and supply rejection read -18 dB. Fix: the

@@ -194,6 +194,15 @@ def test_settle_time_exponential(sign):
     assert settled == pytest.approx(1e-3 * math.log(20), rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_between_coarse_steps(sign):
+    # 1 ms steps on a 5 ms exponential: linear interpolation is within 30 us
+    time = np.arange(0, 60e-3, 1e-3)
+    signal = 0.57 + sign * 0.2 * np.exp(-time / 5e-3)
+    settled = measure.settle_time(time, signal, 0.57, 0.01)
+    assert settled == pytest.approx(5e-3 * math.log(20), abs=30e-6)
+
+
 def test_settle_time_never():
     time = np.linspace(0, 10e-3, 101)
     assert measure.settle_time(time, np.full_like(time, 0.3), 0.57, 0.01) == pytest.approx(10e-3)
@@ -258,14 +267,25 @@ def mode_pulse(time, start, end, high=1.2):
     return np.where((time >= start) & (time < end), high, 0.0)
 
 
-def write_startup(path, time, out, mic, final, origin, stop, acquire, bypass, extra=None):
-    names = ["time", "out", "mic", "out_op", "origin", "tstop", "acquire", "bypass"]
-    columns = [time, out, mic, np.full_like(time, final), np.full_like(time, origin), np.full_like(time, stop),
-               acquire, bypass]
+def write_startup(path, time, out, mic, final, origin, stop, acquire, bypass, extra=None, vref=None, tail=None,
+                  tail_idle=3e-9, fine_end=None, leave_out=()):
+    vref = np.full_like(time, final) if vref is None else vref
+    tail = np.full_like(time, tail_idle) if tail is None else tail
+    fine_end = stop if fine_end is None else fine_end
+    names = ["time", "out", "mic", "vref", "tail", "out_op", "tail_op", "origin", "fine_end", "tstop", "acquire",
+             "bypass"]
+    columns = [time, out, mic, vref, tail, np.full_like(time, final), np.full_like(time, tail_idle),
+               np.full_like(time, origin), np.full_like(time, fine_end), np.full_like(time, stop), acquire, bypass]
     for name, values in (extra or {}).items():
         names.append(name)
         columns.append(values)
-    write_table(path, names, columns)
+    kept = [k for k, name in enumerate(names) if name not in leave_out]
+    write_table(path, [names[k] for k in kept], [columns[k] for k in kept])
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 def test_cli_startup_dead_state_fails(tmp_path):
@@ -332,14 +352,117 @@ def test_cli_restart_settles_from_the_rising_edge(tmp_path):
     out = np.where(on, 0.57 + 0.2 * np.exp(-(time - 3e-3) / 1e-3), 0.0)
     mic = np.where(on, 0.64, 0.0)
     supply = np.where((time > 1e-3) & (time < 3e-3), 8e-9, 14e-6)
+    tail = np.where(on, 3e-9 * (1 + 24 * np.exp(-(time - 3e-3) / 2e-3)), 0.0)
     write_startup(tmp_path / "restart.txt", time, out, mic, 0.57, 3e-3, 60e-3,
-                  mode_pulse(time, 3e-3, 8e-3), mode_pulse(time, 3e-3, 6e-3), {"supply": supply})
-    result = run_cli("restart", tmp_path)
-    assert result.returncode == 0
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["settle_ms"]) == pytest.approx(math.log(20), rel=1e-2)
-    assert float(figures["acquire_end_ms"]) == pytest.approx(5.0, abs=0.01)
-    assert float(figures["off_current_na"]) == pytest.approx(8.0, rel=1e-2)
+                  mode_pulse(time, 3e-3, 8e-3), mode_pulse(time, 3e-3, 6e-3), {"supply": supply}, tail=tail)
+    figures = figures_of(run_cli("restart", tmp_path))
+    assert figures["settle_ms"] == pytest.approx(math.log(20), rel=1e-2)
+    assert figures["acquire_end_ms"] == pytest.approx(5.0, abs=0.01)
+    assert figures["off_current_na"] == pytest.approx(8.0, rel=1e-2)
+    assert figures["release_ms"] == pytest.approx(2 * math.log(96), rel=1e-3)
+
+
+# start-up: settling to vref, the tail's release
+
+@pytest.mark.parametrize("offset, later", [(8e-3, "op"), (-8e-3, "vref")])
+def test_cli_startup_settles_to_the_later_of_op_and_vref(tmp_path, offset, later):
+    # out decays as 0.2 exp(-t / 2 ms) onto out_op, vref ends offset from it
+    time = np.linspace(0, 80e-3, 80001)
+    out = 0.57 + 0.2 * np.exp(-time / 2e-3)
+    vref = (0.57 + offset) * np.minimum(1, time / 1e-3)
+    write_startup(tmp_path / "startup.txt", time, out, np.full_like(time, 0.64), 0.57, 0.0, 80e-3,
+                  mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), vref=vref)
+    figures = figures_of(run_cli("startup", tmp_path))
+    to_op = 2 * math.log(0.2 / 10e-3)
+    to_vref = 2 * math.log(0.2 / (15e-3 + offset))
+    assert figures["settle_op_ms"] == pytest.approx(to_op, rel=1e-3)
+    assert figures["settle_vref_ms"] == pytest.approx(to_vref, rel=1e-3)
+    assert figures["settle_ms"] == pytest.approx(to_op if later == "op" else to_vref, rel=1e-3)
+
+
+def test_cli_startup_collapsed_mic_settles_at_the_end(tmp_path):
+    time = np.linspace(0, 80e-3, 8001)
+    write_startup(tmp_path / "startup_slow.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.4), 0.57,
+                  50e-3, 80e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3))
+    figures = figures_of(run_cli("startup_slow", tmp_path))
+    assert figures["settle_ms"] == pytest.approx(30.0)
+    assert figures["settle_op_ms"] == pytest.approx(30.0)
+    assert figures["settle_vref_ms"] == pytest.approx(30.0)
+
+
+def decaying_tail(time, origin, idle=3e-9, excess=24.0, constant=20e-3):
+    return np.where(time >= origin, idle * (1 + excess * np.exp(-(time - origin) / constant)), 0.0)
+
+
+@pytest.mark.parametrize("bench, origin, stop", [("startup", 0.0, 176e-3), ("startup_slow", 50e-3, 225e-3)])
+def test_cli_startup_release_of_a_decaying_tail(tmp_path, bench, origin, stop):
+    # 24 times the idle excess falls to a quarter after 20 ms * ln 96 = 91.3 ms
+    time = np.linspace(0, stop, int(round(stop / 10e-6)) + 1)
+    tail = decaying_tail(time, origin)
+    write_startup(tmp_path / f"{bench}.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, origin,
+                  stop, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), tail=tail)
+    figures = figures_of(run_cli(bench, tmp_path))
+    assert figures["release_ms"] == pytest.approx(20 * math.log(96), abs=0.01)
+    assert figures["tail_end_ratio"] == pytest.approx(1 + 24 * math.exp(-(stop - origin) / 20e-3), rel=1e-4)
+
+
+@pytest.mark.parametrize("bench, origin, stop", [("startup", 0.0, 176e-3), ("startup_slow", 50e-3, 225e-3)])
+def test_cli_startup_tail_that_never_returns_gives_the_run(tmp_path, bench, origin, stop):
+    time = np.linspace(0, stop, 17601)
+    tail = np.where(time >= origin, 3 * 3e-9, 3e-9)
+    write_startup(tmp_path / f"{bench}.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, origin,
+                  stop, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), tail=tail)
+    figures = figures_of(run_cli(bench, tmp_path))
+    assert figures["release_ms"] == pytest.approx((stop - origin) * 1e3)
+    assert figures["tail_end_ratio"] == pytest.approx(3.0)
+
+
+def test_cli_startup_ends_too_soon_after_the_release(tmp_path):
+    # released at 160 ms, 16 ms before the end
+    time = np.linspace(0, 176e-3, 17601)
+    tail = decaying_tail(time, 0.0, constant=160e-3 / math.log(96))
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  176e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), tail=tail)
+    result = run_cli("startup", tmp_path)
+    assert result.returncode == 1
+    assert "the tail's release at 160.0 ms" in result.stderr
+
+
+@pytest.mark.parametrize("late", ["acquire", "bypass"])
+def test_cli_startup_mode_change_after_the_fine_steps_fails(tmp_path, late):
+    time = np.linspace(0, 80e-3, 8001)
+    modes = {"acquire": mode_pulse(time, 0.5e-3, 5e-3), "bypass": mode_pulse(time, 0.5e-3, 3e-3)}
+    modes[late] = mode_pulse(time, 0.5e-3, 14e-3)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  80e-3, modes["acquire"], modes["bypass"], fine_end=12e-3)
+    result = run_cli("startup", tmp_path)
+    assert result.returncode == 1
+    assert "after the fine steps" in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["vref", "tail", "tail_op", "fine_end"])
+def test_cli_startup_without_a_new_column_fails(tmp_path, missing):
+    time = np.linspace(0, 80e-3, 8001)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  80e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), leave_out=(missing,))
+    result = run_cli("startup", tmp_path)
+    assert result.returncode == 1
+    assert "release_ms" not in result.stdout
+
+
+@pytest.mark.parametrize("idle", [0.0, -3e-9])
+def test_cli_startup_without_an_idle_tail_fails(tmp_path, idle):
+    time = np.linspace(0, 80e-3, 8001)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                  80e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3),
+                  tail=np.full_like(time, 3e-9), tail_idle=idle)
+    assert run_cli("startup", tmp_path).returncode == 1
+
+
+def test_stays_below_interpolates_the_last_crossing():
+    time = np.array([0.0, 1e-3, 2e-3, 3e-3, 4e-3])
+    signal = np.array([2.0, 0.5, 2.0, 1.5, 1.0])
+    assert measure.stays_below(time, signal, 1.25) == pytest.approx(3.5e-3)
 
 
 # mode changes
@@ -354,6 +477,100 @@ def test_mode_end_never_high_fails():
     time = np.linspace(0, 1e-3, 11)
     with pytest.raises(measure.MeasureError):
         measure.mode_end(time, np.zeros_like(time))
+
+
+# servo zero
+
+def servo_loop(frequency, zero, gain=2 * math.pi * 85, leaks=(0.85, 0.38), far=150e3):
+    """Type-2 loop with leaky integrators and a far pole: gain (s + w_z) / ((s + w_1)(s + w_2)(1 + s / w_p))."""
+    s = 2j * math.pi * frequency
+    first, second = (2 * math.pi * leak for leak in leaks)
+    return gain * (s + 2 * math.pi * zero) / ((s + first) * (s + second) * (1 + s / (2 * math.pi * far)))
+
+
+@pytest.mark.parametrize("zero", [9.0, 18.0, 36.0])
+def test_loop_zero_known_answer(zero):
+    frequency = np.logspace(-1, 8, 181)
+    gain = servo_loop(frequency, zero)
+    crossover, _ = measure.phase_margin(frequency, gain)
+    assert 50 < crossover < 150
+    assert measure.loop_zero(frequency, gain, crossover) == pytest.approx(zero, rel=0.02)
+
+
+@pytest.mark.parametrize("leaks", [(0.85, 0.38), (0.38, 0.85), (3.5, 0.1)])
+def test_loop_zero_with_either_leak_larger(leaks):
+    frequency = np.logspace(-1, 8, 181)
+    gain = servo_loop(frequency, 18.0, leaks=leaks)
+    crossover, _ = measure.phase_margin(frequency, gain)
+    assert measure.loop_zero(frequency, gain, crossover) == pytest.approx(18.0, rel=0.02)
+
+
+def test_loop_zero_in_the_right_half_plane_fails():
+    frequency = np.logspace(-1, 8, 181)
+    s = 2j * math.pi * frequency
+    gain = 2 * math.pi * 85 * (s - 2 * math.pi * 18.0) / ((s + 2 * math.pi * 0.85) * (s + 2 * math.pi * 0.38))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_zero(frequency, gain, 87.0)
+
+
+def test_loop_zero_of_a_flat_gain_fails():
+    frequency = np.logspace(-1, 8, 181)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_zero(frequency, np.full(frequency.shape, 10.0 + 0j), 87.0)
+
+
+def test_loop_zero_needs_points_below_the_crossover():
+    frequency = np.logspace(-1, 8, 46)
+    gain = servo_loop(frequency, 18.0)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_zero(frequency, gain, 87.0)
+
+
+def test_loop_zero_of_another_form_fails():
+    # a third integrator below the crossover is not the servo's loop
+    frequency = np.logspace(-1, 8, 181)
+    gain = servo_loop(frequency, 18.0) * 30.0 / (2j * math.pi * frequency)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_zero(frequency, gain, 87.0)
+
+
+def write_loop(path, frequency, gain):
+    voltage_run, current_run = probe_runs(frequency, gain, 1e3, 1e9)
+    write_table(path, ["frequency", "v1", "v1", "i2", "i2"],
+                [frequency, voltage_run.real, voltage_run.imag, current_run.real, current_run.imag])
+
+
+def write_stability(folder, zero=18.0):
+    frequency = np.logspace(-1, 8, 181)
+    write_loop(folder / "loop_fb.txt", frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    write_loop(folder / "loop_y.txt", frequency, two_pole(frequency, 300, 1e3, 3e5))
+    write_loop(folder / "loop_sense.txt", frequency, servo_loop(frequency, zero))
+
+
+@pytest.mark.parametrize("zero", [9.0, 18.0])
+def test_cli_stability_prints_the_servo_zero(tmp_path, zero):
+    write_stability(tmp_path, zero)
+    figures = figures_of(run_cli("stability", tmp_path))
+    assert figures["servo_zero_hz"] == pytest.approx(zero, rel=0.02)
+    assert figures["servo_zero_ratio"] == pytest.approx(zero / figures["sense_crossover_hz"], rel=0.02)
+    assert 0.05 < figures["servo_zero_ratio"] < 0.3
+
+
+def test_cli_stability_without_the_servo_probe_fails(tmp_path):
+    write_stability(tmp_path)
+    text = (tmp_path / "loop_sense.txt").read_text().splitlines()
+    (tmp_path / "loop_sense.txt").write_text("frequency v1 v1\n" + "\n".join(" ".join(line.split()[:3]) for line in text[1:]))
+    result = run_cli("stability", tmp_path)
+    assert result.returncode == 1
+    assert "servo_zero_hz" not in result.stdout
+
+
+def test_cli_stability_garbled_table_fails(tmp_path):
+    write_stability(tmp_path)
+    lines = (tmp_path / "loop_sense.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "loop_sense.txt").write_text("\n".join(lines) + "\n")
+    assert run_cli("stability", tmp_path).returncode == 1
 
 
 # drain headroom
