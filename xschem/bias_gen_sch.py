@@ -31,8 +31,8 @@ def pmos(name, d, g, s, w, l, reason, m=1, b="vdd"):
     devices.append(("pmos", name, (d, g, s, b), dict(w=w, l=l, m=m), reason))
 
 
-def rppd(name, p, n, segments, reason):
-    devices.append(("rppd", name, (p, n), dict(w="0.5u", l=SEGMENT, b=segments - 1), reason))
+def rppd(name, p, n, segments, reason, length=SEGMENT):
+    devices.append(("rppd", name, (p, n), dict(w="0.5u", l=length, b=segments - 1), reason))
 
 
 def cmim(name, top, side, count, reason, bottom="vss"):
@@ -47,17 +47,20 @@ def wire(node, value):
 
 # master beta multiplier
 # Scaling is done with m on one geometry because these models shift Vth with finger width.
+# At ff, 70 C the master's own channel and gate-current noise, not its flicker, set most of
+# what the copies carry, so the master runs at 200 nA (eight 25 nA units a side) to quarter
+# that noise power. The copies keep their unit counts and currents.
 group("master: subthreshold beta multiplier")
-pmos("Mmaster_p1_bot", "p1_mid", "pgate", "vdd", "4u", "64u", "moderate inversion, low 1/f, 25 nA unit", m=2)
-pmos("Mmaster_p1_top", "pgate", "pgate", "p1_mid", "10u", "2u", "self-cascode, S 20x bottom", m=2)
-pmos("Mmaster_p2_bot", "p2_mid", "pgate", "vdd", "4u", "64u", "matches p1", m=2)
-pmos("Mmaster_p2_top", "ncas", "pgate", "p2_mid", "10u", "2u", "matches p1", m=2)
-nmos("Mmaster_n1_cas", "ncas", "ncas", "ngate", "2u", "4u", "cascode gate level")
-nmos("Mmaster_n1", "ngate", "ngate", "vss", "4u", "32u", "long for DIBL, 25 nA unit", m=2)
-nmos("Mmaster_n2_top", "pgate", "ncas", "n2_mid", "20u", "2u", "self-cascode of cascode", m=2)
-nmos("Mmaster_n2_cas", "n2_mid", "ncas", "n2_drain", "5u", "4u", "holds n2 drain against vdd", m=2)
-nmos("Mmaster_n2", "n2_drain", "ngate", "master_res", "4u", "32u", "K=8 vs n1", m=16)
-rppd("Rmaster", "master_res", "vss", 12, "about 1.24 MOhm, 50 nA")
+pmos("Mmaster_p1_bot", "p1_mid", "pgate", "vdd", "4u", "64u", "moderate inversion, 25 nA unit, 8 units for 200 nA", m=8)
+pmos("Mmaster_p1_top", "pgate", "pgate", "p1_mid", "10u", "2u", "self-cascode, S 20x bottom, scaled with p1", m=8)
+pmos("Mmaster_p2_bot", "p2_mid", "pgate", "vdd", "4u", "64u", "matches p1", m=8)
+pmos("Mmaster_p2_top", "ncas", "pgate", "p2_mid", "10u", "2u", "matches p1", m=8)
+nmos("Mmaster_n1_cas", "ncas", "ncas", "ngate", "2u", "4u", "cascode gate level, scaled with n1", m=4)
+nmos("Mmaster_n1", "ngate", "ngate", "vss", "4u", "32u", "long for DIBL, 25 nA unit, 8 units for 200 nA", m=8)
+nmos("Mmaster_n2_top", "pgate", "ncas", "n2_mid", "20u", "2u", "self-cascode of cascode, scaled with n1", m=8)
+nmos("Mmaster_n2_cas", "n2_mid", "ncas", "n2_drain", "5u", "4u", "holds n2 drain against vdd, scaled with n1", m=8)
+nmos("Mmaster_n2", "n2_drain", "ngate", "master_res", "4u", "32u", "K=8 vs n1", m=64)
+rppd("Rmaster", "master_res", "vss", 3, "about 0.31 MOhm for 200 nA; 202.9 um segments keep the levels at typical", length="202.9u")
 
 group("start-up and enable")
 pmos("Mkick_up", "kick", "pgate", "vdd", "4u", "64u", "releases kick once running")
@@ -93,14 +96,14 @@ def ncopy(name, drain, m, reason):
     nmos(f"{name}_top", drain, "ncas", f"{name}_n2", "20u", "2u", None, m=m)
 
 
-def stack(prefix, kind, top, gate, bottom, count, w, l, reason, bulk):
+def stack(prefix, kind, top, gate, bottom, count, w, l, reason, bulk, m=1):
     for index in range(count):
         drain = top if index == 0 else f"{prefix}_s{index}"
         source = bottom if index == count - 1 else f"{prefix}_s{index + 1}"
         if kind == "n":
-            nmos(f"M{prefix}{index + 1}", drain, gate, source, w, l, reason if index == 0 else None, b=bulk)
+            nmos(f"M{prefix}{index + 1}", drain, gate, source, w, l, reason if index == 0 else None, m=m, b=bulk)
         else:
-            pmos(f"M{prefix}{index + 1}", drain, gate, source, w, l, reason if index == 0 else None, b=bulk)
+            pmos(f"M{prefix}{index + 1}", drain, gate, source, w, l, reason if index == 0 else None, m=m, b=bulk)
 
 
 group("nbias: 10 unit sinks in series at 50 nA")
@@ -110,30 +113,35 @@ stack("nbias_unit", "n", "nbias_raw", "nbias_raw", "vss", 10, "1u", "20u", "core
 group("pbias: 10 unit sources in series at 50 nA")
 ncopy("Mpbias_snk", "pbias_raw", 2, "master copy 50 nA")
 stack("pbias_unit", "p", "pbias_raw", "pbias_raw", "vdd", 10, "8u", "8u", "core load unit, 10 in series", "vdd")
-# A plain rppd, not a pseudo-resistor, because the four load gates leak: 0.29 nA at ff, 70 C,
-# so 10 MOhm moves pbias by 3 mV there and takes the master's noise off above about 160 Hz.
-rppd("Rpbias_filter", "pbias_raw", "pbias", 100, "10 MOhm, corner near 160 Hz")
-cmim("Cpbias", "pbias", "60u", 18, "97 pF to vdd, the load's own reference", bottom="vdd")
+# A plain rppd, not a pseudo-resistor, because the four load gates leak 0.3 nA at ff, 70 C.
+# For a shift of pbias well below kT/q any element carrying that leak makes about the same
+# noise, 4kT times the leak over the shift, so the resistance is set by the shift we accept:
+# 40 MOhm lifts pbias 11 mV above pbias_raw at ff, 70 C and 5 mV at typical.
+rppd("Rpbias_filter", "pbias_raw", "pbias", 400, "40 MOhm, corner near 75 Hz at ff, 70 C")
+cmim("Cpbias", "pbias", "60u", 12, "65 pF to vdd, the load's own reference; six units moved to Cnbias", bottom="vdd")
 
-group("vcasn: 10 unit cascodes in series plus 0.28 to 0.31 V PTAT")
+group("vcasn: 10 unit cascodes in series plus 0.28 to 0.33 V PTAT")
 pcopy("Mvcasn_src", "vcasn", "vcasn_mid", 2, "master copy 50 nA")
 stack("vcasn_rep", "n", "vcasn", "vcasn", "vcasn_foot", 10, "4u", "1u", "core cascode, 10 in series", "vss")
-rppd("Rvcasn", "vcasn_foot", "vss", 60, "5x Rmaster, 0.28 to 0.31 V: M2 and M3 50 mV over vdsat at the peak")
+rppd("Rvcasn", "vcasn_foot", "vss", 60, "0.28 to 0.33 V, slow to fast: M2 and M3 50 mV over vdsat at the peak")
 
-group("vcasp: 10 unit cascodes in series plus 0.20 to 0.23 V PTAT")
-rppd("Rvcasp", "vdd", "vcasp_head", 42, "3.5x Rmaster, 0.20 to 0.23 V: load units 50 mV over vdsat")
+group("vcasp: 10 unit cascodes in series plus 0.20 to 0.25 V PTAT")
+rppd("Rvcasp", "vdd", "vcasp_head", 42, "0.20 to 0.25 V, slow to fast: load units 50 mV over vdsat")
 stack("vcasp_rep", "p", "vcasp", "vcasp", "vcasp_head", 10, "4u", "1u", "core cascode, 10 in series", "vdd")
 ncopy("Mvcasp_snk", "vcasp", 2, "master copy 50 nA")
 
+# The copies' noise current reaches level through the network's resistance, so the network
+# runs at twice the current through half the resistance. Everything here doubles together,
+# which keeps the balance of PMOS and NMOS copies that sets level over the corners.
 group("level 0.64 V, tap 0.57 V")
-pcopy("Mlevel_src", "level", "level_mid", 4, "network 50 nA plus replica 50 nA")
-rppd("Rlevel_top", "level", "tap", 8, "sets level - vref")
-rppd("Rlevel_bot", "tap", "level_foot", 31, "PTAT share of level")
-stack("level_unit", "n", "level_foot", "level_foot", "vss", 10, "1u", "20u", "nbias unit Vgs, CTAT share", "vss")
+pcopy("Mlevel_src", "level", "level_mid", 8, "network 100 nA plus replica 100 nA")
+rppd("Rlevel_top", "level", "tap", 4, "sets level - vref, half for 100 nA")
+rppd("Rlevel_bot", "tap", "level_foot", 16, "PTAT share of level, about half for 100 nA; the length trims for the vref filter bias that joins at tap", length="205.1u")
+stack("level_unit", "n", "level_foot", "level_foot", "vss", 10, "1u", "20u", "nbias unit Vgs, CTAT share, two per place for 100 nA", "vss", m=2)
 
-group("M1 replica: 10 x M1 in series at 50 nA")
-stack("replica", "p", "fvf_raw", "fvf_raw", "level", 10, "40u", "10u", "same finger as M1", "level")
-nmos("Mreplica_snk", "fvf_raw", "ngate", "vss", "4u", "32u", "master copy 50 nA", m=2)
+group("M1 replica: 10 x M1 in series, two per place at 100 nA")
+stack("replica", "p", "fvf_raw", "fvf_raw", "level", 10, "40u", "10u", "same finger as M1, two per place for 100 nA", "level", m=2)
+nmos("Mreplica_snk", "fvf_raw", "ngate", "vss", "4u", "32u", "master copy 100 nA", m=4)
 
 group("small currents from psmall (3 nA per unit)")
 nmos("Msmall_snk", "small_n1", "ngate", "vss", "4u", "32u", "master copy 25 nA")
@@ -146,7 +154,7 @@ nmos("Mtimer_diode", "ntimer", "ntimer", "vss", "4u", "32u", "keeps timer edges 
 
 group("vb_fvf filter")
 pmos("Mfvf_bias_src", "fvf_gate", "psmall", "vdd", "2u", "225u", "110 pA, sets R against M1 leak")
-cmim("Cfvf_gate", "fvf_gate", "60u", 2, "quiets pseudo-resistor gate", bottom="fvf_raw")
+cmim("Cfvf_gate", "fvf_gate", "60u", 1, "quiets pseudo-resistor gate; one unit moved to Cnbias_gate", bottom="fvf_raw")
 nmos("Mfvf_bias", "fvf_gate", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mfvf_res", "vb_fvf", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor")
 nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge injection")
@@ -157,8 +165,11 @@ pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "240u", "about 0.1 nA
 nmos("Mnbf_bias", "nbias_gate", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor replica")
 nmos("Mnbf_res", "nbias", "nbias_gate", "nbias_raw", "1u", "10u", "pseudo-resistor, Ib's gate leak only")
 nmos("Mnbf_bypass", "nbias", "bypass", "nbias_raw", "1u", "0.5u", "shorted while the timer runs")
-cmim("Cnbias_gate", "nbias_gate", "60u", 1, "quiets pseudo-resistor gate", bottom="nbias_raw")
-cmim("Cnbias", "nbias", "60u", 12, "66 pF, three times the first cut for a lower corner at 70 C")
+# Ib's gate leak (0.38 nA at ff, 70 C) flows through the pseudo-resistor, so its shot noise
+# and the bias noise on its gate, which modulates the leak's drop, land on this node. Only
+# capacitance lowers both, so this filter takes units from Cpbias and Cfvf_gate.
+cmim("Cnbias_gate", "nbias_gate", "60u", 2, "quiets pseudo-resistor gate, two units", bottom="nbias_raw")
+cmim("Cnbias", "nbias", "60u", 18, "97 pF, corner 47 Hz at ff, 70 C and 12 Hz at typical")
 
 group("vref filter")
 pmos("Mref_bias_src", "ref_gate", "psmall", "vdd", "2u", "8u", "3 nA: settles in 1 ms, no leak drift")
