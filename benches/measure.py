@@ -527,10 +527,11 @@ def bench_startup(name="startup.txt", least_run=60e-3, after_last_mode=20e-3):
     for mode, end in ends.items():
         if end > fine_end:
             raise MeasureError(f"{path}: {mode} ends at {end * 1e3:.2f} ms, after the fine steps end at {fine_end * 1e3:g} ms")
+    # a release less than 20 ms before the end is not seen to hold, so it counts as none
     release = stays_below(time, tail, RELEASE_RATIO * tail_idle)
+    if time[-1] - release < after_last_mode * (1 - 1e-6):
+        release = float(time[-1])
     changes = dict(ends)
-    if release < time[-1]:
-        changes["the tail's release"] = release
     last = max(changes, key=changes.get)
     if time[-1] - changes[last] < after_last_mode * (1 - 1e-6):
         raise MeasureError(f"{path}: the run ends {(time[-1] - changes[last]) * 1e3:.1f} ms after the last mode change "

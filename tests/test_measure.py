@@ -417,15 +417,16 @@ def test_cli_startup_tail_that_never_returns_gives_the_run(tmp_path, bench, orig
     assert figures["tail_end_ratio"] == pytest.approx(3.0)
 
 
-def test_cli_startup_ends_too_soon_after_the_release(tmp_path):
-    # released at 160 ms, 16 ms before the end
+def test_cli_startup_release_too_near_the_end_counts_as_none(tmp_path):
+    # released at 160 ms, 16 ms before the end, and at 150 ms, 26 ms before it
     time = np.linspace(0, 176e-3, 17601)
-    tail = decaying_tail(time, 0.0, constant=160e-3 / math.log(96))
-    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
-                  176e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), tail=tail)
-    result = run_cli("startup", tmp_path)
-    assert result.returncode == 1
-    assert "the tail's release at 160.0 ms" in result.stderr
+    for at, expected in ((160e-3, 176.0), (150e-3, 150.0)):
+        tail = decaying_tail(time, 0.0, constant=at / math.log(96))
+        write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.57), np.full_like(time, 0.64), 0.57, 0.0,
+                      176e-3, mode_pulse(time, 0.5e-3, 5e-3), mode_pulse(time, 0.5e-3, 3e-3), tail=tail)
+        result = run_cli("startup", tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figures_of(result)["release_ms"] == pytest.approx(expected, abs=0.05)
 
 
 @pytest.mark.parametrize("late", ["acquire", "bypass"])

@@ -98,29 +98,47 @@ def write_raw(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_op_state_keeps_circuit_nodes(tmp_path):
-    names = ["v(mic)", "v(xdut.vref)", "v(xdut.xbias.level)", "i(vdd)", "v(xdut.xbias.xm1.dt)", "v(unrelated)"]
-    write_raw(tmp_path / "state.raw", names, [[0.66, 0.595, 0.63, -5e-6, 0.2, 9.0]])
-    state = nodeset.op_state(str(tmp_path / "state.raw"))
+def test_state_takes_the_last_point_of_the_sweep(tmp_path):
+    names = ["v(hold_gain)", "v(mic)", "v(xdut.vref)", "v(xdut.xbias.level)", "i(vdd)", "v(xdut.xbias.xm1.dt)",
+             "v(unrelated)"]
+    rows = [[1e-7, 0.1, 0.2, 0.3, -1e-6, 0.1, 1.0], [0.0, 0.66, 0.595, 0.63, -5e-6, 0.2, 9.0]]
+    write_raw(tmp_path / "state.raw", names, rows)
+    state = nodeset.last_state(str(tmp_path / "state.raw"), "v(hold_gain)")
     assert state == [("mic", 0.66), ("xdut.vref", 0.595), ("xdut.xbias.level", 0.63)]
 
 
-def test_op_state_two_points_fail(tmp_path):
-    write_raw(tmp_path / "state.raw", ["v(xdut.vref)"], [[0.5], [0.6]])
+def test_state_with_the_hold_still_on_fails(tmp_path):
+    rows = [[1e-7, 0.1, 0.5], [2e-9, 0.66, 0.6]]
+    write_raw(tmp_path / "state.raw", ["v(hold_gain)", "v(mic)", "v(xdut.vref)"], rows)
     with pytest.raises(MeasureError):
-        nodeset.op_state(str(tmp_path / "state.raw"))
+        nodeset.last_state(str(tmp_path / "state.raw"), "v(hold_gain)")
 
 
-def test_op_state_without_block_nodes_fails(tmp_path):
-    write_raw(tmp_path / "state.raw", ["v(mic)", "v(out)"], [[0.66, 0.59]])
+def test_state_single_point_or_no_sweep_fails(tmp_path):
+    write_raw(tmp_path / "state.raw", ["v(hold_gain)", "v(xdut.vref)"], [[0.0, 0.5]])
     with pytest.raises(MeasureError):
-        nodeset.op_state(str(tmp_path / "state.raw"))
-
-
-def test_op_state_missing_or_garbled_fails(tmp_path):
+        nodeset.last_state(str(tmp_path / "state.raw"), "v(hold_gain)")
+    write_raw(tmp_path / "state.raw", ["v(mic)", "v(xdut.vref)"], [[0.6, 0.5], [0.6, 0.5]])
     with pytest.raises(MeasureError):
-        nodeset.op_state(str(tmp_path / "absent.raw"))
-    write_raw(tmp_path / "state.raw", ["v(xdut.vref)", "v(mic)"], [[0.5, 0.6]])
+        nodeset.last_state(str(tmp_path / "state.raw"), "v(hold_gain)")
+
+
+def test_power_up_takes_its_last_time_point(tmp_path):
+    rows = [[0.0, 0.0, 0.0], [1e-3, 0.4, 0.3], [2e-3, 0.66, 0.59]]
+    write_raw(tmp_path / "power_up.raw", ["time", "v(mic)", "v(xdut.vref)"], rows)
+    assert nodeset.last_state(str(tmp_path / "power_up.raw"), "time") == [("mic", 0.66), ("xdut.vref", 0.59)]
+
+
+def test_state_without_block_nodes_fails(tmp_path):
+    write_raw(tmp_path / "state.raw", ["v(hold_gain)", "v(mic)", "v(out)"], [[1e-7, 0.6, 0.5], [0.0, 0.66, 0.59]])
+    with pytest.raises(MeasureError):
+        nodeset.last_state(str(tmp_path / "state.raw"), "v(hold_gain)")
+
+
+def test_state_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        nodeset.last_state(str(tmp_path / "absent.raw"), "v(hold_gain)")
+    write_raw(tmp_path / "state.raw", ["v(hold_gain)", "v(xdut.vref)"], [[1e-7, 0.5], [0.0, 0.6]])
     (tmp_path / "state.raw").write_text((tmp_path / "state.raw").read_text().replace("6.0", "6.x"))
     with pytest.raises(MeasureError):
-        nodeset.op_state(str(tmp_path / "state.raw"))
+        nodeset.last_state(str(tmp_path / "state.raw"), "v(hold_gain)")

@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Write the decks' nodesets from the state bench at each sign-off corner and crossing."""
+"""Write the decks' nodesets from the state bench at each sign-off corner and crossing.
+
+The state bench starts Newton from the end of a short power-up transient at the same corner
+(the power-up bench) and reaches the operating point by a DC sweep that releases the
+integrating node step by step; its last point is the state. From zero, gmin and source
+stepping do not solve every corner. Both benches live in the scratch configuration
+build/crossings.toml, not in the sign-off.
+"""
 
 import os
 import subprocess
@@ -10,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 OUT = os.path.join("build", "sim", "nodeset")
+SEED = os.path.join("build", "sim", "nodeset_seed.inc")
 CONFIG = os.path.join("build", "crossings.toml")
 # top-level nodes of the decks built on preamp, beside those inside xdut
 TOP = ("mic", "out", "xmic.gate")
@@ -43,7 +51,10 @@ def conditions():
 
 
 def config_text():
-    lines = ["# Scratch corners for the crossings, written by tools/nodeset.py", 'include = "signoff/preamp.toml"']
+    lines = ["# Scratch corners for the crossings and the state benches, written by tools/nodeset.py",
+             'include = "signoff/preamp.toml"']
+    for bench in ("power_up", "state"):
+        lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"']
     for corner, number, process, vdd, temp, passives in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "{corner}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         lines += [f'{part} = "{passives}"' for part in ("res", "cap", "hbt")]
@@ -82,17 +93,20 @@ def preamp_name(node):
     return None
 
 
-def op_state(path):
-    """Node voltages of the operating point in the state bench's raw file."""
+def last_state(path, sweep):
+    """Node voltages at the last point of a run: the state sweep, where its hold is released,
+    or the power-up transient."""
     names, data = measure.read_raw(path)
-    if data.shape[0] != 1:
-        raise measure.MeasureError(f"{path}: {data.shape[0]} points, an operating point has one")
+    if sweep not in names or data.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: no {sweep} sweep")
+    if sweep == "v(hold_gain)" and abs(data[-1, names.index(sweep)]) > 1e-18:
+        raise measure.MeasureError(f"{path}: the sweep ends with the hold still on")
     state = []
     for index, name in enumerate(names):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         if preamp_name(name):
-            state.append((name, float(data[0, index])))
+            state.append((name, float(data[-1, index])))
     if not any(name.startswith("xdut.") and block_name(name) for name, _ in state):
         raise measure.MeasureError(f"{path}: no block nodes")
     return state
@@ -107,15 +121,41 @@ def include_text(states, rename):
     return "\n".join(lines) + "\n"
 
 
-def main():
+# targets of the state bench's hold, tried in turn at a corner where the sweep fails
+HOLD_TARGETS = ("0.5", "0.6", "0.45", "0.65", "0.4")
+
+
+def run_states(config, bench, sweep):
     corners = [corner for corner, _ in conditions()]
-    command = ["signoff", "sim", write_config(), "state", "--corner", ",".join(corners), "--samples", "0", "--out", OUT]
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0", "--out", OUT]
     if subprocess.run(command, cwd=ROOT).returncode != 0:
-        print("nodeset.py: the state runs failed", file=sys.stderr)
-        return 1
+        raise measure.MeasureError(f"the {bench} runs failed")
+    return [(condition, last_state(os.path.join(ROOT, OUT, "spec", bench, corner, f"{bench}.raw"), sweep))
+            for corner, condition in conditions()]
+
+
+def run_state(config, corner):
+    """The state at one corner, trying the hold targets in turn."""
+    for target in HOLD_TARGETS:
+        out = os.path.join(OUT, f"state_{corner}_{target}")
+        command = ["signoff", "sim", config, "state", "--corner", corner, "--at", f"hold_target={target}",
+                   "--samples", "0", "--out", out]
+        if subprocess.run(command, cwd=ROOT).returncode == 0:
+            folder = os.path.join(ROOT, out, "spec", "state")
+            runs = [name for name in os.listdir(folder) if name.startswith(corner)]
+            if len(runs) != 1:
+                raise measure.MeasureError(f"{folder}: {len(runs)} runs at {corner}")
+            return last_state(os.path.join(folder, runs[0], "state.raw"), "v(hold_gain)")
+    raise measure.MeasureError(f"no state at {corner} with any hold target")
+
+
+def main():
+    config = write_config()
     try:
-        states = [(condition, op_state(os.path.join(ROOT, OUT, "spec", "state", corner, "state.raw")))
-                  for corner, condition in conditions()]
+        seed = run_states(config, "power_up", "time")
+        with open(os.path.join(ROOT, SEED), "w") as handle:
+            handle.write(include_text(seed, preamp_name))
+        states = [(condition, run_state(config, corner)) for corner, condition in conditions()]
     except measure.MeasureError as error:
         print(f"nodeset.py: {error}", file=sys.stderr)
         return 1
