@@ -265,8 +265,8 @@ release_ms is the time from the origin after which it stays below 1.25 times tha
 the whole run if it never does, and tail_end_ratio is the ratio at the end. A run must go on
 20 ms past its last mode change, and the release counts as one.
 
-.. list-table:: Start-up figures at typical and 15 uA (``signoff sim`` of each bench,
-   extracted core)
+.. list-table:: Start-up figures at typical and 15 uA (``signoff sim`` of each bench on this
+   revision before its CI run, extracted core)
    :header-rows: 1
 
    * - bench
@@ -275,27 +275,34 @@ the whole run if it never does, and tail_end_ratio is the ratio at the end. A ru
      - tail_end_ratio
      - out_end_offset_mv
    * - startup (1 ms ramp)
-     - 4.18, 3.83
-     - 158.2
-     - 1.145
-     - -0.70
+     - 2.14, 1.99
+     - 176 (not released)
+     - 1.141
+     - -0.64
    * - startup_slow (50 ms ramp)
-     - 8.31, 6.44
-     - -10.6
-     - 1.0005
-     - -0.24
+     - 8.08, 6.32
+     - -10.5
+     - 1.0003
+     - -0.21
    * - restart
-     - 1.17, 0.67
-     - 162.1
-     - 1.170
-     - -0.56
+     - 1.82, 1.35
+     - 175 (not released)
+     - 1.166
+     - -0.54
 
-The tail is 26 times its idle 3.2 nA at 3 ms and decays slowly, so after a 1 ms ramp and after
-a restart it releases later than 155 ms, and those two benches stop with a run that ends
-17.8 and 12.9 ms after the release. The figures above are read from the same tables. On the
-slow ramp ``acquire`` ends at 20 ms, with vdd near 0.5 V, and the tail is released before the
-ramp ends. By the end of the longer runs ``out`` is within 0.7 mV of the operating point,
-where it was 2.9 mV away 60 ms after the ramp.
+The boost decays slowly. After a 1 ms ramp the tail is still 1.14 times its idle value at the
+end of the run at typical and 2.85 times at slow, while at fast, where the boost node leaks at
+70 C, it comes within 1.25 times after 66 ms. The row startup_release (at most 150 ms) is
+therefore missed and listed as open. A release that ends within the last 20 ms of a run is not
+seen to hold, so it counts as none and the figure is the run's length. On the slow ramp
+``acquire`` ends at 20 ms, with vdd near 0.5 V, and the tail is released before the ramp
+ends. By the end of the longer runs ``out`` is within 2 mV of the operating point.
+
+Each start-up deck runs at a 1 us step limit until 12 ms (15 ms for restart, 60 ms for the
+slow ramp), past the timer's last latch at every corner, and then under ngspice's own step
+control (``stop when``, then ``resume`` with ``nostepsizelimit``). Fixed limits of 2 to 50 us
+stalled with 'timestep too small' where a timer latch flips or ``en`` rises. The bench fails
+when ``acquire`` or the bypass ends after the fine part.
 
 The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
 
@@ -358,7 +365,8 @@ Noise
 
 The noise bench prints the input-referred share of each block and of the eight largest
 sources (each source's output density over the magnitude of Zt, integrated from 100 Hz to 10 kHz). The
-figures below come from this revision's ``signoff run signoff/preamp.toml`` (schematic).
+figures below come from this revision's by-hand ``signoff sim`` of the noise bench before its
+CI run, with the core extracted and the bias generator and servo as schematics.
 
 .. list-table:: Input-referred noise, pA rms, 100 Hz to 10 kHz
    :header-rows: 1
@@ -368,38 +376,44 @@ figures below come from this revision's ``signoff run signoff/preamp.toml`` (sch
      - bias_gen
      - dc_servo
      - core
-     - largest sources
    * - typ, 5 uA
-     - 236
-     - 100
+     - 223
+     - 64
      - 175
-     - 124
-     - servo PMOS 97, Rs 88, M1 73
+     - 123
    * - typ, 15 uA
-     - 280
-     - 114
-     - 205
-     - 154
-     - servo PMOS 107, M1 106, Rs 105
-   * - fast, 5 uA
-     - 313
-     - 175
-     - 219
-     - 138
-     - servo PMOS 112, master p1_bot 98, Rs 93
-   * - fast, 15 uA
-     - 381
-     - 210
      - 267
-     - 173
-     - servo PMOS 127, M1 121, master p1_bot 118, Rs 114
+     - 75
+     - 205
+     - 153
+   * - slow, 5 uA
+     - 192
+     - 45
+     - 149
+     - 112
+   * - slow, 15 uA
+     - 229
+     - 52
+     - 172
+     - 141
+   * - fast, 5 uA
+     - 288
+     - 119
+     - 225
+     - 137
+   * - fast, 15 uA
+     - 354
+     - 146
+     - 274
+     - 170
 
-The slow corner gives 201 and 237 pA. The row is met at typical and slow and missed at the
-fast corner. At fast and 15 uA the bias lines were quietened one at a time with 1 F from the
-line to its AC ground in the noise deck (run by hand on the sign-off deck, schematic): that
-takes 151 pA off with ``vref``, 115 with nbias, 100 with pbias and 89 with ``vb_fvf``. With
-the bias lines noiseless the total would still be sqrt(267^2 + 173^2) = 318 pA, so the row
-needs the servo's own share down as well. Five changes are recorded:
+The row is met at typical and slow and missed at the fast corner, where the largest sources
+are the servo PMOS (127 pA), M1 (121), Rs (114) and the proportional OTA's loads (96 and 94).
+The previous revision gave 201 to 381 pA (its CI run). Before this revision, at fast and
+15 uA, the bias lines were quietened one at a time with 1 F from the line to its AC ground in
+the noise deck (run by hand, schematic): that took 151 pA off with ``vref``, 115 with nbias,
+100 with pbias and 89 with ``vb_fvf``. With the bias lines noiseless the total would still have
+been sqrt(267^2 + 173^2) = 318 pA, so the row needs the servo's own share down as well. The changes before this revision:
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +447,57 @@ but moved the offset at fast and 5 uA to -5.9 mV. The remaining floors are the s
 (thermal, 4kT I / V at 0.2 V) and PMOS, M1's flicker, the gate leakage of Ib through the nbias
 filter at 70 C, and the ``vref`` filter, whose 3 nA bias keeps the servo's input leakage from
 moving ``vref``.
+
+Attempts of this revision, each with its runs (``signoff sim`` at fast and 15 uA unless
+named, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - figure
+   * - 1, kept
+     - bias generator: master four times (200 nA), level network and M1 replica at twice the
+       current, nbias filter capacitance taken from the pbias filter (no new capacitance),
+       pbias filter 40 MOhm
+     - 381 to 354 pA; bias lines other than ``vref`` 147 to 81 pA, bias share 210 to 146 pA;
+       bias generator 0.84 uA at typical; vcasn +20 mV and vcasp -28 mV at fast (more drain
+       room for M2, M3 and the load), levels within 2 mV at typical and slow
+   * - 2, not kept
+     - servo idle loop four times slower by current: both tails a quarter unit (four units in
+       series), the integral OTA's outputs mirrored 4:1, so its gm falls as the square of
+       the proportional one; thick-oxide return mirror (MNR1, MNO1 0.3u/50u) so that it stays
+       saturated at a quarter of the current; MG2 0.15u/60u (9 um2 of gate) over MG2D
+     - with attempt 1: 172 to 278 pA at every corner and both currents; crossover 15 to 35 Hz,
+       low corner 14 to 29 Hz, margin 81 to 86 deg, f_z / f_c 0.08 to 0.23, offset -2.0 to
+       +0.2 mV. Start-up with the landed boost (97 times the quarter tail): typical settles in
+       1.9 ms, but at fast the boost falls with about 20 ms and ``out`` is 14.5 mV off at
+       60 ms (settle 87 ms), and at slow the transient stalls with 'timestep too small'
+   * - 3, not kept
+     - attempt 2 with a two-level release: switched itail banks for ``acquire`` (thick-oxide
+       switches, 24 units proportional, 28 units or about 1 uA integral) and two release
+       nodes held at a replica level of 0.75 and 3.75 units, ramped down at equal currents
+       on 29 and 15 pF, so that the integral excess falls as the square of the proportional
+     - with the 28-unit integral bank the integrator has not taken up the gate leakage when
+       ``acquire`` ends, and ``out`` is 28 mV (typical) to 123 mV (fast) off at 8 ms; with the
+       1 uA bank, and again with the banks' switch gates slowed to 0.5 ms, the power-up
+       transients stall with 'timestep too small' at the edge of ``acquire`` at fast and at
+       typical with bcs passives
+
+The thick-oxide MS was weighed with a DC sweep of the devices alone at ss, 0 C: at Vsg 0.55 V
+the 1000 um sg13_lv_pmos carries 23 uA and a 4000 um sg13_hv_pmos 2.4 uA, and the thick-oxide
+device needs about 0.62 V for the 18 uA of the slow corner, about 70 mV more at four times the
+width, which the servo gate (0.26 V at slow) does not have. It also leaves MG2 no gate current
+to carry, so the zero would need a bias of its own. It was not built. A thick-oxide MG2
+(0.3u/200u or 1u/10u, sg13_hv_nmos) removes its gate current from the integrator and gave
+0.65 mV of offset at fast, but no operating point solved at typical and slow, even from nearby
+nodesets, so attempt 2 kept a short sg13_lv MG2.
+
+Attempt 2 meets the noise row at every corner, and the revised plan's release (about 60 Hz at
+20 ms, then falling about as e^(-t/66 ms)) is what its start-up needs. Attempt 3 built that
+release but handed the integrator over too late or stalled the simulator, so this revision
+keeps the landed servo, and the noise row stays open at 354 pA with attempts 2 and 3 recorded.
 
 Saturation margins
 ------------------
@@ -488,8 +553,17 @@ Every deck that solves the preamplifier's operating point starts Newton from nod
 ``benches/nodeset_preamp.inc`` for the decks built on ``preamp`` and
 ``benches/nodeset_blocks.inc`` for the stability bench, which wires the blocks itself. Both
 are written by ``tools/nodeset.py`` from the state bench, which solves the operating point at
-10 uA from zero with no nodesets at each sign-off corner and at each of the four crossings
-below. A deck picks the set by its ``crossing`` parameter. At its default of 0 the supply
+10 uA at each sign-off corner and at each of the four crossings below. From zero, gmin and
+source stepping no longer solved every corner once the bias generator's master was quadrupled
+(the integral OTA's outputs carry about 0.1 nA at slow, less than what gmin stepping adds to
+its node). So the state bench starts Newton from the end of a 2.5 ms power-up transient at the
+same corner (the power-up bench, which stops ahead of the bypass and ``acquire`` edges) and
+reaches the operating point by a DC sweep of a conductance from the integrating node to a
+target voltage, from 100 nS down to zero, each point starting from the one before. Its last
+point, at zero conductance, is the circuit's own operating point, and ``tools/nodeset.py``
+checks that the sweep ended there. Where a sweep does not converge the tool tries other
+targets (0.5, 0.6, 0.45, 0.65 and 0.4 V); in this revision ss at 1.08 V needed 0.45 V and
+ss at 1.32 V 0.6 V. Both benches live in the scratch configuration, not in the sign-off. A deck picks the set by its ``crossing`` parameter. At its default of 0 the supply
 picks one of the three sign-off corners, and 1 to 4 pick a crossing's own set:
 
 .. list-table::
@@ -566,8 +640,8 @@ own, so ``tools/nodeset.py`` writes all four into a scratch configuration,
 ``build/crossings.toml``, which includes ``signoff/preamp.toml`` and is not committed. Each case
 is one ``signoff sim`` of that configuration with ``vdd``, ``crossing`` and ``imic`` given on
 the command line, and a run that gives no figures is printed as failed and fails the target.
-The figures below come from that target on this revision, on the extracted core (bias
-generator and servo as schematics). Every one of the 32 runs solved.
+The figures below come from that target on this revision (run by hand before its CI run), on
+the extracted core (bias generator and servo as schematics). Every one of the 32 runs solved.
 
 .. list-table::
    :header-rows: 1
@@ -578,37 +652,39 @@ generator and servo as schematics). Every one of the 32 runs solved.
      - THD (%)
      - offset (mV)
      - least margins at fb, y, servo (deg)
-     - servo crossover (Hz)
+     - servo crossover (Hz), f_z / f_c
    * - ff, 1.08 V, 70 C
      - 99.1
-     - 75 to 87 Hz, 153 to 210 kHz
-     - 0.23 to 0.30
-     - -2.1 to -1.2
-     - 72.8, 58.2, 76.1
-     - 94 to 114
+     - 81 to 94 Hz, 157 to 214 kHz
+     - 0.25 to 0.34
+     - -2.2 to -1.4
+     - 72.6, 57.9, 76.7
+     - 100 to 121, 0.23 to 0.27
    * - ss, 1.32 V, 0 C
      - 100.8
      - 56 to 62 Hz, 106 to 158 kHz
      - 0.20 to 0.24
-     - -1.1 to -0.4
-     - 78.5, 65.0, 82.0
-     - 62 to 72
+     - -0.2 to -0.1
+     - 78.4, 64.9, 82.0
+     - 62 to 72, 0.11 to 0.14
    * - tt, wcs passives
      - 100.8
-     - 53 to 58 Hz, 98 to 151 kHz
+     - 53 to 58 Hz, 99 to 151 kHz
      - 0.19 to 0.23
      - -1.8 to -0.9
-     - 78.7, 65.1, 78.4
-     - 62 to 72
+     - 78.5, 64.9, 78.5
+     - 63 to 73, 0.16 to 0.22
    * - tt, bcs passives
      - 99.1
-     - 78 to 88 Hz, 170 to 225 kHz
+     - 78 to 89 Hz, 171 to 225 kHz
      - 0.24 to 0.31
      - -1.5 to -0.9
-     - 73.2, 58.6, 80.1
-     - 90 to 107
+     - 73.1, 58.4, 80.1
+     - 91 to 107, 0.15 to 0.18
 
-The ff, 1.08 V case is kept as the row thd_fast_low_supply. Its saturation margins at the
+The rows output_offset_fast_low_supply, servo_zero_ratio_fast_low_supply and
+servo_zero_ratio_slow_high_supply hold the first two crossings in every sign-off run, each
+passing its own ``crossing`` in ``at``. The ff, 1.08 V case is kept as the row thd_fast_low_supply. Its saturation margins at the
 peaks were 74 mV (M2), 68 mV (M3) and 66 mV (load) on the schematics, and on the extracted core
 the least drain voltages there are 303 mV (M2), 297 mV (M3) and 225 mV (load) in the same run.
 ss, 1.32 V, 0 C found no DC operating point at 5 uA and in the stability bench while its decks
@@ -1076,3 +1152,25 @@ are met; they are kept here so that the next revision starts from them.
   development bench, schematic).
 - ``vb_fvf`` and ``vref`` carry about 8 uV rms of noise at the fast corner against 3 uV (noise
   runs of the bias generator's development bench, schematic).
+- **No operating point from zero after the bias change.** With the master quadrupled, the
+  state bench found no operating point at ss from zero (gmin and source stepping failed at
+  54 mV of supply), and neither did a seed from a 3 ms power-up alone at ss, 1.32 V (``signoff
+  sim`` of the state bench, schematic). Cause: the integral OTA's outputs carry about 0.1 nA
+  at slow, so its node loses its DC path to gmin stepping. Fix: the state bench starts from a
+  2.5 ms power-up at its own corner and releases a hold on the integrating node along a DC
+  sweep, trying other hold targets where a sweep fails (operating points, above).
+- **Thick-oxide MG2 without an operating point.** With MG2 as sg13_hv_nmos the offset at fast
+  was 0.65 mV, but typical and slow solved neither from zero nor from nodesets of a solved
+  neighbouring circuit. Cause: the integrating node then meets only thick-oxide gates and
+  junctions with nA currents. Fix: a short sg13_lv MG2 (0.15u/60u) over MG2D in the slower
+  servo, which solved at every corner with offsets within 2 mV.
+- **Integrator handed over too late.** With switched acquire banks (24 units proportional, 28
+  integral) the integrator had not taken up the gate leakage and the drift when ``acquire``
+  ended, and ``out`` fell 28 mV (typical) to 123 mV (fast) below its operating point at 8 ms
+  (startup bench, schematic servo). Cause: the integral path's time constant during
+  ``acquire`` stays near its idle 40 ms when both tails rise together. Tried: an integral bank
+  of about 1 uA, which stalled the transients at the ``acquire`` edge; not kept.
+- **Transient stalls at mode edges.** Power-up runs stopped with 'timestep too small' at the
+  bypass or ``acquire`` edge (2.9 to 6.7 ms) or even at the first time point, moving with the
+  step limit, reltol and small circuit changes. Fix so far: the start-up decks keep a 1 us
+  limit through the timer, carry no nodesets, and the power-up seed stops at 2.5 ms.

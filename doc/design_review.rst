@@ -204,3 +204,99 @@ were read; the revised plan was then recomputed by hand. Figures in the last col
        deck with both rules; the README says so. The drawn core has no violation of either
        in that deck (this revision's sign-off run of tia_core).
      - signoff drc of tia_core
+
+Fourth review
+-------------
+
+The drawn core and the servo revision were reviewed with the core extracted: the noise bench's
+per-device spectra at fast and 15 uA, start-up, idle and overload decks at the crossings and at
+typical, the revised plan recomputed by hand, and ``make typ`` on a fresh clone. Figures in the
+last column come from this revision's by-hand ``signoff sim`` runs before its CI run and from
+its sign-off run. Findings 21, 22 and 26 (the overload, the rescue and the area) belong to the
+next revision and are listed with no fix here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering run
+   * - 16
+     - ``make typ`` in a fresh clone stopped at "there is no file build/layout/tia_core.gds";
+       ``corners``, ``noise`` and ``mc`` likewise.
+     - major
+     - Those targets build the netlists and the layout that they simulate.
+     - ``make typ`` and ``make model-check`` in a fresh clone with an empty HOME
+   * - 17
+     - ff, 1.32 V, 70 C, 15 uA: 381 pA, set by the servo's crossover (proportional OTA 169,
+       followers 118, ``vref`` 151 pA).
+     - major
+     - Partly fixed. The bias lines other than ``vref`` fell from 147 to 81 pA (a four times
+       larger master, no new capacitance), which gives 354 pA. A four times slower idle loop
+       by current gave 278 pA and at most 300 pA at every corner, but its start-up failed the
+       start-up rows, so it is not kept and the noise row stays open (design notes, noise).
+     - noise bench at every corner, its per-block shares
+   * - 18
+     - Cutting both tails moves the zero up against the crossover (f_z / f_c about 0.84) and
+       MG2's gate current costs about 6 mV of offset on a weaker integral OTA.
+     - major
+     - In the slower loop of the noise attempts the integral gm fell as the square of the
+       proportional one (quarter tails and 4:1 mirrors), which gave f_z / f_c of 0.08 to 0.23
+       and offsets within 2 mV. A thick-oxide MG2 left no operating point at typical and
+       slow, and a thick-oxide MS needs about 70 mV more of gate drive than the slow corner
+       has (both weighed in the design notes). The kept servo is printed with f_z / f_c at
+       every corner and at both supply crossings, at most 0.3.
+     - rows servo_zero_ratio, servo_zero_ratio_fast_low_supply,
+       servo_zero_ratio_slow_high_supply, output_offset_fast_low_supply
+   * - 19
+     - A 17 Hz idle loop lags the JFET's gate drift after power-up: 92 mV off at 60 ms.
+     - major
+     - Seen in the noise attempts (14.5 mV off at 60 ms at fast with the landed boost, 28 to
+       123 mV off at 8 ms with a two-level release). Not fixed; the kept servo's idle loop is
+       the landed one, so the start-up rows hold.
+     - startup, startup_slow and restart at every corner and both currents
+   * - 20
+     - The graded release is far slower than stated, and no row saw it.
+     - major
+     - The start-up benches print the tail against its idle value at their end and the time
+       at which it stays within 1.25 times of it, and the row startup_release bounds that at
+       150 ms. The row is missed at typical and slow and listed as open.
+     - startup bench, row startup_release
+   * - 21
+     - A loud sound triggers the rescue, which overrides the servo.
+     - blocker
+     - Next revision (the overload bench and the qualified rescue).
+     - none yet
+   * - 22
+     - No single rescue qualifier separates a loud sound from a dead microphone.
+     - major
+     - Next revision.
+     - none yet
+   * - 23
+     - 1.25 times Rs leaves MS no headroom at the slow corner.
+     - major
+     - Rs stays at 11.7 kOhm, and M1 and Ib stay at 0.5 uA, so the servo still carries at
+       most 16 uA.
+     - idle bench headroom figures at slow
+   * - 24
+     - The listed crossing ss, 1.32 V, 0 C works; the nodesets were picked by supply alone.
+     - minor
+     - The nodesets are keyed on a ``crossing`` parameter as well as the supply, a row at a
+       crossing passes its own, and the crossings ran on the extracted core from their own
+       states. Every run solves, and the crossing left the open items.
+     - ``make crossings``, rows at both supply crossings
+   * - 25
+     - The start-up benches judged settling against their own operating point only.
+     - major
+     - They also judge it against ``vref`` (15 mV, the 10 mV band plus the offset row's 5 mV),
+       and settle_ms is the later of the two.
+     - startup, startup_slow and restart
+   * - 26
+     - The area is never reported, and 0.73 mm2 of it is MIM.
+     - major
+     - Next revision. No capacitance was added for noise in this one (the nbias filter took
+       its capacitance from the pbias filter).
+     - none yet

@@ -12,7 +12,7 @@ FIGURES = {
     "idle": "power_uw = 4.77\nout_offset_mv = -0.87\nmic_v = 0.66\n",
     "ac": "transimpedance_db = 100.1\nlow_corner_hz = 61.5\nhigh_corner_hz = 150000\n",
     "stability": "tia_pm_deg = 80.2\nfb_crossover_hz = 5e4\nfvf_pm_deg = 61.3\ny_crossover_hz = 2e5\n"
-                 "servo_pm_deg = 79.9\nsense_crossover_hz = 12.5\n",
+                 "servo_pm_deg = 79.9\nsense_crossover_hz = 12.5\nservo_zero_ratio = 0.21\n",
     "thd": "thd_pct = 0.254\nheadroom_m2_mv = 300\n",
 }
 
@@ -47,14 +47,14 @@ def test_row_has_every_column_in_order(tmp_path):
     make_runs(tmp_path)
     figures, errors = crossings.collect(str(tmp_path))
     assert errors == []
-    assert crossings.row_cells(figures) == ["100.10", "61.5", "150.0", "0.254", "-0.87", "80.2", "61.3", "79.9", "12.50"]
+    assert crossings.row_cells(figures) == ["100.10", "61.5", "150.0", "0.254", "-0.87", "80.2", "61.3", "79.9", "12.50", "0.210"]
 
 
 def test_run_without_figures_is_failed(tmp_path):
     make_runs(tmp_path, FIGURES | {"stability": None})
     figures, errors = crossings.collect(str(tmp_path))
     assert len(errors) == 1 and errors[0].startswith("stability:")
-    assert crossings.row_cells(figures) == ["100.10", "61.5", "150.0", "0.254", "-0.87", "failed", "failed", "failed", "failed"]
+    assert crossings.row_cells(figures) == ["100.10", "61.5", "150.0", "0.254", "-0.87", "failed", "failed", "failed", "failed", "failed"]
 
 
 def test_run_short_of_a_column_is_failed(tmp_path):

@@ -30,6 +30,7 @@ COLUMNS = (
     ("margin y (deg)", "stability", "fvf_pm_deg", 1, "{:.1f}"),
     ("margin servo (deg)", "stability", "servo_pm_deg", 1, "{:.1f}"),
     ("servo crossover (Hz)", "stability", "sense_crossover_hz", 1, "{:.2f}"),
+    ("servo f_z / f_c", "stability", "servo_zero_ratio", 1, "{:.3f}"),
 )
 FIGURE = re.compile(r"(\w+) = (\S+)")
 

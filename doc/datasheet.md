@@ -32,33 +32,38 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 |---|---|---|---|---|---|---|---|
 | `function_typ` | 97 to 103 dBohm | 99.97 | 99.97 | typ | met on the schematic | extracted core | `spec/function`, 1 run (schematic) |
 | `function` | 97 to 103 dBohm | 99.11 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/function`, 6 runs (schematic) |
-| `transimpedance` | 97 to 103 dBohm | 99.1 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `transimpedance_mismatch` | 97 to 103 dBohm | 99.09 | 100.8 | fast sample 2 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
-| `low_corner` | at most 150 Hz | 54.48 | 92.65 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `high_corner` | at least 12000 Hz | 104950 | 210967 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `noise` | at most 300 pA rms | 200.5 | 380.9 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
-| `noise_stretch` (stretch) | at most 200 pA rms | 200.5 | 380.9 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
-| `thd` | at most 1 % | 0.2007 | 0.2987 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
-| `psrr` | at least 36 dB | 37.94 | 49.14 | slow imic=15u | met on the schematic | extracted core | `spec/psrr`, 6 runs (schematic) |
-| `psrr_stretch` (stretch) | at least 50 dB | 37.94 | 49.14 | slow imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/psrr`, 6 runs (schematic) |
-| `power` | at most 12 uW | 4.772 | 4.781 | typ imic=5u | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
-| `mic_node` | at least 0.6 V | 0.6377 | 0.6613 | fast imic=15u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `tia_phase_margin` | at least 55 deg | 72.83 | 86.27 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `fvf_phase_margin` | at least 55 deg | 58.18 | 73.98 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `servo_phase_margin` | at least 60 deg | 78.57 | 84.77 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `startup` | at most 20 ms | 3.766 | 5.161 | slow imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model` | at most 0.5 dB | 0.03829 | 0.06257 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `startup_slow_ramp` | at most 20 ms | -9.671 | 8.312 | typ imic=15u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
-| `restart` | at most 20 ms | 0.7732 | 1.166 | typ imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
-| `thd_fast_low_supply` | at most 1 % | 0.3036 | 0.3036 | fast imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
-| `output_offset` | -5 to 5 mV | -3.707 | 0.1152 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `output_offset_mismatch` | -20 to 20 mV | -6.645 | 5.641 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
+| `transimpedance` | 97 to 103 dBohm | 99.09 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `transimpedance_mismatch` | 97 to 103 dBohm | 99.08 | 100.8 | fast sample 2 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
+| `low_corner` | at most 150 Hz | 54.07 | 99.33 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `high_corner` | at least 12000 Hz | 104863 | 214840 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `noise` | at most 300 pA rms | 191.8 | 354 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
+| `noise_stretch` (stretch) | at most 200 pA rms | 191.8 | 354 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
+| `thd` | at most 1 % | 0.2008 | 0.327 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
+| `psrr` | at least 36 dB | 36.59 | 46.52 | fast imic=5u | met on the schematic | extracted core | `spec/psrr`, 6 runs (schematic) |
+| `psrr_stretch` (stretch) | at least 50 dB | 36.59 | 46.52 | fast imic=5u | **missed on the schematic (stretch)** | extracted core | `spec/psrr`, 6 runs (schematic) |
+| `power` | at most 12 uW | 5.127 | 5.136 | typ imic=5u | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `mic_node` | at least 0.6 V | 0.6393 | 0.6621 | fast imic=15u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `tia_phase_margin` | at least 55 deg | 72.61 | 86.21 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `fvf_phase_margin` | at least 55 deg | 57.93 | 73.89 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `servo_phase_margin` | at least 60 deg | 79.02 | 84.68 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `startup` | at most 20 ms | 1.75 | 2.93 | slow imic=15u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
+| `model` | at most 0.5 dB | 0.03917 | 0.06366 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `startup_slow_ramp` | at most 20 ms | -2.533 | 8.075 | typ imic=15u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
+| `restart` | at most 20 ms | 1.283 | 2.279 | slow imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
+| `thd_fast_low_supply` | at most 1 % | 0.3364 | 0.3364 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
+| `output_offset` | -5 to 5 mV | -3.135 | 0.1116 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `output_offset_mismatch` | -20 to 20 mV | -6.916 | 5.686 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
+| `output_offset_fast_low_supply` | -5 to 5 mV | -2.228 | -1.375 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `servo_zero_ratio` | at most 0.3 | 0.1213 | 0.2211 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.227 | 0.2669 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.1046 | 0.1444 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `startup_release` | at most 150 ms | 65.87 | 176 | typ imic=5u | **missed on the schematic** | extracted core | `spec/startup`, 6 runs (schematic) |
 | `model_transimpedance` | 97 to 103 dBohm | 99.06 | 100.8 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_low_corner` | at most 150 Hz | 58.97 | 88.71 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_high_corner` | at least 12000 Hz | 133146 | 175411 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_low_corner` | at most 150 Hz | 58.68 | 95.1 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_high_corner` | at least 12000 Hz | 131409 | 178094 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 
-The binding row that is not met is `noise` (missed at fast imic=15u).
-The stretch goals that are not met are `noise_stretch` (missed at fast imic=15u) and `psrr_stretch` (missed at slow imic=15u).
+The binding rows that are not met are `noise` (missed at fast imic=15u) and `startup_release` (missed at typ imic=5u).
+The stretch goals that are not met are `noise_stretch` (missed at fast imic=15u) and `psrr_stretch` (missed at fast imic=5u).
 
 Each row judges one figure that a testbench prints, under these conditions:
 
@@ -84,9 +89,14 @@ Each row judges one figure that a testbench prints, under these conditions:
 | `model` | `model.transimpedance_error_db` | typ, slow, fast | real-number model against the transistors, transimpedance at 1 kHz |
 | `startup_slow_ramp` | `startup_slow.settle_ms` | typ, slow, fast; imic 5u, 15u | output settled within 20 ms of the end of a 50 ms supply ramp, mic regulated at the end |
 | `restart` | `restart.settle_ms` | typ, slow, fast; imic 5u, 15u | output settled within 20 ms of en rising again after 2 ms low, supply held |
-| `thd_fast_low_supply` | `thd.thd_pct` | fast; imic 15u; vdd 1.08 | distortion for a 1 uA peak at 1 kHz with fast transistors and bcs passives at 70 C on the lowest supply |
+| `thd_fast_low_supply` | `thd.thd_pct` | fast; crossing 1; imic 15u; vdd 1.08 | distortion for a 1 uA peak at 1 kHz with fast transistors and bcs passives at 70 C on the lowest supply |
 | `output_offset` | `idle.out_offset_mv` | typ, slow, fast; imic 5u, 15u | out less vref at idle: the servo carries the gate leakage of its PMOS without an input error |
 | `output_offset_mismatch` | `idle.out_offset_mv` | typ, slow, fast; imic 15u; 20 mismatch samples | out less vref at idle under mismatch, every sample; at 1.08 V the window leaves about 70 mV above vref for the offset and the 50 mV saturation margin of the load |
+| `output_offset_fast_low_supply` | `idle.out_offset_mv` | fast; crossing 1; imic 5u, 15u; vdd 1.08 | out less vref at idle with fast transistors and bcs passives at 70 C on the lowest supply, where the servo PMOS leaks most |
+| `servo_zero_ratio` | `stability.servo_zero_ratio` | typ, slow, fast; imic 5u, 15u | the servo's zero over its crossover, from a fit of the measured loop gain below the crossover |
+| `servo_zero_ratio_fast_low_supply` | `stability.servo_zero_ratio` | fast; crossing 1; imic 5u, 15u; vdd 1.08 | the servo's zero over its crossover with fast transistors and bcs passives at 70 C on the lowest supply |
+| `servo_zero_ratio_slow_high_supply` | `stability.servo_zero_ratio` | slow; crossing 2; imic 5u, 15u; vdd 1.32 | the servo's zero over its crossover with slow transistors and wcs passives at 0 C on the highest supply |
+| `startup_release` | `startup.release_ms` | typ, slow, fast; imic 5u, 15u | time from the end of the supply ramp until the servo's proportional tail stays within 1.25 times its idle value |
 | `model_transimpedance` | `model.transimpedance_db` | typ, slow, fast | the real-number model's transimpedance at 1 kHz, 1 uA peak tone in Icarus |
 | `model_low_corner` | `model.low_corner_hz` | typ, slow, fast | the real-number model's -3 dB low corner, from tone runs in Icarus |
 | `model_high_corner` | `model.high_corner_hz` | typ, slow, fast | the real-number model's -3 dB high corner, from tone runs in Icarus |
@@ -98,33 +108,33 @@ At each corner the model bench of the same run (`spec/model/CORNER`) takes the m
 | model figure | typ | slow | fast |
 |---|---|---|---|
 | transimpedance at 1 kHz (dBohm) | 100 | 100.8 | 99.06 |
-| difference from the transistors at 1 kHz (dB) | 0.06257 | 0.06026 | 0.03829 |
-| low corner (-3 dB) (Hz) | 69.73 | 58.97 | 88.71 |
-| high corner (-3 dB) (Hz) | 152357 | 133146 | 175411 |
-| THD (%) | 0.2411 | 0.2264 | 0.2766 |
+| difference from the transistors at 1 kHz (dB) | 0.06366 | 0.06066 | 0.03917 |
+| low corner (-3 dB) (Hz) | 70.22 | 58.68 | 95.1 |
+| high corner (-3 dB) (Hz) | 151431 | 131409 | 178094 |
+| THD (%) | 0.2419 | 0.2244 | 0.3021 |
 
 The parameters that the bench took from the transistors are:
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| `output_level_v` | 0.59462 | 0.60869 | 0.58476 |
+| `output_level_v` | 0.59563 | 0.60801 | 0.58791 |
 | `feedback_resistance_ohm` | 1.2493e+05 | 1.3678e+05 | 1.1339e+05 |
-| `mirror_ratio` | 3.9985 | 3.9988 | 3.9988 |
-| `servo_source_transconductance_s` | 5.765e-05 | 5.4115e-05 | 6.1158e-05 |
-| `servo_transconductance_s` | 4.3508e-08 | 3.8394e-08 | 5.3053e-08 |
+| `mirror_ratio` | 3.9985 | 3.9988 | 3.9989 |
+| `servo_source_transconductance_s` | 5.7634e-05 | 5.4103e-05 | 6.1155e-05 |
+| `servo_transconductance_s` | 4.3794e-08 | 3.8223e-08 | 5.6576e-08 |
 | `servo_gate_capacitance_f` | 4.8584e-10 | 5.343e-10 | 4.374e-10 |
-| `servo_integral_transconductance_s` | 7.4931e-09 | 5.7446e-09 | 9.7186e-09 |
+| `servo_integral_transconductance_s` | 7.5074e-09 | 5.7253e-09 | 9.9134e-09 |
 | `servo_integrator_capacitance_f` | 8.8336e-11 | 9.7147e-11 | 7.9529e-11 |
-| `servo_integrator_conductance_s` | 6.3226e-10 | 3.8657e-10 | 1.6909e-09 |
-| `core_natural_frequency_hz` | 1.2201e+05 | 1.1094e+05 | 1.3158e+05 |
-| `core_damping` | 0.51864 | 0.55835 | 0.44674 |
-| `noise_density_a_per_rthz` | 1.2434e-12 | 1.1835e-12 | 1.2296e-12 |
-| `noise_corner_hz` | 7449.6 | 5431.3 | 15739 |
-| `second_order_per_v` | 0.024117 | 0.021907 | -0.037037 |
-| `third_order_per_v2` | 0.84817 | 0.64971 | -1.0676 |
-| `output_floor_v` | 0.144 | 0.12622 | 0.16391 |
-| `output_ceiling_v` | 0.88491 | 0.85461 | 0.84581 |
-| `supply_gain` | 0.0064272 | 0.011313 | 0.0042325 |
+| `servo_integrator_conductance_s` | 6.3409e-10 | 3.852e-10 | 1.7435e-09 |
+| `core_natural_frequency_hz` | 1.2042e+05 | 1.095e+05 | 1.3332e+05 |
+| `core_damping` | 0.51114 | 0.55835 | 0.44453 |
+| `noise_density_a_per_rthz` | 1.2802e-12 | 1.2158e-12 | 1.3231e-12 |
+| `noise_corner_hz` | 6008.5 | 4494.6 | 11168 |
+| `second_order_per_v` | 0.023822 | 0.021293 | -0.042128 |
+| `third_order_per_v2` | 0.85518 | 0.64887 | -1.1377 |
+| `output_floor_v` | 0.14282 | 0.12544 | 0.16444 |
+| `output_ceiling_v` | 0.87721 | 0.84851 | 0.84254 |
+| `supply_gain` | 0.025518 | 0.019315 | 0.028906 |
 
 ### THD sweep
 
