@@ -521,7 +521,7 @@ def bench_startup(name="startup.txt", least_run=60e-3, after_last_mode=20e-3):
     if time[-1] < least_run * (1 - 1e-6):
         raise MeasureError(f"{path}: the run covers {time[-1] * 1e3:.1f} ms, short of {least_run * 1e3:g} ms")
 
-    # mode changes, the tail's release among them once it is seen
+    # mode changes
     ends = {mode: mode_end(time, column(table, mode, path), mode) for mode in ("acquire", "bypass")}
     fine_end = float(column(table, "fine_end", path)[0])
     for mode, end in ends.items():
@@ -531,11 +531,10 @@ def bench_startup(name="startup.txt", least_run=60e-3, after_last_mode=20e-3):
     release = stays_below(time, tail, RELEASE_RATIO * tail_idle)
     if time[-1] - release < after_last_mode * (1 - 1e-6):
         release = float(time[-1])
-    changes = dict(ends)
-    last = max(changes, key=changes.get)
-    if time[-1] - changes[last] < after_last_mode * (1 - 1e-6):
-        raise MeasureError(f"{path}: the run ends {(time[-1] - changes[last]) * 1e3:.1f} ms after the last mode change "
-                           f"({last} at {(changes[last] - origin) * 1e3:.1f} ms from the origin)")
+    last = max(ends, key=ends.get)
+    if time[-1] - ends[last] < after_last_mode * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends {(time[-1] - ends[last]) * 1e3:.1f} ms after the last mode change "
+                           f"({last} at {(ends[last] - origin) * 1e3:.1f} ms from the origin)")
 
     # settling, to the deck's operating point and to vref at the end
     settled_op = settle_time(time, out, final, SETTLE_OP)

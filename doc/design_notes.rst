@@ -263,7 +263,7 @@ later of the two. The servo's proportional tail is the sum of the drain currents
 MIR, taken against its value at the deck's operating point, where ``acquire`` is low.
 release_ms is the time from the origin after which it stays below 1.25 times that value, or
 the whole run if it never does, and tail_end_ratio is the ratio at the end. A run must go on
-20 ms past its last mode change, and the release counts as one.
+20 ms past its last mode change (the end of ``acquire`` or of the filter bypass).
 
 .. list-table:: Start-up figures at typical and 15 uA (``signoff sim`` of each bench on this
    revision before its CI run, extracted core)
@@ -309,20 +309,24 @@ The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device tab
 Bias generator
 --------------
 
-A subthreshold beta multiplier (K = 8, rppd) makes a master current of about 50 nA, cascoded
-on both sides. Every line is a copy of the master with the geometry of its master device,
+A subthreshold beta multiplier (K = 8, rppd) makes a master current of about 200 nA (eight
+25 nA units a side, four times the previous revision's, for the noise below), cascoded on
+both sides. Every line is a copy of the master with the geometry of its master device,
 scaled with m, because these models shift the threshold with finger width. The nbias and
 pbias lines come from stacks of ten core unit devices in series at 50 nA, which have the
 current density of one unit at 0.5 uA, so the core mirrors them exactly (the pbias stack is
 ten 8u/8u load units). vcasn and vcasp are ten cascode units over a PTAT drop across rppd of
-0.28 to 0.31 V (vcasn) and 0.20 to 0.23 V (vcasp), slow to fast at 15 uA, which sets the drain voltage of M2 and M3 and the
+0.28 to 0.33 V (vcasn) and 0.20 to 0.25 V (vcasp), slow to fast at 15 uA, which sets the drain voltage of M2 and M3 and the
 source-drain voltage of the load units. ``vb_fvf`` is the gate of a replica of M1
-(ten 40 um by 10 um fingers in series at 50 nA, hence M1 is a single 40 um finger too) whose
+(ten places of two 40 um by 10 um fingers in series at 100 nA, hence M1 is a single 40 um
+finger too) whose
 source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
 on the same level.
 
-Because the lines are tenfold mirrors of a 50 nA master, each carries ten times the master's
-noise power into the core, and every line is filtered:
+Because the lines are tenfold mirrors of 50 nA copies of the master, each carries ten times
+the copy's noise power into the core, and every line is filtered. At ff, 70 C most of that
+noise is the master's channel and gate-current noise, not its flicker, so a larger master
+current rather than more gate area lowers it (attempt 1 of this revision, noise below):
 
 .. list-table::
    :header-rows: 1
@@ -331,16 +335,17 @@ noise power into the core, and every line is filtered:
      - filter
      - reason
    * - nbias
-     - subthreshold NMOS pseudo-resistor biased at about 0.1 nA into 66 pF
+     - subthreshold NMOS pseudo-resistor biased at about 0.1 nA into 97 pF (six units taken
+       from the pbias filter)
      - three times the first cut's capacitance and a third of its bias, for a lower corner.
        At ff, 70 C the gates of Ib leak 0.38 nA through it (26 mV across it, operating point
        of the noise deck at fast, 15 uA, schematic), which lowers its resistance, so about
        100 pA of the raw line's noise still reaches the input there
    * - pbias
-     - rppd of 10 MOhm (100 segments) into 97 pF to vdd, corner near 160 Hz
+     - rppd of 40 MOhm (400 segments) into 65 pF to vdd, corner near 75 Hz at ff, 70 C
      - the four load gates leak 0.29 nA at ff, 70 C (0.58 mV across the 2 MOhm of the
        previous revision, same operating point), which a pseudo-resistor would turn into tens
-       of mV; 10 MOhm moves pbias by about 3 mV there
+       of mV; 40 MOhm moves pbias by about 11 mV there and 5 mV at typical
    * - vb_fvf
      - pseudo-resistor into 145 pF
      - any voltage on ``vb_fvf`` reaches ``out`` one to one
