@@ -1,12 +1,17 @@
 * Electret microphone bench model: capsule, gate bias, JFET buffer, pin and board
 * The values are fixed for every bench; imic sets the JFET's drain current.
 
+* The JFET's junction capacitances are linear, taken at Vgs = 0 and Vgd = -0.64 V: the level-1
+* depletion charge stalled the start-up transients with 'timestep too small' at the edge of
+* acquire, and at the bias point the two are the same.
 .subckt electret_mic drain source acoustic imic=10u
 ccapsule gate acoustic 2p
 rbias gate source 10G
 j1 drain gate source njf_electret
+cgs gate source 1p
+cgd gate drain {0.3p/sqrt(1+0.64)}
 cpin drain source 10p
-.model njf_electret njf vto=-0.25 beta={imic/0.0625} lambda=0.02 cgs=1p cgd=0.3p
+.model njf_electret njf vto=-0.25 beta={imic/0.0625} lambda=0.02
 .ends electret_mic
 
 * Noiseless variant for .noise: the same small-signal circuit at the same bias, with the
