@@ -23,10 +23,10 @@ set num_threads=1
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(out) @j.xmic.j1[id]
+save v(out) @b.xmic.bjfet[i]
 tran 2u 12m 0 2u
 let out = v(out)
-let jfet = @j.xmic.j1[id]
+let jfet = @b.xmic.bjfet[i]
 let tstop = 0*out + 12m
 wrdata function.txt out jfet tstop
 .endc

@@ -23,7 +23,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(out) v(mic) v(vdd) i(vdd) v(xdut.vref) @j.xmic.j1[id]
+save v(out) v(mic) v(vdd) i(vdd) v(xdut.vref) @b.xmic.bjfet[i]
 * drain voltages of the mirror and load units, as the extracted core names its nets
 save v(xdut.xcore.xamp_n2) v(xdut.xcore.xamp_n3) v(xdut.xcore.xamp_np)
 tran 10u 2m 0 10u
@@ -35,7 +35,7 @@ let mic = v(mic)
 let vdd = v(vdd)
 let supply = -i(vdd)
 let vref = v(xdut.vref)
-let jfet = @j.xmic.j1[id]
+let jfet = @b.xmic.bjfet[i]
 let tstop = 0*out + 2m
 wrdata idle.txt supply jfet vdd mic out vref tstop vds_m2 vds_m3 vds_load
 .endc

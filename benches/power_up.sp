@@ -12,8 +12,8 @@ cout out 0 5p
 xmic mic 0 acoustic electret_mic imic={imic}
 vacoustic acoustic 0 0
 
-* reltol and step limit as in the start-up decks
-.options method=gear reltol=1e-4 cshunt=1e-15
+* reltol, iteration limit and step limit as in the start-up decks
+.options method=gear reltol=1e-4 cshunt=1e-15 itl4=100
 .control
 set num_threads=1
 * 2.5 ms: bias, filters and servo have started, ahead of the filter bypass and acquire edges,

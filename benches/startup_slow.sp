@@ -12,7 +12,10 @@ cout out 0 5p
 xmic mic 0 acoustic electret_mic imic={imic}
 vacoustic acoustic 0 0
 
-.options method=gear reltol=1e-4 cshunt=1e-15
+* itl4 100: at ngspice's 10 Newton iterations per time point the step was cut to nothing at
+* the edge of acquire ('timestep too small'); it must sit on this line, signoff's own
+* options line did not carry it
+.options method=gear reltol=1e-4 cshunt=1e-15 itl4=100
 .control
 set num_threads=1
 set wr_singlescale
