@@ -13,7 +13,7 @@ xmic mic 0 acoustic electret_mic imic={imic}
 vacoustic acoustic 0 0
 
 * reltol, iteration limit and step limit as in the start-up decks
-.options method=gear reltol=1e-4 cshunt=1e-15 itl4=100
+.options method=gear reltol=1e-4 cshunt=1e-15 itl4=100 chgtol=1e-16 trtol=1
 .control
 set num_threads=1
 * 2.5 ms: bias, filters and servo have started, ahead of the filter bypass and acquire edges,

@@ -19,10 +19,12 @@ cout out 0 5p
 xmic mic 0 acoustic electret_mic imic={imic}
 vacoustic acoustic 0 0
 
-* itl4 100: at ngspice's 10 Newton iterations per time point the step was cut to nothing at
-* the edge of acquire ('timestep too small'); it must sit on this line, signoff's own
-* options line did not carry it
-.options method=gear reltol=1e-4 cshunt=1e-15 itl4=100
+* trtol 1 (ngspice's default is 7): with the looser truncation check the step ran into the
+* logic edges where acquire or en switches, and Newton failed there ('timestep too small').
+* chgtol 1e-16 (the timer's fF nodes carry less than the default 1e-14 C) and itl4 100 were
+* added for failing cases of the same kind. A 0.1 pS rshunt also passed those edges but left
+* the operating point at slow, 15 uA without a solution.
+.options method=gear reltol=1e-4 cshunt=1e-15 itl4=100 chgtol=1e-16 trtol=1
 .control
 set num_threads=1
 set wr_singlescale

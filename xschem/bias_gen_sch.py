@@ -216,14 +216,16 @@ nmos("Mbyp_nand_n2", "byp_mid", "hold_b", "vss", "0.5u", "0.5u", "logic")
 pmos("Mbyp_inv_p", "bypass", "bypass_b", "vdd", "0.5u", "0.5u", "logic")
 nmos("Mbyp_inv_n", "bypass", "bypass_b", "vss", "0.5u", "0.5u", "logic")
 
-# The timer latch nodes (trip, hold) get 50 to 100 fF on top of their wiring so that the
-# latch flips within microseconds; ngspice stalls with 'timestep too small' on a faster flip.
+# The timer latch nodes (trip, hold) get 0.2 to 0.4 pF on top of their wiring so that the
+# latch flips in several microseconds; ngspice stalls with 'timestep too small' on a faster flip
+# (at 50 to 100 fF it still did at the end of acquire). acquire runs to the servo, about 50 fF.
 group("estimated wire loads")
 for node, value in [
     ("pgate", "30f"), ("ngate", "30f"), ("ncas", "20f"), ("kick", "10f"), ("started_b", "5f"), ("en_b", "20f"),
     ("level", "20f"), ("tap", "10f"), ("fvf_raw", "20f"), ("fvf_gate", "5f"), ("ref_gate", "5f"),
-    ("psmall", "20f"), ("ntimer", "10f"), ("ramp_a", "10f"), ("ramp_b", "10f"), ("trip_a", "50f"), ("trip_b", "50f"),
-    ("hold_a", "100f"), ("hold_b", "100f"), ("bypass", "10f"), ("bypass_b", "10f"),
+    ("psmall", "20f"), ("ntimer", "10f"), ("ramp_a", "10f"), ("ramp_b", "10f"), ("trip_a", "200f"), ("trip_b", "200f"),
+    ("hold_a", "400f"), ("hold_b", "400f"), ("bypass", "10f"), ("bypass_b", "10f"), ("acquire", "50f"),
+    ("acquire_b", "10f"),
     ("master_res", "10f"), ("vcasn_foot", "10f"), ("vcasp_head", "10f"), ("level_foot", "10f"),
     ("p1_mid", "5f"), ("p2_mid", "5f"), ("nbias_mid", "5f"), ("nbias_raw", "10f"), ("nbias_gate", "5f"), ("vcasn_mid", "5f"), ("level_mid", "5f"),
     ("n2_mid", "5f"), ("n2_drain", "5f"), ("Mpbias_snk_n1", "5f"), ("Mpbias_snk_n2", "5f"),

@@ -196,7 +196,7 @@ T {copies the replica, stacked for low leakage} 140 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1350 0 0 {name=CB model=cap_cmim w=70e-6 l=70e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 500 1320 0 1 {name=l119 lab=boost}
 C {lab_pin.sym} 500 1380 0 1 {name=l120 lab=vss}
-T {29 pF, tail falls e-fold in 15 to 25 ms} 440 1400 0 0 0.2 0.2 {}
+T {29 pF, tail falls e-fold in 13 to 21 ms} 440 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1350 0 0 {name=MBS1 w=1u l=400u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1320 0 1 {name=l121 lab=boost}
 C {lab_pin.sym} 780 1350 0 0 {name=l122 lab=itail}
@@ -260,158 +260,179 @@ T {stacked for low leakage} 1640 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1850 0 0 {name=MAI1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1820 0 1 {name=l161 lab=integrator_tail}
 C {lab_pin.sym} 180 1850 0 0 {name=l162 lab=boost}
-C {lab_pin.sym} 220 1880 0 1 {name=l163 lab=boost_i_mid}
+C {lab_pin.sym} 220 1880 0 1 {name=l163 lab=boost_i1}
 C {lab_pin.sym} 220 1850 0 1 {name=l164 lab=vss}
-T {a quarter of MAP1, integral path x7} 140 1900 0 0 0.2 0.2 {}
+T {four in series, an eighth of MAP1: integral path about x4 in acquire} 140 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1850 0 0 {name=MAI2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1820 0 1 {name=l165 lab=boost_i_mid}
+C {lab_pin.sym} 520 1820 0 1 {name=l165 lab=boost_i1}
 C {lab_pin.sym} 480 1850 0 0 {name=l166 lab=boost}
-C {lab_pin.sym} 520 1880 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 520 1880 0 1 {name=l167 lab=boost_i2}
 C {lab_pin.sym} 520 1850 0 1 {name=l168 lab=vss}
-T {stacked for low leakage} 440 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1850 0 0 {name=MBD w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1820 0 1 {name=l169 lab=itail}
-C {lab_pin.sym} 780 1850 0 0 {name=l170 lab=itail}
-C {lab_pin.sym} 820 1880 0 1 {name=l171 lab=vss}
+T {the release's integral share, between windup and lag} 440 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1850 0 0 {name=MAI3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1820 0 1 {name=l169 lab=boost_i2}
+C {lab_pin.sym} 780 1850 0 0 {name=l170 lab=boost}
+C {lab_pin.sym} 820 1880 0 1 {name=l171 lab=boost_i3}
 C {lab_pin.sym} 820 1850 0 1 {name=l172 lab=vss}
-T {itail diode, unit} 740 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1850 0 0 {name=MPF w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1820 0 1 {name=l173 lab=pullup_bias}
-C {lab_pin.sym} 1080 1850 0 0 {name=l174 lab=itail}
+T {stacked} 740 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1850 0 0 {name=MAI4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1820 0 1 {name=l173 lab=boost_i3}
+C {lab_pin.sym} 1080 1850 0 0 {name=l174 lab=boost}
 C {lab_pin.sym} 1120 1880 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1120 1850 0 1 {name=l176 lab=vss}
-T {one unit} 1040 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1850 0 0 {name=MPD w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1880 0 1 {name=l177 lab=pullup_bias}
-C {lab_pin.sym} 1380 1850 0 0 {name=l178 lab=pullup_bias}
-C {lab_pin.sym} 1420 1820 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 1420 1850 0 1 {name=l180 lab=vdd}
-T {pull-up diode} 1340 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1850 0 0 {name=MPU w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1880 0 1 {name=l181 lab=detect}
-C {lab_pin.sym} 1680 1850 0 0 {name=l182 lab=pullup_bias}
-C {lab_pin.sym} 1720 1820 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 1720 1850 0 1 {name=l184 lab=vdd}
-T {3 nA pull-up} 1640 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MDET w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2070 0 1 {name=l185 lab=detect}
-C {lab_pin.sym} 180 2100 0 0 {name=l186 lab=y}
-C {lab_pin.sym} 220 2130 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 220 2100 0 1 {name=l188 lab=vss}
-T {trips at y = 0.06 to 0.25 V} 140 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2100 0 0 {name=MRS1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 2070 0 1 {name=l189 lab=servo_gate}
-C {lab_pin.sym} 480 2100 0 0 {name=l190 lab=detect}
-C {lab_pin.sym} 520 2130 0 1 {name=l191 lab=rescue_mid}
-C {lab_pin.sym} 520 2100 0 1 {name=l192 lab=vss}
-T {stacked for low leakage} 440 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MRS2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2070 0 1 {name=l193 lab=rescue_mid}
-C {lab_pin.sym} 780 2100 0 0 {name=l194 lab=detect}
-C {lab_pin.sym} 820 2130 0 1 {name=l195 lab=rescue_sink}
+T {stacked} 1040 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1850 0 0 {name=MBD w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1820 0 1 {name=l177 lab=itail}
+C {lab_pin.sym} 1380 1850 0 0 {name=l178 lab=itail}
+C {lab_pin.sym} 1420 1880 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1420 1850 0 1 {name=l180 lab=vss}
+T {itail diode, unit} 1340 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1850 0 0 {name=MPF w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1820 0 1 {name=l181 lab=pullup_bias}
+C {lab_pin.sym} 1680 1850 0 0 {name=l182 lab=itail}
+C {lab_pin.sym} 1720 1880 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 1720 1850 0 1 {name=l184 lab=vss}
+T {one unit} 1640 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=MPD w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2130 0 1 {name=l185 lab=pullup_bias}
+C {lab_pin.sym} 180 2100 0 0 {name=l186 lab=pullup_bias}
+C {lab_pin.sym} 220 2070 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 220 2100 0 1 {name=l188 lab=vdd}
+T {pull-up diode} 140 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=MPU w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2130 0 1 {name=l189 lab=detect}
+C {lab_pin.sym} 480 2100 0 0 {name=l190 lab=pullup_bias}
+C {lab_pin.sym} 520 2070 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 520 2100 0 1 {name=l192 lab=vdd}
+T {3 nA pull-up} 440 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MDET w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 1 {name=l193 lab=detect}
+C {lab_pin.sym} 780 2100 0 0 {name=l194 lab=y}
+C {lab_pin.sym} 820 2130 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 820 2100 0 1 {name=l196 lab=vss}
-T {stacked for low leakage} 740 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2100 0 0 {name=MRES w=1u l=20u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2070 0 1 {name=l197 lab=rescue_sink}
-C {lab_pin.sym} 1080 2100 0 0 {name=l198 lab=itail}
-C {lab_pin.sym} 1120 2130 0 1 {name=l199 lab=vss}
+T {trips at y = 0.06 to 0.25 V} 740 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2100 0 0 {name=MRS1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2070 0 1 {name=l197 lab=servo_gate}
+C {lab_pin.sym} 1080 2100 0 0 {name=l198 lab=detect}
+C {lab_pin.sym} 1120 2130 0 1 {name=l199 lab=rescue_mid}
 C {lab_pin.sym} 1120 2100 0 1 {name=l200 lab=vss}
-T {200 units, beats acquire tail} 1040 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2100 0 0 {name=MINVP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2130 0 1 {name=l201 lab=enable_n}
-C {lab_pin.sym} 1380 2100 0 0 {name=l202 lab=en}
-C {lab_pin.sym} 1420 2070 0 1 {name=l203 lab=vdd}
-C {lab_pin.sym} 1420 2100 0 1 {name=l204 lab=vdd}
-T {en inverter} 1340 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=MINVN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2070 0 1 {name=l205 lab=enable_n}
-C {lab_pin.sym} 1680 2100 0 0 {name=l206 lab=en}
+T {stacked for low leakage} 1040 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=MRS2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2070 0 1 {name=l201 lab=rescue_mid}
+C {lab_pin.sym} 1380 2100 0 0 {name=l202 lab=detect}
+C {lab_pin.sym} 1420 2130 0 1 {name=l203 lab=rescue_sink}
+C {lab_pin.sym} 1420 2100 0 1 {name=l204 lab=vss}
+T {stacked for low leakage} 1340 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=MRES w=1u l=20u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2070 0 1 {name=l205 lab=rescue_sink}
+C {lab_pin.sym} 1680 2100 0 0 {name=l206 lab=itail}
 C {lab_pin.sym} 1720 2130 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1720 2100 0 1 {name=l208 lab=vss}
-T {en inverter} 1640 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2350 0 0 {name=MOFF w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2380 0 1 {name=l209 lab=servo_gate}
+T {200 units, beats acquire tail} 1640 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2350 0 0 {name=MINVP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2380 0 1 {name=l209 lab=enable_n}
 C {lab_pin.sym} 180 2350 0 0 {name=l210 lab=en}
 C {lab_pin.sym} 220 2320 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 220 2350 0 1 {name=l212 lab=vdd}
-T {servo off, low leakage} 140 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2350 0 0 {name=MSENSE w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 2320 0 1 {name=l213 lab=sense}
-C {lab_pin.sym} 480 2350 0 0 {name=l214 lab=enable_n}
+T {en inverter} 140 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2350 0 0 {name=MINVN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2320 0 1 {name=l213 lab=enable_n}
+C {lab_pin.sym} 480 2350 0 0 {name=l214 lab=en}
 C {lab_pin.sym} 520 2380 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 520 2350 0 1 {name=l216 lab=vss}
-T {sense to vss} 440 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2350 0 0 {name=MBOFF w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2320 0 1 {name=l217 lab=itail}
-C {lab_pin.sym} 780 2350 0 0 {name=l218 lab=enable_n}
-C {lab_pin.sym} 820 2380 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 820 2350 0 1 {name=l220 lab=vss}
-T {mirrors off} 740 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2350 0 0 {name=MDOFF w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2320 0 1 {name=l221 lab=detect}
+T {en inverter} 440 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2350 0 0 {name=MOFF w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2380 0 1 {name=l217 lab=servo_gate}
+C {lab_pin.sym} 780 2350 0 0 {name=l218 lab=en}
+C {lab_pin.sym} 820 2320 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 820 2350 0 1 {name=l220 lab=vdd}
+T {servo off, low leakage} 740 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2350 0 0 {name=MSENSE w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2320 0 1 {name=l221 lab=sense}
 C {lab_pin.sym} 1080 2350 0 0 {name=l222 lab=enable_n}
 C {lab_pin.sym} 1120 2380 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1120 2350 0 1 {name=l224 lab=vss}
-T {rescue off} 1040 2400 0 0 0.2 0.2 {}
+T {sense to vss} 1040 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2350 0 0 {name=MBOFF w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2320 0 1 {name=l225 lab=itail}
+C {lab_pin.sym} 1380 2350 0 0 {name=l226 lab=enable_n}
+C {lab_pin.sym} 1420 2380 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1420 2350 0 1 {name=l228 lab=vss}
+T {mirrors off} 1340 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2350 0 0 {name=MDOFF w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2320 0 1 {name=l229 lab=detect}
+C {lab_pin.sym} 1680 2350 0 0 {name=l230 lab=enable_n}
+C {lab_pin.sym} 1720 2380 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1720 2350 0 1 {name=l232 lab=vss}
+T {rescue off} 1640 2400 0 0 0.2 0.2 {}
 C {capa.sym} 200 2700 0 0 {name=CW1 value=40f}
-C {lab_pin.sym} 200 2670 0 1 {name=l225 lab=servo_gate}
-C {lab_pin.sym} 200 2730 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 200 2670 0 1 {name=l233 lab=servo_gate}
+C {lab_pin.sym} 200 2730 0 1 {name=l234 lab=vss}
 C {capa.sym} 320 2700 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 320 2670 0 1 {name=l227 lab=servo_source}
-C {lab_pin.sym} 320 2730 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 320 2670 0 1 {name=l235 lab=servo_source}
+C {lab_pin.sym} 320 2730 0 1 {name=l236 lab=vss}
 C {capa.sym} 440 2700 0 0 {name=CW3 value=10f}
-C {lab_pin.sym} 440 2670 0 1 {name=l229 lab=tail}
-C {lab_pin.sym} 440 2730 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 440 2670 0 1 {name=l237 lab=tail}
+C {lab_pin.sym} 440 2730 0 1 {name=l238 lab=vss}
 C {capa.sym} 560 2700 0 0 {name=CW4 value=10f}
-C {lab_pin.sym} 560 2670 0 1 {name=l231 lab=sense_shift}
-C {lab_pin.sym} 560 2730 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 560 2670 0 1 {name=l239 lab=sense_shift}
+C {lab_pin.sym} 560 2730 0 1 {name=l240 lab=vss}
 C {capa.sym} 680 2700 0 0 {name=CW5 value=10f}
-C {lab_pin.sym} 680 2670 0 1 {name=l233 lab=vref_shift}
-C {lab_pin.sym} 680 2730 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 680 2670 0 1 {name=l241 lab=vref_shift}
+C {lab_pin.sym} 680 2730 0 1 {name=l242 lab=vss}
 C {capa.sym} 800 2700 0 0 {name=CW6 value=10f}
-C {lab_pin.sym} 800 2670 0 1 {name=l235 lab=mirror}
-C {lab_pin.sym} 800 2730 0 1 {name=l236 lab=vss}
+C {lab_pin.sym} 800 2670 0 1 {name=l243 lab=mirror}
+C {lab_pin.sym} 800 2730 0 1 {name=l244 lab=vss}
 C {capa.sym} 920 2700 0 0 {name=CW7 value=20f}
-C {lab_pin.sym} 920 2670 0 1 {name=l237 lab=itail}
-C {lab_pin.sym} 920 2730 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 920 2670 0 1 {name=l245 lab=itail}
+C {lab_pin.sym} 920 2730 0 1 {name=l246 lab=vss}
 C {capa.sym} 1040 2700 0 0 {name=CW8 value=10f}
-C {lab_pin.sym} 1040 2670 0 1 {name=l239 lab=integrator_tail}
-C {lab_pin.sym} 1040 2730 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 1040 2670 0 1 {name=l247 lab=integrator_tail}
+C {lab_pin.sym} 1040 2730 0 1 {name=l248 lab=vss}
 C {capa.sym} 1160 2700 0 0 {name=CW9 value=10f}
-C {lab_pin.sym} 1160 2670 0 1 {name=l241 lab=integrator_sense}
-C {lab_pin.sym} 1160 2730 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1160 2670 0 1 {name=l249 lab=integrator_sense}
+C {lab_pin.sym} 1160 2730 0 1 {name=l250 lab=vss}
 C {capa.sym} 1280 2700 0 0 {name=CW10 value=10f}
-C {lab_pin.sym} 1280 2670 0 1 {name=l243 lab=integrator_ref}
-C {lab_pin.sym} 1280 2730 0 1 {name=l244 lab=vss}
+C {lab_pin.sym} 1280 2670 0 1 {name=l251 lab=integrator_ref}
+C {lab_pin.sym} 1280 2730 0 1 {name=l252 lab=vss}
 C {capa.sym} 1400 2700 0 0 {name=CW11 value=10f}
-C {lab_pin.sym} 1400 2670 0 1 {name=l245 lab=integrator_return}
-C {lab_pin.sym} 1400 2730 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1400 2670 0 1 {name=l253 lab=integrator_return}
+C {lab_pin.sym} 1400 2730 0 1 {name=l254 lab=vss}
 C {capa.sym} 1520 2700 0 0 {name=CW12 value=20f}
-C {lab_pin.sym} 1520 2670 0 1 {name=l247 lab=integrator}
-C {lab_pin.sym} 1520 2730 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 1520 2670 0 1 {name=l255 lab=integrator}
+C {lab_pin.sym} 1520 2730 0 1 {name=l256 lab=vss}
 C {capa.sym} 1640 2700 0 0 {name=CW13 value=5f}
-C {lab_pin.sym} 1640 2670 0 1 {name=l249 lab=sink_mid}
-C {lab_pin.sym} 1640 2730 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 1640 2670 0 1 {name=l257 lab=sink_mid}
+C {lab_pin.sym} 1640 2730 0 1 {name=l258 lab=vss}
 C {capa.sym} 1760 2700 0 0 {name=CW14 value=5f}
-C {lab_pin.sym} 1760 2670 0 1 {name=l251 lab=sink_foot}
-C {lab_pin.sym} 1760 2730 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 1760 2670 0 1 {name=l259 lab=sink_foot}
+C {lab_pin.sym} 1760 2730 0 1 {name=l260 lab=vss}
 C {capa.sym} 1880 2700 0 0 {name=CW15 value=10f}
-C {lab_pin.sym} 1880 2670 0 1 {name=l253 lab=boost}
-C {lab_pin.sym} 1880 2730 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 1880 2670 0 1 {name=l261 lab=boost}
+C {lab_pin.sym} 1880 2730 0 1 {name=l262 lab=vss}
 C {capa.sym} 2000 2700 0 0 {name=CW16 value=10f}
-C {lab_pin.sym} 2000 2670 0 1 {name=l255 lab=boost_ref}
-C {lab_pin.sym} 2000 2730 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 2000 2670 0 1 {name=l263 lab=boost_ref}
+C {lab_pin.sym} 2000 2730 0 1 {name=l264 lab=vss}
 C {capa.sym} 2120 2700 0 0 {name=CW17 value=5f}
-C {lab_pin.sym} 2120 2670 0 1 {name=l257 lab=detect}
-C {lab_pin.sym} 2120 2730 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 2120 2670 0 1 {name=l265 lab=detect}
+C {lab_pin.sym} 2120 2730 0 1 {name=l266 lab=vss}
 C {capa.sym} 2240 2700 0 0 {name=CW18 value=10f}
-C {lab_pin.sym} 2240 2670 0 1 {name=l259 lab=rescue_sink}
-C {lab_pin.sym} 2240 2730 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 2240 2670 0 1 {name=l267 lab=rescue_sink}
+C {lab_pin.sym} 2240 2730 0 1 {name=l268 lab=vss}
 C {capa.sym} 2360 2700 0 0 {name=CW19 value=5f}
-C {lab_pin.sym} 2360 2670 0 1 {name=l261 lab=pullup_bias}
-C {lab_pin.sym} 2360 2730 0 1 {name=l262 lab=vss}
-C {capa.sym} 2480 2700 0 0 {name=CW20 value=10f}
-C {lab_pin.sym} 2480 2670 0 1 {name=l263 lab=enable_n}
-C {lab_pin.sym} 2480 2730 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 2360 2670 0 1 {name=l269 lab=rescue_mid}
+C {lab_pin.sym} 2360 2730 0 1 {name=l270 lab=vss}
+C {capa.sym} 2480 2700 0 0 {name=CW20 value=20f}
+C {lab_pin.sym} 2480 2670 0 1 {name=l271 lab=boost_feed}
+C {lab_pin.sym} 2480 2730 0 1 {name=l272 lab=vss}
+C {capa.sym} 2600 2700 0 0 {name=CW21 value=5f}
+C {lab_pin.sym} 2600 2670 0 1 {name=l273 lab=boost_mid}
+C {lab_pin.sym} 2600 2730 0 1 {name=l274 lab=vss}
+C {capa.sym} 2720 2700 0 0 {name=CW22 value=5f}
+C {lab_pin.sym} 2720 2670 0 1 {name=l275 lab=pullup_bias}
+C {lab_pin.sym} 2720 2730 0 1 {name=l276 lab=vss}
+C {capa.sym} 2840 2700 0 0 {name=CW23 value=10f}
+C {lab_pin.sym} 2840 2670 0 1 {name=l277 lab=enable_n}
+C {lab_pin.sym} 2840 2730 0 1 {name=l278 lab=vss}
 T {wire loads} 200 2750 0 0 0.2 0.2 {}
 T {Written by xschem/dc_servo_sch.py from its device table; edit the script, not this file} -400 -480 0 0 0.2 0.2 {}

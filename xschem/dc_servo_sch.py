@@ -69,7 +69,7 @@ DEVICES = [
     ("nmos", "MBSW2", ("boost_mid", "acquire", "boost", "vss"), dict(w="0.15u", l="0.13u"),
      "copies the replica, stacked for low leakage"),
     ("cmim", "CB", ("boost", "vss"), dict(w="70e-6", l="70e-6", m=4),
-     "29 pF, tail falls e-fold in 15 to 25 ms"),
+     "29 pF, tail falls e-fold in 13 to 21 ms"),
     ("nmos", "MBS1", ("boost", "itail", "boost_s1", "vss"), dict(w="1u", l="400u"),
      "ramp, about 1/70 of a unit at typical for the eight"),
     ("nmos", "MBS2", ("boost_s1", "itail", "boost_s2", "vss"), dict(w="1u", l="400u"),
@@ -90,10 +90,12 @@ DEVICES = [
      "24 units at the replica level"),
     ("nmos", "MAP2", ("boost_p_mid", "boost", "vss", "vss"), dict(w="0.15u", l="0.13u", m=4),
      "stacked for low leakage"),
-    ("nmos", "MAI1", ("integrator_tail", "boost", "boost_i_mid", "vss"), dict(w="0.15u", l="0.13u"),
-     "a quarter of MAP1, integral path x7"),
-    ("nmos", "MAI2", ("boost_i_mid", "boost", "vss", "vss"), dict(w="0.15u", l="0.13u"),
-     "stacked for low leakage"),
+    ("nmos", "MAI1", ("integrator_tail", "boost", "boost_i1", "vss"), dict(w="0.15u", l="0.13u"),
+     "four in series, an eighth of MAP1: integral path about x4 in acquire"),
+    ("nmos", "MAI2", ("boost_i1", "boost", "boost_i2", "vss"), dict(w="0.15u", l="0.13u"),
+     "the release's integral share, between windup and lag"),
+    ("nmos", "MAI3", ("boost_i2", "boost", "boost_i3", "vss"), dict(w="0.15u", l="0.13u"), "stacked"),
+    ("nmos", "MAI4", ("boost_i3", "boost", "vss", "vss"), dict(w="0.15u", l="0.13u"), "stacked"),
     ("nmos", "MBD", ("itail", "itail", "vss", "vss"), dict(w="1u", l="20u"), "itail diode, unit"),
     # collapsed-mic rescue, watching y
     ("nmos", "MPF", ("pullup_bias", "itail", "vss", "vss"), dict(w="1u", l="20u"), "one unit"),
@@ -115,13 +117,15 @@ DEVICES = [
     ("nmos", "MDOFF", ("detect", "enable_n", "vss", "vss"), dict(w="0.15u", l="0.13u"), "rescue off"),
 ]
 
-# estimated wire loads to vss until the block is drawn
+# estimated wire loads to vss until the block is drawn; boost_feed snaps to vdd when acquire
+# ends, and with its junctions alone the edge stalled ngspice
 WIRES = [("servo_gate", "40f"), ("servo_source", "20f"), ("tail", "10f"), ("sense_shift", "10f"),
          ("vref_shift", "10f"), ("mirror", "10f"), ("itail", "20f"), ("integrator_tail", "10f"),
          ("integrator_sense", "10f"), ("integrator_ref", "10f"), ("integrator_return", "10f"),
          ("integrator", "20f"), ("sink_mid", "5f"), ("sink_foot", "5f"), ("boost", "10f"), ("boost_ref",
      "10f"),
-         ("detect", "5f"), ("rescue_sink", "10f"), ("pullup_bias", "5f"), ("enable_n", "10f")]
+         ("detect", "5f"), ("rescue_sink", "10f"), ("rescue_mid", "5f"),
+         ("boost_feed", "20f"), ("boost_mid", "5f"), ("pullup_bias", "5f"), ("enable_n", "10f")]
 
 COLUMNS, PITCH_X, PITCH_Y = 6, 300, 250
 
