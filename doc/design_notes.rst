@@ -192,12 +192,15 @@ puts the zero in the right half-plane.
 
 ``acquire`` and the graded release. While ``acquire`` is high, a 24-unit PMOS feed holds a
 replica stack (MBREP) at the gate voltage for 24 units, and MBSW copies that level onto
-``boost``. MAP (the replica's geometry) adds 24 units to the proportional tail and MAI a
-quarter of that to the integral tail, so both paths scale together and the zero moves down
-against the crossover. When ``acquire`` falls, ``boost`` holds on 59 pF (CB) and a
-six-device stack of itail mirrors discharges it at about 35 pA. The tail excess falls by one
-e-fold per n kT/q of ramp, so the crossover comes down from about 25 times over several tens
-of ms while the JFET's gate charge decays (tau 31 to 33 ms). At DC ``boost`` is at vss and
+``boost``. MAP (the replica's geometry) adds 24 units to the proportional tail and MAI, four
+of the same devices in series, about an eighth of that to the integral tail, so the zero moves
+down against the crossover while ``acquire`` runs. When ``acquire`` falls, ``boost`` holds on
+29 pF (CB) and eight 1u/400u itail devices in series discharge it at 30 to 120 pA. The tail
+excess falls by one e-fold per n kT/q of ramp, 13 ms at slow to 21 ms at typical, so the
+crossover comes down from about 25 times within 60 to 100 ms while the JFET's gate charge
+decays (tau 31 to 33 ms). The ramp devices have the unit's 1 um width: the 0.15 um devices
+of the first ramp ran four times faster at fast than at slow, and the wide long ones spread
+less than two times. At DC ``boost`` is at vss and
 the short stacked boost devices leak about 3 % of a unit, as the first cut's switches did.
 
 The collapsed-``mic`` rescue and the enable logic are kept. The integrator node has no reset
@@ -235,11 +238,12 @@ keeps its state.
      - 10 itail units
      - limits windup; above the boosted OTA's own offset current during ``acquire``
    * - MAP, MAI, MBREP
-     - stacks of two sg13_lv_nmos 0.15u/0.13u, m=4 for MAP and MBREP, m=1 for MAI
+     - sg13_lv_nmos 0.15u/0.13u, two in series with m=4 for MAP and MBREP, four in series
+       for MAI
      - short devices have the high threshold that keeps their leakage at DC low
-   * - CB, MBS1 to MBS6
-     - 59 pF, six 0.15u/100u in series
-     - e-fold of the tail excess in tens of ms
+   * - CB, MBS1 to MBS8
+     - 29 pF, eight sg13_lv_nmos 1u/400u in series
+     - e-fold of the tail excess in 13 to 21 ms
 
 Noise at 15 uA (noise bench, schematic) is 205 pA from the servo at typical and 267 pA at
 fast, against about 170 pA. The largest shares at fast are MS (127 pA, mostly flicker and gate
@@ -265,8 +269,8 @@ release_ms is the time from the origin after which it stays below 1.25 times tha
 the whole run if it never does, and tail_end_ratio is the ratio at the end. A run must go on
 20 ms past its last mode change (the end of ``acquire`` or of the filter bypass).
 
-.. list-table:: Start-up figures at typical and 15 uA (``signoff sim`` of each bench on this
-   revision before its CI run, extracted core)
+.. list-table:: Start-up figures at typical and 15 uA (this revision's CI run, commit 13fed47,
+   extracted core)
    :header-rows: 1
 
    * - bench
@@ -275,26 +279,25 @@ the whole run if it never does, and tail_end_ratio is the ratio at the end. A ru
      - tail_end_ratio
      - out_end_offset_mv
    * - startup (1 ms ramp)
-     - 2.14, 1.99
-     - 176 (not released)
-     - 1.141
-     - -0.64
+     - 2.13, 1.98
+     - 99.3
+     - 1.010
+     - -0.22
    * - startup_slow (50 ms ramp)
-     - 8.08, 6.32
-     - -10.5
-     - 1.0003
-     - -0.21
+     - 7.99, 6.16
+     - -10.9
+     - 0.9997
+     - -0.20
    * - restart
-     - 1.82, 1.35
-     - 175 (not released)
-     - 1.166
-     - -0.54
+     - 1.83, 1.36
+     - 103.5
+     - 1.013
+     - -0.07
 
-The boost decays slowly. After a 1 ms ramp the tail is still 1.14 times its idle value at the
-end of the run at typical and 2.85 times at slow, while at fast, where the boost node leaks at
-70 C, it comes within 1.25 times after 66 ms. The row startup_release (at most 150 ms) is
-therefore missed and listed as open. A release that ends within the last 20 ms of a run is not
-seen to hold, so it counts as none and the figure is the run's length. On the slow ramp
+After a 1 ms ramp the tail comes within 1.25 times its idle value after 59 ms at slow, 74 ms at
+fast and 99 ms at typical (startup_release, at most 150 ms, met in the CI run of commit
+13fed47). A release that ends within the last 20 ms of a run is not seen to hold, so it would
+count as none and the figure would be the run's length. On the slow ramp
 ``acquire`` ends at 20 ms, with vdd near 0.5 V, and the tail is released before the ramp
 ends. By the end of the longer runs ``out`` is within 2 mV of the operating point.
 
@@ -302,7 +305,8 @@ Each start-up deck runs at a 1 us step limit until 12 ms (15 ms for restart, 60 
 slow ramp), past the timer's last latch at every corner, and then under ngspice's own step
 control (``stop when``, then ``resume`` with ``nostepsizelimit``). Fixed limits of 2 to 50 us
 stalled with 'timestep too small' where a timer latch flips or ``en`` rises. The bench fails
-when ``acquire`` or the bypass ends after the fine part.
+when ``acquire`` or the bypass ends after the fine part. The decks run with trtol 1, chgtol
+1e-16 and itl4 100 (the design failure on stalls at the logic edges below).
 
 The servo schematic is written by ``xschem/dc_servo_sch.py`` from its device table.
 
@@ -1140,6 +1144,36 @@ Each entry is a failure seen in simulation, its cause and the fix.
   faster than 1/f, and the fit of the power against 1 and 1/f left a negative white level, so
   the model bench stopped at typical and fast. Fix: where that happens the white level is the
   least power in the band and the flicker is fitted to the rest.
+
+- **Release too slow, then an excursion in the release.** The ramp of six 0.15u/100u devices on
+  59 pF left the tail 1.14 (typical) and 2.85 (slow) times its idle value at the end of the
+  176 ms run (CI run of commit 76346ef). A quarter of that capacitance released at 20 to 82 ms
+  but moved ``out`` 18 mV at fast (settle 24 ms): the ramp of narrow devices ran 3.2 ms an
+  e-fold there and 15 ms at slow, because their threshold moves with the corner. Eight 1u/200u
+  devices on 15 pF released in 25 ms at slow. Eight 1u/400u on 29 pF released in 59 to 100 ms
+  and settled every start-up, but the restart at slow and 15 uA left its 10 mV band for 66 ms
+  (-10.9 mV at 60 ms), and on 37 pF for 77 ms. Cause: as the boost decays the integral path
+  must take over the MS gate current, and the out error that drives it depends on how much of
+  the integral tail is boosted. Twice the integral boost made it worse (settle 87 to 90 ms at
+  slow), none held ``out`` 10 mV high for 80 ms in the start-up at slow. Fix: the integral
+  boost at an eighth of the proportional one (MAI, four devices in series) on 29 pF; every
+  start-up, 50 ms ramp and restart settles in 1.3 to 8.0 ms and the tail is released in 59 to
+  103 ms (CI run of commit 13fed47).
+- **Stalls at the logic edges.** The start-up and restart transients stopped with 'timestep too
+  small' where ``acquire`` falls or ``en`` switches, at three to five of the twelve runs of each
+  bench in two CI runs (commits daa1cfd and 9319bbb), and ngspice named the microphone JFET or
+  ``en``, neither of which moves there. Runs by hand with the kit's own start-up file passed
+  where signoff's failed, so every later trial ran with signoff's start-up file. Cause: the
+  timer latch and the ``acquire`` inverter flip in well under a microsecond, and ``boost_feed``,
+  a node with junctions alone, snaps to vdd when ``acquire`` opens its switch; at ngspice's
+  default truncation tolerance the step ran into those edges and Newton failed. Fix: 0.2 to
+  0.4 pF on the timer's latch nodes, 50 fF of wire on ``acquire`` and 20 fF on ``boost_feed``,
+  trtol 1 with chgtol 1e-16 and itl4 100 in the start-up decks, and the microphone's JFET as
+  its square law in a behavioural source with linear junction capacitances (the level-1
+  JFET's depletion charge stalled as well). trtol 1 alone passed a restart at typical that
+  every other option failed, and with all of them the 18 start-up runs and CI pass. A 0.1 pS
+  rshunt also passed the edges but left the start-up deck's operating point at slow, 15 uA
+  without a solution, so it was taken back.
 
 Budgets the blocks miss
 -----------------------

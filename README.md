@@ -26,7 +26,7 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 ## Results
 
 All figures come from `signoff run signoff/preamp.toml` and `signoff run signoff/tia_core.toml`
-in this revision's CI run (`.ci/run` in a fresh clone with an empty HOME, commit 76346ef, SIGNOFF
+in this revision's CI run (`.ci/run` in a fresh clone with an empty HOME, commit 13fed47, SIGNOFF
 OPEN for preamp, SIGNOFF PASS for tia_core). The transimpedance core (`tia_core`: M1, Ib, the mirror,
 the load, Cc and Rf) is simulated as extracted from its layout (Magic, capacitance only);
 the bias generator and the DC servo are transistor schematics. Signoff's own tables call every
@@ -42,30 +42,30 @@ greatest value over those runs. The model rows run at 10 uA.
 | small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
 | transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
 | the drawn core alone (tia_core's core_ac bench) | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
-| low corner | at most 150 Hz | extracted core | 54 to 99 | met |
-| high corner into 5 pF | at least 12 kHz | extracted core | 105 to 215 kHz | met |
-| input noise, 100 Hz to 10 kHz | at most 300 pA rms | extracted core | 192 to 354 (typical 223 and 267) | missed at fast, open |
+| low corner | at most 150 Hz | extracted core | 53 to 104 | met |
+| high corner into 5 pF | at least 12 kHz | extracted core | 106 to 217 kHz | met |
+| input noise, 100 Hz to 10 kHz | at most 300 pA rms | extracted core | 192 to 359 (typical 222 and 266) | missed at fast, open |
 | THD, 1 uA peak at 1 kHz | at most 1 % | extracted core | 0.20 to 0.33 | met |
 | THD at ff, 1.08 V, 70 C, 15 uA | at most 1 % | extracted core | 0.34 | met |
-| supply rejection, 100 Hz to 10 kHz | at least 36 dB | extracted core | 36.6 to 46.5 | met (stretch 50 dB missed) |
+| supply rejection, 100 Hz to 10 kHz | at least 36 dB | extracted core | 36.2 to 46.4 | met (stretch 50 dB missed) |
 | power at idle, typical | at most 12 uW | extracted core | 5.13 to 5.14 | met |
 | mic node | at least 0.6 V | extracted core | 0.64 to 0.66 | met |
-| output offset from vref | within 5 mV | extracted core | -3.1 to 0.1 | met |
-| the same at ff, 1.08 V, 70 C | within 5 mV | extracted core | -2.2 to -1.4 | met |
-| output offset under mismatch, 15 uA | within 20 mV | extracted core | -6.9 to 5.7 | met |
-| transimpedance loop margin (`fb`) | at least 55 deg | extracted core | 72.6 to 86.2 | met |
-| loop margin at `y` | at least 55 deg | extracted core | 57.9 to 73.9 | met |
-| servo loop margin | at least 60 deg | extracted core | 79.0 to 84.7 | met |
-| servo zero over crossover, f_z / f_c | at most 0.3 | extracted core | 0.12 to 0.22 | met |
-| the same at ff, 1.08 V, 70 C and at ss, 1.32 V, 0 C | at most 0.3 | extracted core | 0.10 to 0.27 | met |
-| settling after a 1 ms supply ramp, to its operating point and to vref | at most 20 ms | extracted core | 1.75 to 2.93 | met |
-| servo tail within 1.25 times its idle value after the ramp | at most 150 ms | extracted core | 66 to 176 (not within the run at typical and slow) | missed, open |
-| settling after a 50 ms supply ramp, from its end | at most 20 ms | extracted core | -2.5 to 8.1 | met |
-| settling after `en` low for 2 ms | at most 20 ms | extracted core | 1.28 to 2.28 | met |
-| model against transistors, transimpedance at 1 kHz | at most 0.5 dB | model and extracted core | 0.039 to 0.064 | met |
-| the model's transimpedance at 1 kHz | 97 to 103 dBOhm | model | 99.06 to 100.82 | met |
-| the model's low corner | at most 150 Hz | model | 59 to 95 | met |
-| the model's high corner | at least 12 kHz | model | 131 to 178 kHz | met |
+| output offset from vref | within 5 mV | extracted core | -3.8 to 0.0 | met |
+| the same at ff, 1.08 V, 70 C | within 5 mV | extracted core | -2.3 to -1.5 | met |
+| output offset under mismatch, 15 uA | within 20 mV | extracted core | -7.1 to 5.6 | met |
+| transimpedance loop margin (`fb`) | at least 55 deg | extracted core | 72.2 to 86.1 | met |
+| loop margin at `y` | at least 55 deg | extracted core | 57.5 to 73.7 | met |
+| servo loop margin | at least 60 deg | extracted core | 79.4 to 83.2 | met |
+| servo zero over crossover, f_z / f_c | at most 0.3 | extracted core | 0.13 to 0.20 | met |
+| the same at ff, 1.08 V, 70 C and at ss, 1.32 V, 0 C | at most 0.3 | extracted core | 0.10 to 0.24 | met |
+| settling after a 1 ms supply ramp, to its operating point and to vref | at most 20 ms | extracted core | 1.76 to 3.14 | met |
+| servo tail within 1.25 times its idle value after the ramp | at most 150 ms | extracted core | 59 to 99 | met |
+| settling after a 50 ms supply ramp, from its end | at most 20 ms | extracted core | -15.9 to 8.0 | met |
+| settling after `en` low for 2 ms | at most 20 ms | extracted core | 1.34 to 3.04 | met |
+| model against transistors, transimpedance at 1 kHz | at most 0.5 dB | model and extracted core | 0.041 to 0.063 | met |
+| the model's transimpedance at 1 kHz | 97 to 103 dBOhm | model | 99.05 to 100.82 | met |
+| the model's low corner | at most 150 Hz | model | 58 to 99 | met |
+| the model's high corner | at least 12 kHz | model | 132 to 179 kHz | met |
 
 The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff's figures
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
@@ -95,14 +95,10 @@ two records are pessimistic (design notes, Real-number model).
 
 ### Open items
 
-`signoff/pending` holds what is not met, with two entries:
-
-- the input noise at the fast corner (192 to 354 pA against 300 in the by-hand runs of this
-  revision, three recorded attempts in this revision, design notes, noise); a servo with a
-  four times slower idle loop met the row everywhere but failed the start-up rows and is not
-  kept;
-- the servo's release after power-up (startup_release, at most 150 ms): the tail is still 1.14
-  times its idle value at typical and 2.85 times at slow at the end of the 176 ms run.
+`signoff/pending` holds what is not met, with one entry: the input noise at the fast corner
+(192 to 359 pA against 300 in the CI run of commit 13fed47, three recorded attempts in this
+revision, design notes, noise); a servo with a four times slower idle loop met the row
+everywhere but failed the start-up rows and is not kept.
 
 The model's distortion above the 1 uA peak is not a row of the specification and is kept as a
 limit of the model in the design notes. The overload bench, the qualified rescue, a shorted
@@ -164,9 +160,9 @@ for anything else that signoff checks.
 ## Run time
 
 On this machine (8 cores), in this revision's CI run (`.ci/run` in a fresh clone with an empty
-HOME, commit 76346ef), preamp's rows took 388 s and its planted fault 75 s as signoff printed
-them, the unit tests 73 s, and the whole `.ci/run` (installs, tia_core's checks and the
-datasheet included) 558 s, within the 25 minute aim. The longest single runs are the start-up
+HOME, commit 13fed47), preamp's rows took 369 s and its planted fault 56 s as signoff printed
+them, and the whole `.ci/run` (installs, unit tests, tia_core's checks and the datasheet
+included) 486 s, within the 25 minute aim. The longest single runs are the start-up
 benches, which now run 175 ms past their origin with a 1 us step limit through the timer and
 ngspice's own steps after it: about 1 minute after a 1 ms ramp or a restart and about 4 minutes
 with the 50 ms ramp, whose fine part lasts 60 ms. The model bench takes about 75 s a corner.

@@ -34,35 +34,35 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 | `function` | 97 to 103 dBohm | 99.11 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/function`, 6 runs (schematic) |
 | `transimpedance` | 97 to 103 dBohm | 99.09 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
 | `transimpedance_mismatch` | 97 to 103 dBohm | 99.08 | 100.8 | fast sample 2 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
-| `low_corner` | at most 150 Hz | 54.07 | 99.33 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `high_corner` | at least 12000 Hz | 104863 | 214840 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `noise` | at most 300 pA rms | 191.8 | 354 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
-| `noise_stretch` (stretch) | at most 200 pA rms | 191.8 | 354 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
-| `thd` | at most 1 % | 0.2008 | 0.327 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
-| `psrr` | at least 36 dB | 36.59 | 46.52 | fast imic=5u | met on the schematic | extracted core | `spec/psrr`, 6 runs (schematic) |
-| `psrr_stretch` (stretch) | at least 50 dB | 36.59 | 46.52 | fast imic=5u | **missed on the schematic (stretch)** | extracted core | `spec/psrr`, 6 runs (schematic) |
-| `power` | at most 12 uW | 5.127 | 5.136 | typ imic=5u | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `low_corner` | at most 150 Hz | 53.25 | 103.9 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `high_corner` | at least 12000 Hz | 105889 | 216551 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `noise` | at most 300 pA rms | 191.6 | 358.8 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
+| `noise_stretch` (stretch) | at most 200 pA rms | 191.6 | 358.8 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
+| `thd` | at most 1 % | 0.1974 | 0.3315 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
+| `psrr` | at least 36 dB | 36.16 | 46.42 | fast imic=5u | met on the schematic | extracted core | `spec/psrr`, 6 runs (schematic) |
+| `psrr_stretch` (stretch) | at least 50 dB | 36.16 | 46.42 | fast imic=5u | **missed on the schematic (stretch)** | extracted core | `spec/psrr`, 6 runs (schematic) |
+| `power` | at most 12 uW | 5.127 | 5.135 | typ imic=5u | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
 | `mic_node` | at least 0.6 V | 0.6393 | 0.6621 | fast imic=15u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `tia_phase_margin` | at least 55 deg | 72.61 | 86.21 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `fvf_phase_margin` | at least 55 deg | 57.93 | 73.89 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `servo_phase_margin` | at least 60 deg | 79.02 | 84.68 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `startup` | at most 20 ms | 1.75 | 2.93 | slow imic=15u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model` | at most 0.5 dB | 0.03917 | 0.06366 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `startup_slow_ramp` | at most 20 ms | -2.533 | 8.075 | typ imic=15u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
-| `restart` | at most 20 ms | 1.283 | 2.279 | slow imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
-| `thd_fast_low_supply` | at most 1 % | 0.3364 | 0.3364 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
-| `output_offset` | -5 to 5 mV | -3.135 | 0.1116 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `output_offset_mismatch` | -20 to 20 mV | -6.916 | 5.686 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
-| `output_offset_fast_low_supply` | -5 to 5 mV | -2.228 | -1.375 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
-| `servo_zero_ratio` | at most 0.3 | 0.1213 | 0.2211 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.227 | 0.2669 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.1046 | 0.1444 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `startup_release` | at most 150 ms | 65.87 | 176 | typ imic=5u | **missed on the schematic** | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model_transimpedance` | 97 to 103 dBohm | 99.06 | 100.8 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_low_corner` | at most 150 Hz | 58.68 | 95.1 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_high_corner` | at least 12000 Hz | 131409 | 178094 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `tia_phase_margin` | at least 55 deg | 72.2 | 86.08 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `fvf_phase_margin` | at least 55 deg | 57.5 | 73.74 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `servo_phase_margin` | at least 60 deg | 79.45 | 83.18 | typ imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `startup` | at most 20 ms | 1.758 | 3.138 | fast imic=15u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
+| `model` | at most 0.5 dB | 0.04123 | 0.06296 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `startup_slow_ramp` | at most 20 ms | -15.92 | 7.992 | typ imic=15u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
+| `restart` | at most 20 ms | 1.342 | 3.045 | fast imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
+| `thd_fast_low_supply` | at most 1 % | 0.3386 | 0.3386 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
+| `output_offset` | -5 to 5 mV | -3.798 | 0.03249 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `output_offset_mismatch` | -20 to 20 mV | -7.056 | 5.588 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
+| `output_offset_fast_low_supply` | -5 to 5 mV | -2.256 | -1.456 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `servo_zero_ratio` | at most 0.3 | 0.1257 | 0.1964 | typ imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.21 | 0.2392 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.1041 | 0.1415 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `startup_release` | at most 150 ms | 58.95 | 99.38 | typ imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
+| `model_transimpedance` | 97 to 103 dBohm | 99.05 | 100.8 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_low_corner` | at most 150 Hz | 58.09 | 98.62 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_high_corner` | at least 12000 Hz | 132437 | 179134 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 
-The binding rows that are not met are `noise` (missed at fast imic=15u) and `startup_release` (missed at typ imic=5u).
+The binding row that is not met is `noise` (missed at fast imic=15u).
 The stretch goals that are not met are `noise_stretch` (missed at fast imic=15u) and `psrr_stretch` (missed at fast imic=5u).
 
 Each row judges one figure that a testbench prints, under these conditions:
@@ -107,34 +107,34 @@ At each corner the model bench of the same run (`spec/model/CORNER`) takes the m
 
 | model figure | typ | slow | fast |
 |---|---|---|---|
-| transimpedance at 1 kHz (dBohm) | 100 | 100.8 | 99.06 |
-| difference from the transistors at 1 kHz (dB) | 0.06366 | 0.06066 | 0.03917 |
-| low corner (-3 dB) (Hz) | 70.22 | 58.68 | 95.1 |
-| high corner (-3 dB) (Hz) | 151431 | 131409 | 178094 |
-| THD (%) | 0.2419 | 0.2244 | 0.3021 |
+| transimpedance at 1 kHz (dBohm) | 100 | 100.8 | 99.05 |
+| difference from the transistors at 1 kHz (dB) | 0.06296 | 0.06028 | 0.04123 |
+| low corner (-3 dB) (Hz) | 69.12 | 58.09 | 98.62 |
+| high corner (-3 dB) (Hz) | 153430 | 132437 | 179134 |
+| THD (%) | 0.237 | 0.221 | 0.3075 |
 
 The parameters that the bench took from the transistors are:
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| `output_level_v` | 0.59563 | 0.60801 | 0.58791 |
+| `output_level_v` | 0.59563 | 0.608 | 0.58787 |
 | `feedback_resistance_ohm` | 1.2493e+05 | 1.3678e+05 | 1.1339e+05 |
 | `mirror_ratio` | 3.9985 | 3.9988 | 3.9989 |
-| `servo_source_transconductance_s` | 5.7634e-05 | 5.4103e-05 | 6.1155e-05 |
-| `servo_transconductance_s` | 4.3794e-08 | 3.8223e-08 | 5.6576e-08 |
+| `servo_source_transconductance_s` | 5.7194e-05 | 5.3741e-05 | 5.9973e-05 |
+| `servo_transconductance_s` | 4.3388e-08 | 3.802e-08 | 5.8825e-08 |
 | `servo_gate_capacitance_f` | 4.8584e-10 | 5.343e-10 | 4.374e-10 |
-| `servo_integral_transconductance_s` | 7.5074e-09 | 5.7253e-09 | 9.9134e-09 |
+| `servo_integral_transconductance_s` | 7.327e-09 | 5.5797e-09 | 8.9976e-09 |
 | `servo_integrator_capacitance_f` | 8.8336e-11 | 9.7147e-11 | 7.9529e-11 |
-| `servo_integrator_conductance_s` | 6.3409e-10 | 3.852e-10 | 1.7435e-09 |
-| `core_natural_frequency_hz` | 1.2042e+05 | 1.095e+05 | 1.3332e+05 |
-| `core_damping` | 0.51114 | 0.55835 | 0.44453 |
-| `noise_density_a_per_rthz` | 1.2802e-12 | 1.2158e-12 | 1.3231e-12 |
-| `noise_corner_hz` | 6008.5 | 4494.6 | 11168 |
-| `second_order_per_v` | 0.023822 | 0.021293 | -0.042128 |
-| `third_order_per_v2` | 0.85518 | 0.64887 | -1.1377 |
-| `output_floor_v` | 0.14282 | 0.12544 | 0.16444 |
-| `output_ceiling_v` | 0.87721 | 0.84851 | 0.84254 |
-| `supply_gain` | 0.025518 | 0.019315 | 0.028906 |
+| `servo_integrator_conductance_s` | 6.2646e-10 | 3.801e-10 | 1.801e-09 |
+| `core_natural_frequency_hz` | 1.2201e+05 | 1.095e+05 | 1.3332e+05 |
+| `core_damping` | 0.51114 | 0.55085 | 0.43703 |
+| `noise_density_a_per_rthz` | 1.2816e-12 | 1.2169e-12 | 1.3151e-12 |
+| `noise_corner_hz` | 5950.8 | 4466.7 | 11693 |
+| `second_order_per_v` | 0.022946 | 0.020604 | -0.042947 |
+| `third_order_per_v2` | 0.84193 | 0.64282 | -1.1582 |
+| `output_floor_v` | 0.14281 | 0.12543 | 0.16492 |
+| `output_ceiling_v` | 0.8756 | 0.84855 | 0.8427 |
+| `supply_gain` | 0.025945 | 0.020117 | 0.029468 |
 
 ### THD sweep
 
