@@ -21,7 +21,7 @@ SIM := signoff sim signoff/preamp.toml
 corner_args = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at imic=$(IMIC)
 
 .PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex layout-png model-check \
-	crossings model-parameters sweep dynamic-range datasheet clean
+	crossings model-parameters sweep dynamic-range datasheet area clean
 
 all: netlists
 
@@ -122,6 +122,17 @@ $(SIGNOFF_VALUES): | netlists layout
 
 datasheet: $(SIGNOFF_VALUES)
 	$(PYTHON) tools/datasheet.py build/signoff/preamp
+
+# Each block's area (build/area.md): the drawn core by the area that signoff's LVS records, the
+# servo and the bias generator estimated from their netlists. A sign-off run that fails still
+# leaves its report, and area.py refuses the figure unless LVS passed.
+TIA_CORE_REPORT := build/signoff/tia_core/report.json
+
+$(TIA_CORE_REPORT): build/layout/tia_core.gds build/netlist/tia_core.spice | netlists
+	-signoff run signoff/tia_core.toml
+
+area: netlists $(TIA_CORE_REPORT)
+	$(PYTHON) tools/area.py
 
 clean:
 	rm -rf build
