@@ -21,7 +21,7 @@ SIM := signoff sim signoff/preamp.toml
 corner_args = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at imic=$(IMIC)
 
 .PHONY: all netlists typ corners noise mc test unit signoff layout drc lvs pex layout-png model-check \
-	crossings model-parameters sweep dynamic-range datasheet clean
+	crossings overload-long model-parameters sweep dynamic-range datasheet clean
 
 all: netlists
 
@@ -80,6 +80,12 @@ mc: netlists layout
 # idle, ac, stability and thd at the four crossings and both currents, each from its own nodesets
 crossings: netlists layout
 	$(PYTHON) tools/crossings.py
+
+# 20 Hz and low-frequency noise bursts of 0.5 and 1 s at both currents (build/overload_long.md)
+LONG_CORNERS ?= typ slow fast
+
+overload-long: netlists layout
+	$(PYTHON) tools/overload_long.py $(LONG_CORNERS)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -392,6 +392,102 @@ def mode_end(time, signal, name="mode"):
     return float(time[k] + t * (time[k + 1] - time[k]))
 
 
+# overload and a shorted microphone
+
+# out is back once it stays within 10 mV of its mean over the millisecond before the disturbance,
+# and a return is only counted where the run shows it held for 10 ms
+RECOVERY_BAND = 10e-3
+RECOVERY_HOLD = 10e-3
+IDLE_WINDOW = 1e-3
+LEAST_RECOVERY_RUN = 40e-3
+SHORT_WINDOW = 20e-3
+# 1 Ohm carries tens of uA, so mic stays within microvolts of ground while the short holds
+SHORTED_MIC = 10e-3
+
+
+def idle_value(time, signal, before, path):
+    if before - IDLE_WINDOW < time[0]:
+        raise MeasureError(f"{path}: no idle millisecond before {before * 1e3:.3g} ms")
+    return time_average(time, signal, before - IDLE_WINDOW, before)
+
+
+def recovery_time(time, signal, idle, since):
+    """Time after `since` from which the signal stays within the band around idle, or None if the run does not show it."""
+    later = time > since
+    grid = np.concatenate(([since], time[later]))
+    values = np.concatenate(([np.interp(since, time, signal)], signal[later]))
+    if abs(values[-1] - idle) > RECOVERY_BAND:
+        return None
+    back = settle_time(grid, values, idle, RECOVERY_BAND)
+    return back if time[-1] - back >= RECOVERY_HOLD * (1 - 1e-6) else None
+
+
+def bench_overload(name="overload.txt", must_recover=True):
+    table, path = load(name)
+    time = transient(table, path)
+    out = column(table, "out", path)
+    mic = column(table, "mic", path)
+    vb_fvf = column(table, "vb_fvf", path)
+    start = float(column(table, "burst_start", path)[0])
+    end = float(column(table, "burst_end", path)[0])
+    if not start < end:
+        raise MeasureError(f"{path}: the burst ends at {end * 1e3:.3g} ms, not after its start at {start * 1e3:.3g} ms")
+    if time[-1] - end < LEAST_RECOVERY_RUN * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends {(time[-1] - end) * 1e3:.1f} ms after the burst, "
+                           f"short of {LEAST_RECOVERY_RUN * 1e3:g} ms")
+
+    out_idle = idle_value(time, out, start, path)
+    vb_fvf_idle = idle_value(time, vb_fvf, start, path)
+    back = recovery_time(time, out, out_idle, end)
+    if back is None and must_recover:
+        raise MeasureError(f"{path}: out is not back within {RECOVERY_BAND * 1e3:g} mV of its idle value "
+                           f"{RECOVERY_HOLD * 1e3:g} ms before the end of the run ({(out[-1] - out_idle) * 1e3:.1f} mV at the end)")
+
+    after = time >= start
+    shift = vb_fvf[after] - vb_fvf_idle
+    figures = {
+        "recovery_ms": ((time[-1] if back is None else back) - end) * 1e3,
+        "mic_min_v": float(np.min(mic[after])),
+        "vb_fvf_shift_mv": (vb_fvf[-1] - vb_fvf_idle) * 1e3,
+        "vb_fvf_peak_shift_mv": float(shift[np.argmax(np.abs(shift))]) * 1e3,
+        "out_idle_v": out_idle,
+    }
+    if not must_recover:
+        figures["recovered"] = float(back is not None)
+    return figures
+
+
+def bench_short_mic():
+    table, path = load("short_mic.txt")
+    time = transient(table, path)
+    out = column(table, "out", path)
+    mic = column(table, "mic", path)
+    supply = column(table, "supply", path)
+    start = float(column(table, "short_start", path)[0])
+    end = float(column(table, "short_end", path)[0])
+    release = float(column(table, "release", path)[0])
+    if not start + SHORT_WINDOW <= end <= release < time[-1]:
+        raise MeasureError(f"{path}: short from {start * 1e3:.3g} to {end * 1e3:.3g} ms, released at "
+                           f"{release * 1e3:.3g} ms, does not fit a run of {time[-1] * 1e3:.3g} ms")
+
+    window = (end - SHORT_WINDOW, end)
+    held = (time >= window[0]) & (time <= window[1])
+    if np.max(np.abs(mic[held])) > SHORTED_MIC:
+        raise MeasureError(f"{path}: mic reaches {np.max(np.abs(mic[held])) * 1e3:.1f} mV while shorted")
+
+    # a settling that the run does not show held counts as the whole run after the release
+    out_idle = idle_value(time, out, start, path)
+    settled = recovery_time(time, out, out_idle, release)
+    during = (time >= start) & (time <= end)
+    return {
+        "supply_short_ua": time_average(time, supply, *window) * 1e6,
+        "supply_peak_ua": float(np.max(supply[during])) * 1e6,
+        "supply_idle_ua": idle_value(time, supply, start, path) * 1e6,
+        "out_short_v": time_average(time, out, *window),
+        "settle_ms": ((time[-1] if settled is None else settled) - release) * 1e3,
+    }
+
+
 # benches
 
 def run_dir():
@@ -578,6 +674,9 @@ BENCHES = {
     "startup": bench_startup,
     "startup_slow": lambda: bench_startup("startup_slow.txt"),
     "restart": bench_restart,
+    "overload": bench_overload,
+    "overload_long": lambda: bench_overload("overload_long.txt", must_recover=False),
+    "short_mic": bench_short_mic,
 }
 
 

@@ -706,3 +706,256 @@ def test_cli_noise_without_sources_fails(tmp_path):
     frequency = np.logspace(2, 4, 81)
     write_table(tmp_path / "noise.txt", ["frequency", "inoise"], [frequency, np.full_like(frequency, 1e-12)])
     assert run_cli("noise", tmp_path).returncode == 1
+
+
+# overload
+
+BURST = (3e-3, 13e-3)
+
+
+def write_overload(path, out=None, mic=None, vb_fvf=None, stop=113e-3, run_to=None, leave_out=(), step=10e-6):
+    """A burst from 3 to 13 ms. Each signal is a function of time, idle when not given."""
+    time = np.arange(0, (run_to or stop) + step / 2, step)
+    columns = {
+        "out": out(time) if out else np.full_like(time, 0.57),
+        "mic": mic(time) if mic else np.full_like(time, 0.66),
+        "vb_fvf": vb_fvf(time) if vb_fvf else np.full_like(time, 0.25),
+        "burst_start": np.full_like(time, BURST[0]),
+        "burst_end": np.full_like(time, BURST[1]),
+        "tstop": np.full_like(time, stop),
+    }
+    names = ["time"] + [name for name in columns if name not in leave_out]
+    write_table(path, names, [time] + [columns[name] for name in names[1:]])
+
+
+def swinging_out(excursion, constant=5e-3):
+    """Clipped swings through the burst, then an exponential return of `excursion` onto 0.57."""
+    def out(time):
+        burst = (time >= BURST[0]) & (time < BURST[1])
+        after = time >= BURST[1]
+        value = np.full_like(time, 0.57)
+        value[burst] = 0.57 + 0.4 * np.sign(np.sin(2 * math.pi * 1e3 * (time[burst] - BURST[0])))
+        value[after] = 0.57 + excursion * np.exp(-(time[after] - BURST[1]) / constant)
+        return value
+    return out
+
+
+@pytest.mark.parametrize("excursion", [-0.3, 0.3])
+def test_cli_overload_known_recovery(tmp_path, excursion):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(excursion))
+    figures = figures_of(run_cli("overload", tmp_path))
+    assert figures["recovery_ms"] == pytest.approx(5 * math.log(30), rel=1e-3)
+    assert figures["out_idle_v"] == pytest.approx(0.57, abs=1e-9)
+    assert "recovered" not in figures
+
+
+def test_cli_overload_recovery_scales_with_the_return(tmp_path):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3, constant=10e-3))
+    assert figures_of(run_cli("overload", tmp_path))["recovery_ms"] == pytest.approx(10 * math.log(30), rel=1e-3)
+
+
+def test_cli_overload_within_the_band_throughout(tmp_path):
+    write_overload(tmp_path / "overload.txt", out=lambda time: 0.57 + 5e-3 * np.sin(2 * math.pi * 1e3 * time))
+    assert figures_of(run_cli("overload", tmp_path))["recovery_ms"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cli_overload_idle_from_the_millisecond_before_the_burst(tmp_path):
+    # out sits at 0.50 until 2 ms and at 0.57 through the burst, then 5 mV off it, inside the band
+    def out(time):
+        return np.where(time < 2e-3, 0.50, np.where(time < BURST[1], 0.57, 0.575))
+    write_overload(tmp_path / "overload.txt", out=out)
+    figures = figures_of(run_cli("overload", tmp_path))
+    assert figures["out_idle_v"] == pytest.approx(0.57, abs=1e-9)
+    assert figures["recovery_ms"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [45e-3, -45e-3])
+def test_cli_overload_sign_of_the_vb_fvf_shift(tmp_path, shift):
+    def vb_fvf(time):
+        return 0.25 + shift * np.clip((time - BURST[0]) / (BURST[1] - BURST[0]), 0, 1)
+    write_overload(tmp_path / "overload.txt", out=swinging_out(0.2), vb_fvf=vb_fvf)
+    figures = figures_of(run_cli("overload", tmp_path))
+    assert figures["vb_fvf_shift_mv"] == pytest.approx(shift * 1e3, rel=1e-6)
+    assert figures["vb_fvf_peak_shift_mv"] == pytest.approx(shift * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(30e-3, -45e-3), (-30e-3, 45e-3), (-45e-3, 30e-3)])
+def test_cli_overload_vb_fvf_peak_in_both_orders(tmp_path, first, second):
+    # two excursions after the burst that settle back to 10 mV above idle
+    def vb_fvf(time):
+        value = np.full_like(time, 0.25)
+        value[time >= BURST[1]] = 0.26
+        value[(time >= 20e-3) & (time < 25e-3)] = 0.25 + first
+        value[(time >= 40e-3) & (time < 45e-3)] = 0.25 + second
+        return value
+    write_overload(tmp_path / "overload.txt", out=swinging_out(0.2), vb_fvf=vb_fvf)
+    figures = figures_of(run_cli("overload", tmp_path))
+    larger = first if abs(first) > abs(second) else second
+    assert figures["vb_fvf_peak_shift_mv"] == pytest.approx(larger * 1e3, rel=1e-6)
+    assert figures["vb_fvf_shift_mv"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("during, after", [(0.30, 0.45), (0.45, 0.30)])
+def test_cli_overload_least_mic_in_both_orders(tmp_path, during, after):
+    def mic(time):
+        value = np.full_like(time, 0.66)
+        value[(time >= 5e-3) & (time < 6e-3)] = during
+        value[(time >= 30e-3) & (time < 31e-3)] = after
+        return value
+    write_overload(tmp_path / "overload.txt", out=swinging_out(0.2), mic=mic)
+    assert figures_of(run_cli("overload", tmp_path))["mic_min_v"] == pytest.approx(0.30)
+
+
+def test_cli_overload_not_back_at_the_end_fails(tmp_path):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3, constant=50e-3))
+    result = run_cli("overload", tmp_path)
+    assert result.returncode == 1
+    assert "recovery_ms" not in result.stdout
+
+
+def test_cli_overload_back_too_near_the_end_fails(tmp_path):
+    # runs to 53 ms: back at 13 + 5 ln 30 = 30 ms is held 23 ms, at 13 + 9.5 ln 30 = 45.3 ms only 7.7 ms
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3), stop=53e-3)
+    assert figures_of(run_cli("overload", tmp_path))["recovery_ms"] == pytest.approx(5 * math.log(30), rel=1e-3)
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3, constant=9.5e-3), stop=53e-3)
+    result = run_cli("overload", tmp_path)
+    assert result.returncode == 1
+    assert "before the end of the run" in result.stderr
+
+
+def test_cli_overload_long_reports_a_loop_that_stays_away(tmp_path):
+    write_overload(tmp_path / "overload_long.txt", out=swinging_out(-0.3, constant=50e-3))
+    figures = figures_of(run_cli("overload_long", tmp_path))
+    assert figures["recovered"] == 0
+    assert figures["recovery_ms"] == pytest.approx(100.0, rel=1e-6)
+    write_overload(tmp_path / "overload_long.txt", out=swinging_out(-0.3))
+    figures = figures_of(run_cli("overload_long", tmp_path))
+    assert figures["recovered"] == 1
+    assert figures["recovery_ms"] == pytest.approx(5 * math.log(30), rel=1e-3)
+
+
+def test_cli_overload_cut_short_fails(tmp_path):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3), run_to=80e-3)
+    assert run_cli("overload", tmp_path).returncode == 1
+
+
+def test_cli_overload_too_little_run_after_the_burst_fails(tmp_path):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3, constant=1e-3), stop=50e-3)
+    result = run_cli("overload", tmp_path)
+    assert result.returncode == 1
+    assert "after the burst" in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["out", "mic", "vb_fvf", "burst_start", "burst_end", "tstop"])
+def test_cli_overload_without_a_column_fails(tmp_path, missing):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3), leave_out=(missing,))
+    result = run_cli("overload", tmp_path)
+    assert result.returncode == 1
+    assert "recovery_ms" not in result.stdout
+
+
+def test_cli_overload_garbled_table_fails(tmp_path):
+    write_overload(tmp_path / "overload.txt", out=swinging_out(-0.3))
+    lines = (tmp_path / "overload.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "overload.txt").write_text("\n".join(lines) + "\n")
+    assert run_cli("overload", tmp_path).returncode == 1
+
+
+def test_cli_overload_missing_table_fails(tmp_path):
+    assert run_cli("overload", tmp_path).returncode == 1
+
+
+# shorted microphone
+
+SHORT = (3e-3, 63e-3, 63.1e-3)
+
+
+def write_short(path, supply=None, out=None, mic=None, stop=103.1e-3, run_to=None, leave_out=(), step=10e-6):
+    """A short from 3 to 63 ms, released at 63.1 ms. Each signal is a function of time."""
+    time = np.arange(0, (run_to or stop) + step / 2, step)
+    shorted = (time >= SHORT[0] + 0.1e-3) & (time <= SHORT[1])
+    columns = {
+        "out": out(time) if out else np.where(shorted, 0.23, 0.57),
+        "mic": mic(time) if mic else np.where(shorted, 50e-6, 0.66),
+        "supply": supply(time) if supply else np.where(shorted, 50e-6, 20e-6),
+        "short_start": np.full_like(time, SHORT[0]),
+        "short_end": np.full_like(time, SHORT[1]),
+        "release": np.full_like(time, SHORT[2]),
+        "tstop": np.full_like(time, stop),
+    }
+    names = ["time"] + [name for name in columns if name not in leave_out]
+    write_table(path, names, [time] + [columns[name] for name in names[1:]])
+
+
+def returning_out(excursion=-0.3, constant=5e-3):
+    def out(time):
+        after = time >= SHORT[2]
+        value = np.where((time >= SHORT[0] + 0.1e-3) & (time < SHORT[2]), 0.23, 0.57)
+        value[after] = 0.57 + excursion * np.exp(-(time[after] - SHORT[2]) / constant)
+        return value
+    return out
+
+
+def test_cli_short_mic_known_figures(tmp_path):
+    # 50 uA with a 10 uA surge that decays with 5 ms once the switch has closed
+    closed = SHORT[0] + 0.1e-3
+
+    def supply(time):
+        inside = (time >= closed) & (time <= SHORT[1])
+        return np.where(inside, 50e-6 + 10e-6 * np.exp(-(time - closed) / 5e-3), 20e-6)
+    write_short(tmp_path / "short_mic.txt", supply=supply, out=returning_out())
+    figures = figures_of(run_cli("short_mic", tmp_path))
+    tail = 10 * 5 / 20 * (math.exp(-39.9 / 5) - math.exp(-59.9 / 5))
+    assert figures["supply_short_ua"] == pytest.approx(50 + tail, rel=1e-4)
+    assert figures["supply_peak_ua"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["supply_idle_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["out_short_v"] == pytest.approx(0.23, rel=1e-6)
+    assert figures["settle_ms"] == pytest.approx(5 * math.log(30), rel=1e-3)
+
+
+@pytest.mark.parametrize("excursion, constant", [(0.3, 2.5e-3), (-0.3, 2.5e-3), (-0.3, 5e-3)])
+def test_cli_short_mic_settling_either_way(tmp_path, excursion, constant):
+    write_short(tmp_path / "short_mic.txt", out=returning_out(excursion, constant))
+    figures = figures_of(run_cli("short_mic", tmp_path))
+    assert figures["settle_ms"] == pytest.approx(constant * 1e3 * math.log(30), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(70e-6, 60e-6), (60e-6, 70e-6)])
+def test_cli_short_mic_peak_in_both_orders(tmp_path, first, second):
+    # a larger 90 uA spike after the release is not part of the short
+    def supply(time):
+        value = np.where((time >= SHORT[0]) & (time <= SHORT[1]), 50e-6, 20e-6)
+        value[(time >= 10e-3) & (time < 11e-3)] = first
+        value[(time >= 30e-3) & (time < 31e-3)] = second
+        value[(time >= 64e-3) & (time < 65e-3)] = 90e-6
+        return value
+    write_short(tmp_path / "short_mic.txt", supply=supply, out=returning_out())
+    figures = figures_of(run_cli("short_mic", tmp_path))
+    assert figures["supply_peak_ua"] == pytest.approx(70.0, rel=1e-6)
+    assert figures["supply_short_ua"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_cli_short_mic_not_settled_gives_the_run(tmp_path):
+    write_short(tmp_path / "short_mic.txt", out=returning_out(-0.3, 50e-3))
+    assert figures_of(run_cli("short_mic", tmp_path))["settle_ms"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_cli_short_mic_that_does_not_hold_fails(tmp_path):
+    write_short(tmp_path / "short_mic.txt", mic=lambda time: np.full_like(time, 0.5), out=returning_out())
+    result = run_cli("short_mic", tmp_path)
+    assert result.returncode == 1
+    assert "shorted" in result.stderr
+
+
+def test_cli_short_mic_cut_short_fails(tmp_path):
+    write_short(tmp_path / "short_mic.txt", out=returning_out(), run_to=90e-3)
+    assert run_cli("short_mic", tmp_path).returncode == 1
+
+
+@pytest.mark.parametrize("missing", ["out", "mic", "supply", "short_start", "short_end", "release", "tstop"])
+def test_cli_short_mic_without_a_column_fails(tmp_path, missing):
+    write_short(tmp_path / "short_mic.txt", out=returning_out(), leave_out=(missing,))
+    result = run_cli("short_mic", tmp_path)
+    assert result.returncode == 1
+    assert "supply_short_ua" not in result.stdout
