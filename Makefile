@@ -126,8 +126,8 @@ $(SIGNOFF_VALUES): | netlists layout
 	-signoff run signoff/preamp.toml
 	@test -s $@ || { echo "no sign-off figures in $@"; exit 1; }
 
-datasheet: $(SIGNOFF_VALUES)
-	$(PYTHON) tools/datasheet.py build/signoff/preamp
+datasheet: $(SIGNOFF_VALUES) area
+	$(PYTHON) tools/datasheet.py build/signoff/preamp --area build/area.md
 
 # Each block's area (build/area.md): the drawn core by the area that signoff's LVS records, the
 # servo and the bias generator estimated from their netlists. A sign-off run that fails still

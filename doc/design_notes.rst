@@ -921,6 +921,151 @@ Departures from the plan
      - the pull-down sits in dc_servo, on ``sense``
      - current_amp has no ``en`` pin, and dc_servo has both ``en`` and ``sense``
 
+Overload and a shorted microphone
+--------------------------------
+
+A hearing instrument meets sounds ten times the rated 1 uA peak every day. The overload bench
+injects 10 uA peak bursts at ``mic`` (``burst`` 1: 1 kHz for 10 ms; ``burst`` 2: 50 Hz for three
+cycles) from the DC operating point and prints the time from the burst's end until ``out`` stays
+within 10 mV of its idle value (recovery_ms), the least ``mic`` and the shift of ``vb_fvf`` at
+the end of the run (100 ms after the burst) and at its largest. The short_mic bench shorts
+``mic`` to ground through 1 Ohm for 60 ms, with a bench conductance that moves from 1 pS to 1 S
+over 100 us, and prints the supply current during the short and the settling after it.
+``make overload-long`` runs a 20 Hz burst for 0.5 s and 1 s of noise below 50 Hz at 7 uA rms
+(seeded PWL) at the three corners and both currents, outside CI. Both sign-off benches are
+listed without rows: their rows come with the circuit that meets them.
+
+.. list-table:: Overload recovery on the landed circuit (``signoff sim`` of the overload bench
+   before this revision's CI run, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - recovery_ms, 1 kHz, 5 and 15 uA
+     - recovery_ms, 50 Hz, 5 and 15 uA
+     - vb_fvf at the end, mV (1 kHz, 50 Hz)
+   * - typ
+     - 43.3, 45.8
+     - 32.4, 32.3
+     - +27 to +56, +104 to +172
+   * - slow
+     - 30.7, 89.9
+     - 30.4, 73.2
+     - +5 to +12, +23 to +71
+   * - fast
+     - 15.6, 18.3
+     - 6.2, 6.1
+     - +2 to +10, +12 to +73
+
+Recovery misses its 20 ms at typical and slow. ``mic`` does not collapse in these runs (it stays
+at 0.58 V or above); ``out`` clips, and as the fourth review found, ``y`` collapses on the
+negative peaks, so the rescue fires and pulls the servo gate. With ``mic`` shorted the supply draws 35.2 uA at slow, 51.1 uA at
+typical and 71.1 uA at fast, at both currents, against the 30 uA that a hearing instrument's
+battery allows; ``out`` stays defined near 0.22 to 0.24 V, and it is not back within its
+band in the 40 ms after the short.
+
+The ``vb_fvf`` shift is not rectified coupling. During the burst M1's gate current is 0.75 to
+0.87 nA at typical and 1.6 to 2.1 nA at fast, against 85 and 205 pA at idle, real charge that
+the pseudo-resistor (biased at 110 pA against the idle leak) returns only slowly. A linear
+145 MOhm rhigh (245 strips of 0.5u by 200u) with Cfvf at 28 units, the unit that quieted the
+pseudo-resistor's gate moved onto it, left 0.8 mV at the end of the run at typical (26 mV
+before) with the input noise at fast and 15 uA at 358.3 pA (358.7 before) and supply rejection
+at fast and 5 uA at 36.2 dB. Its ``vb_fvf`` sits 13.6 mV (typical) and 22.1 mV (fast) above
+the raw line from M1's leak. It is not kept yet, because the start-up deck's operating point at
+slow and 5 uA found no solution with it, while the idle bench's did; the recovery did not
+change with it (47.9 and 37.0 ms at typical, 15 uA).
+
+Attempts at the overload rows in this revision (``signoff sim`` by hand, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - figure
+   * - 1, not kept
+     - rescue in two parts: at once while ``acquire`` runs (200 units), afterwards only after
+       ``detect`` has held for 36 to 40 ms (a 0.12 nA long PMOS into 7.3 pF, two long
+       inverters) with 33 units; the integrator held by ``detect``; a current limit, a 1/200
+       copy of MS (ten of its 50 um fingers in series) against 38 units, lifting the servo gate
+       through an NMOS
+     - power-up reached the idle state at every corner, but the state bench found no operating
+       point at slow (NaN node voltages from gmin stepping at typical with the first copy,
+       a 2 um PMOS that carries 1/8 and not 1/500 of MS, since the narrow device conducts
+       about 25 times more per width), so no nodesets and no sign-off run
+   * - 2, not kept
+     - the rescue only while ``acquire`` runs
+     - fast recovered in 15.4 to 15.7 ms from both bursts, but the dead state became the DC
+       solution at typical and slow and the 50 ms ramp never settled, as finding 22 expected
+   * - 3, not kept
+     - attempt 1 without the integrator hold and the limit, with a 12 ms power-up seed and
+       continuation holds on the delay node and ``boost``
+     - still no operating point at slow (and with the extra holds none at typical either)
+
+The two-part rescue is what the overload rows need; what is missing is a way to its operating
+point that the state bench can take. The rows, the limit and the planted fault stay open.
+
+Area
+----
+
+``make area`` prints each block's area: the drawn core by signoff's LVS figure and the servo and
+bias generator estimated from their netlists (gate and diffusion, resistor strips with their
+heads, cap_cmim with its Metal5 margin; no wells, ties or wiring).
+
+.. list-table:: Area of each block (``make area`` before this revision's CI run)
+   :header-rows: 1
+
+   * - block
+     - view
+     - MOS (um2)
+     - resistors (um2)
+     - cap_cmim (um2)
+     - sum (um2)
+     - sum (mm2)
+     - cap_cmim share
+   * - tia_core
+     - layout, signoff's figure
+     -  
+     -  
+     -  
+     - 11,135
+     - 0.0111
+     -  
+   * - tia_core
+     - schematic estimate
+     - 1,015
+     - 484
+     - 3,612
+     - 5,111
+     - 0.0051
+     - 70.7 %
+   * - dc_servo
+     - schematic estimate
+     - 10,698
+     - 723
+     - 415,694
+     - 427,115
+     - 0.4271
+     - 97.3 %
+   * - bias_gen
+     - schematic estimate
+     - 31,823
+     - 71,247
+     - 324,621
+     - 427,690
+     - 0.4277
+     - 75.9 %
+   * - preamp
+     - drawn core and the two estimates
+     -  
+     -  
+     - 743,927
+     - 865,940
+     - 0.8659
+     - 85.9 %
+
+The MIM plates cover 0.72 mm2, four times what the kit recommends at most on a whole chip
+(MIM.gR). The release cut CB from 59 to 29 pF; no capacitance was added in this revision.
+
 Design failures met on the way
 ------------------------------
 

@@ -212,8 +212,8 @@ The drawn core and the servo revision were reviewed with the core extracted: the
 per-device spectra at fast and 15 uA, start-up, idle and overload decks at the crossings and at
 typical, the revised plan recomputed by hand, and ``make typ`` on a fresh clone. Figures in the
 last column come from this revision's by-hand ``signoff sim`` runs before its CI run and from
-its sign-off run. Findings 21, 22 and 26 (the overload, the rescue and the area) belong to the
-next revision and are listed with no fix here.
+its sign-off run. Findings 21 and 22 (the overload and the rescue) are still open, and 26 (the
+area) is covered by ``make area``.
 
 .. list-table::
    :header-rows: 1
@@ -263,18 +263,25 @@ next revision and are listed with no fix here.
      - major
      - The start-up benches print the tail against its idle value at their end and the time
        at which it stays within 1.25 times of it, and the row startup_release bounds that at
-       150 ms. The row is missed at typical and slow and listed as open.
+       150 ms. The boost now ramps down on 29 pF through eight 1u/400u itail devices in series
+       and the tail is released in 59 to 99 ms (CI run of commit 13fed47).
      - startup bench, row startup_release
    * - 21
      - A loud sound triggers the rescue, which overrides the servo.
      - blocker
-     - Next revision (the overload bench and the qualified rescue).
-     - none yet
+     - The overload bench drives 10 uA peak bursts at 1 kHz and 50 Hz and prints the recovery,
+       the least ``mic`` and the ``vb_fvf`` shift; ``make overload-long`` runs 20 Hz and noise
+       bursts at the corners. A rescue that waits about 30 ms after ``acquire`` was built and
+       not kept (design notes, overload), so recovery is still 6 to 90 ms and the rows are not
+       in; listed as open.
+     - overload bench (no row yet), ``make overload-long``
    * - 22
      - No single rescue qualifier separates a loud sound from a dead microphone.
      - major
-     - Next revision.
-     - none yet
+     - Confirmed: with the rescue acting only during ``acquire`` the fast corner recovered from
+       both bursts within 16 ms, but the dead state became a DC solution at typical and slow
+       and the 50 ms ramp never settled. The two-part rescue is not landed; listed as open.
+     - startup_slow_ramp row; overload bench
    * - 23
      - 1.25 times Rs leaves MS no headroom at the slow corner.
      - major
@@ -297,6 +304,7 @@ next revision and are listed with no fix here.
    * - 26
      - The area is never reported, and 0.73 mm2 of it is MIM.
      - major
-     - Next revision. No capacitance was added for noise in this one (the nbias filter took
-       its capacitance from the pbias filter).
-     - none yet
+     - ``make area`` prints each block's area (the drawn core by signoff's LVS figure, the others
+       estimated from their netlists), kept in the README and the datasheet: 0.87 mm2, 86 %
+       of it cap_cmim. CB fell from 59 to 29 pF with the release; no capacitance was added.
+     - ``make area``

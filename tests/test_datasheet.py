@@ -181,3 +181,27 @@ def test_command_line_exit_status(case):
     assert done.returncode == 1
     assert "dynamic_range.csv: no such file" in done.stderr
     assert not (case / "doc" / "datasheet.md").exists()
+
+
+# the area table of make area
+AREA_TABLE = ("| block | view | MOS (um2) | resistors (um2) | cap_cmim (um2) | sum (um2) | sum (mm2) | cap_cmim share |\n"
+              "|---|---|---|---|---|---|---|---|\n"
+              "| preamp | drawn core and the two estimates |  |  | 743,927 | 865,940 | 0.8659 | 85.9 % |\n")
+
+
+def test_area_table_is_taken_whole(tmp_path):
+    path = tmp_path / "area.md"
+    path.write_text(AREA_TABLE + "\nA note.\n")
+    assert datasheet.read_area(str(path)) == (AREA_TABLE + "\nA note.").strip()
+
+
+def test_area_table_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_area(str(tmp_path / "absent.md"))
+
+
+def test_area_table_garbled_fails(tmp_path):
+    path = tmp_path / "area.md"
+    path.write_text("| block | view |\n|---|---|\n| tia_core | layout |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_area(str(path))

@@ -696,6 +696,15 @@ def document(inputs):
         out.append(f"{len(failures)} record lines failed, so their figures are left blank and missing from the plot.")
         out.append("")
 
+    if inputs.get("area"):
+        out.append("## Area")
+        out.append("")
+        out.append(f"From `make area` ({shown(inputs['area_path'])}): the drawn core by signoff's LVS figure, "
+                   "the servo and the bias generator estimated from their schematic netlists.")
+        out.append("")
+        out.append(inputs["area"])
+        out.append("")
+
     out.append("## Plots")
     out.append("")
     out.append(f"Every plot but the THD sweep comes from the sign-off run `{shown(run)}` on the {core_view}. "
@@ -722,7 +731,15 @@ def binding_limit(entries, figure, key):
     return None
 
 
-def generate(run, config_path, records, out):
+def read_area(path):
+    """The area table that tools/area.py writes, taken whole."""
+    text = open(need(path)).read()
+    if not text.startswith("| block |") or "| preamp |" not in text:
+        raise DatasheetError(f"{shown(path)}: not an area table from tools/area.py")
+    return text.strip()
+
+
+def generate(run, config_path, records, out, area=None):
     run = os.path.abspath(run)
     if not os.path.isdir(run):
         raise DatasheetError(f"{shown(run)}: no such run folder")
@@ -736,6 +753,8 @@ def generate(run, config_path, records, out):
         "model": read_model(run, corners),
         "thd_path": os.path.join(records, "thd_sweep.csv"),
         "range_path": os.path.join(records, "dynamic_range.csv"),
+        "area": read_area(area) if area else None,
+        "area_path": area,
     }
     inputs["thd"] = read_record(inputs["thd_path"], THD_COLUMNS, corners)
     inputs["range"] = read_record(inputs["range_path"], RANGE_COLUMNS, corners)
@@ -780,9 +799,10 @@ def main(argv=None):
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "preamp.toml"))
     parser.add_argument("--records", default=os.path.join(ROOT, "doc", "records"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
+    parser.add_argument("--area", help="the area table of make area (build/area.md)")
     args = parser.parse_args(argv)
     try:
-        generate(args.run, args.config, args.records, args.out)
+        generate(args.run, args.config, args.records, args.out, args.area)
     except (DatasheetError, OSError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

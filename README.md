@@ -67,6 +67,17 @@ greatest value over those runs. The model rows run at 10 uA.
 | the model's low corner | at most 150 Hz | model | 58 to 99 | met |
 | the model's high corner | at least 12 kHz | model | 132 to 179 kHz | met |
 
+Area of each block (`make area`; the drawn core by signoff's LVS figure, the others estimated
+from their netlists, before this revision's CI run):
+
+| block | view | MOS (um2) | resistors (um2) | cap_cmim (um2) | sum (um2) | sum (mm2) | cap_cmim share |
+|---|---|---|---|---|---|---|---|
+| tia_core | layout, signoff's figure |  |  |  | 11,135 | 0.0111 |  |
+| tia_core | schematic estimate | 1,015 | 484 | 3,612 | 5,111 | 0.0051 | 70.7 % |
+| dc_servo | schematic estimate | 10,698 | 723 | 415,694 | 427,115 | 0.4271 | 97.3 % |
+| bias_gen | schematic estimate | 31,823 | 71,247 | 324,621 | 427,690 | 0.4277 | 75.9 % |
+| preamp | drawn core and the two estimates |  |  | 743,927 | 865,940 | 0.8659 | 85.9 % |
+
 The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff's figures
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
 an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
@@ -95,15 +106,21 @@ two records are pessimistic (design notes, Real-number model).
 
 ### Open items
 
-`signoff/pending` holds what is not met, with one entry: the input noise at the fast corner
-(192 to 359 pA against 300 in the CI run of commit 13fed47, three recorded attempts in this
-revision, design notes, noise); a servo with a four times slower idle loop met the row
-everywhere but failed the start-up rows and is not kept.
+`signoff/pending` holds what is not met:
+
+- the input noise at the fast corner (192 to 359 pA against 300 in the CI run of commit 13fed47,
+  three recorded attempts, design notes, noise); a servo with a four times slower idle loop met
+  the row everywhere but failed the start-up rows and is not kept;
+- the overload recovery (6 to 90 ms against 20 ms, missed at typical and slow), the shorted
+  microphone's supply current (35 to 71 uA against 30 uA) and the planted servo fault that
+  would guard the rescue's qualification: the two-part rescue and the current limit were built
+  but found no operating point at the slow corner, so neither their rows nor the fault are in
+  (design notes, overload and a shorted microphone).
 
 The model's distortion above the 1 uA peak is not a row of the specification and is kept as a
-limit of the model in the design notes. The qualified rescue is not built yet. The overload and
-shorted-microphone benches (`overload`, `short_mic`) are listed in signoff/preamp.toml without
-rows, so `signoff run` leaves them out until the circuit that meets their rows is in.
+limit of the model in the design notes. The overload and shorted-microphone benches (`overload`,
+`short_mic`) are listed in signoff/preamp.toml without rows, so `signoff run` leaves them out
+until the circuit that meets their rows is in.
 
 ## Use
 
