@@ -35,7 +35,7 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 | `transimpedance` | 97 to 103 dBohm | 99.09 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
 | `transimpedance_mismatch` | 97 to 103 dBohm | 99.08 | 100.8 | fast sample 2 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
 | `low_corner` | at most 150 Hz | 53.25 | 103.9 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `high_corner` | at least 12000 Hz | 105889 | 216551 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `high_corner` | at least 12000 Hz | 105888 | 216551 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
 | `noise` | at most 300 pA rms | 191.6 | 358.8 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
 | `noise_stretch` (stretch) | at most 200 pA rms | 191.6 | 358.8 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
 | `thd` | at most 1 % | 0.1974 | 0.3315 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
@@ -47,16 +47,16 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 | `fvf_phase_margin` | at least 55 deg | 57.5 | 73.74 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
 | `servo_phase_margin` | at least 60 deg | 79.45 | 83.18 | typ imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
 | `startup` | at most 20 ms | 1.758 | 3.138 | fast imic=15u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model` | at most 0.5 dB | 0.04123 | 0.06296 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model` | at most 0.5 dB | 0.04123 | 0.06295 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 | `startup_slow_ramp` | at most 20 ms | -15.92 | 7.992 | typ imic=15u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
-| `restart` | at most 20 ms | 1.342 | 3.045 | fast imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
-| `thd_fast_low_supply` | at most 1 % | 0.3386 | 0.3386 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
-| `output_offset` | -5 to 5 mV | -3.798 | 0.03249 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `output_offset_mismatch` | -20 to 20 mV | -7.056 | 5.588 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
-| `output_offset_fast_low_supply` | -5 to 5 mV | -2.256 | -1.456 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `restart` | at most 20 ms | 1.342 | 3.044 | fast imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
+| `thd_fast_low_supply` | at most 1 % | 0.3387 | 0.3387 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
+| `output_offset` | -5 to 5 mV | -3.799 | 0.03197 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `output_offset_mismatch` | -20 to 20 mV | -7.056 | 5.589 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
+| `output_offset_fast_low_supply` | -5 to 5 mV | -2.259 | -1.455 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
 | `servo_zero_ratio` | at most 0.3 | 0.1257 | 0.1964 | typ imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
 | `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.21 | 0.2392 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.1041 | 0.1415 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.1042 | 0.1415 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
 | `startup_release` | at most 150 ms | 58.95 | 99.38 | typ imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
 | `model_transimpedance` | 97 to 103 dBohm | 99.05 | 100.8 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 | `model_low_corner` | at most 150 Hz | 58.09 | 98.62 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
@@ -108,10 +108,10 @@ At each corner the model bench of the same run (`spec/model/CORNER`) takes the m
 | model figure | typ | slow | fast |
 |---|---|---|---|
 | transimpedance at 1 kHz (dBohm) | 100 | 100.8 | 99.05 |
-| difference from the transistors at 1 kHz (dB) | 0.06296 | 0.06028 | 0.04123 |
+| difference from the transistors at 1 kHz (dB) | 0.06295 | 0.06028 | 0.04123 |
 | low corner (-3 dB) (Hz) | 69.12 | 58.09 | 98.62 |
 | high corner (-3 dB) (Hz) | 153430 | 132437 | 179134 |
-| THD (%) | 0.237 | 0.221 | 0.3075 |
+| THD (%) | 0.2369 | 0.221 | 0.3075 |
 
 The parameters that the bench took from the transistors are:
 
@@ -121,20 +121,20 @@ The parameters that the bench took from the transistors are:
 | `feedback_resistance_ohm` | 1.2493e+05 | 1.3678e+05 | 1.1339e+05 |
 | `mirror_ratio` | 3.9985 | 3.9988 | 3.9989 |
 | `servo_source_transconductance_s` | 5.7194e-05 | 5.3741e-05 | 5.9973e-05 |
-| `servo_transconductance_s` | 4.3388e-08 | 3.802e-08 | 5.8825e-08 |
+| `servo_transconductance_s` | 4.3389e-08 | 3.802e-08 | 5.8825e-08 |
 | `servo_gate_capacitance_f` | 4.8584e-10 | 5.343e-10 | 4.374e-10 |
-| `servo_integral_transconductance_s` | 7.327e-09 | 5.5797e-09 | 8.9976e-09 |
+| `servo_integral_transconductance_s` | 7.327e-09 | 5.5791e-09 | 8.9973e-09 |
 | `servo_integrator_capacitance_f` | 8.8336e-11 | 9.7147e-11 | 7.9529e-11 |
-| `servo_integrator_conductance_s` | 6.2646e-10 | 3.801e-10 | 1.801e-09 |
+| `servo_integrator_conductance_s` | 6.2645e-10 | 3.8001e-10 | 1.8011e-09 |
 | `core_natural_frequency_hz` | 1.2201e+05 | 1.095e+05 | 1.3332e+05 |
 | `core_damping` | 0.51114 | 0.55085 | 0.43703 |
 | `noise_density_a_per_rthz` | 1.2816e-12 | 1.2169e-12 | 1.3151e-12 |
 | `noise_corner_hz` | 5950.8 | 4466.7 | 11693 |
-| `second_order_per_v` | 0.022946 | 0.020604 | -0.042947 |
-| `third_order_per_v2` | 0.84193 | 0.64282 | -1.1582 |
-| `output_floor_v` | 0.14281 | 0.12543 | 0.16492 |
-| `output_ceiling_v` | 0.8756 | 0.84855 | 0.8427 |
-| `supply_gain` | 0.025945 | 0.020117 | 0.029468 |
+| `second_order_per_v` | 0.022942 | 0.020608 | -0.042948 |
+| `third_order_per_v2` | 0.84193 | 0.64279 | -1.1581 |
+| `output_floor_v` | 0.14281 | 0.12543 | 0.16491 |
+| `output_ceiling_v` | 0.87541 | 0.84854 | 0.8427 |
+| `supply_gain` | 0.025946 | 0.020117 | 0.029469 |
 
 ### THD sweep
 
@@ -191,6 +191,25 @@ The dynamic range is the full-scale output over the output noise, both on the mo
 | typ | 24.42 | 243.4 | 2.174 | 157.8 | 76.21 | ok |
 | slow | 23.61 | 214.9 | 2.245 | 177.7 | 77.53 | ok |
 | fast | 29.72 | 331 | 2.044 | 127 | 72.62 | ok |
+
+## Area
+
+From `make area` (build/area.md): the drawn core by signoff's LVS figure, the servo and the bias generator estimated from their schematic netlists.
+
+| block | view | MOS (um2) | resistors (um2) | cap_cmim (um2) | sum (um2) | sum (mm2) | cap_cmim share |
+|---|---|---|---|---|---|---|---|
+| tia_core | layout, signoff's figure |  |  |  | 11,135 | 0.0111 |  |
+| tia_core | schematic estimate | 1,015 | 484 | 3,612 | 5,111 | 0.0051 | 70.7 % |
+| dc_servo | schematic estimate | 10,698 | 723 | 415,694 | 427,115 | 0.4271 | 97.3 % |
+| bias_gen | schematic estimate | 31,823 | 71,247 | 324,621 | 427,690 | 0.4277 | 75.9 % |
+| preamp | drawn core and the two estimates |  |  | 743,927 | 865,940 | 0.8659 | 85.9 % |
+
+The drawn core (tia_core.area_um2 from the LVS check of `signoff run signoff/tia_core.toml`) is 2.2
+times its own schematic estimate. An estimate adds up the device footprints in the block's netlist
+(gate and diffusion, resistor strips with their heads, cap_cmim with its Metal5 margin) and leaves
+out wells, ties, spacing and wiring. The preamplifier's cap_cmim counts the core's Cc from its
+schematic, which the layout draws at the same size. The MIM plates alone cover 717,057 um2, 4.1
+times the 174,800 um2 that the kit recommends at most on a whole chip (MIM.gR).
 
 ## Plots
 
