@@ -1000,9 +1000,18 @@ Attempts at the overload rows in this revision (``signoff sim`` by hand, extract
      - attempt 1 without the integrator hold and the limit, with a 12 ms power-up seed and
        continuation holds on the delay node and ``boost``
      - still no operating point at slow (and with the extra holds none at typical either)
+   * - 4, not kept
+     - the two-part rescue alone (no integrator hold, no limit), the state bench seeded by a
+       150 ms power-up, through the release to the idle state, and started by a plain
+       operating point
+     - states at typical, slow, fast and ff, 1.08 V, 70 C, but none at ss, 1.32 V, 0 C with any
+       of nine hold targets, so the crossing rows there could not run
 
 The two-part rescue is what the overload rows need; what is missing is a way to its operating
-point that the state bench can take. The rows, the limit and the planted fault stay open.
+point that the state bench can take. From the same 150 ms seed the landed servo solves at every
+corner and crossing with no hold, and with the late rescue taken out Newton went from the live
+seed to the dead state, so the delay logic and the two rescue paths together make the live
+state hard to reach, not the seed. The rows, the limit and the planted fault stay open.
 
 Area
 ----

@@ -185,9 +185,9 @@ for anything else that signoff checks.
 ## Run time
 
 On this machine (8 cores), in this revision's CI run (`.ci/run` in a fresh clone with an empty
-HOME, commit 13fed47), preamp's rows took 369 s and its planted fault 56 s as signoff printed
-them, and the whole `.ci/run` (installs, unit tests, tia_core's checks and the datasheet
-included) 486 s, within the 25 minute aim. The longest single runs are the start-up
+HOME, commit 60f28ca), the whole `.ci/run` (installs, unit tests, preamp's and tia_core's
+checks, the area report and the datasheet) took 608 s, within the 25 minute aim; in the run of
+commit 13fed47 preamp's rows took 369 s and its planted fault 56 s as signoff printed them. The longest single runs are the start-up
 benches, which now run 175 ms past their origin with a 1 us step limit through the timer and
 ngspice's own steps after it: about 1 minute after a 1 ms ramp or a restart and about 4 minutes
 with the 50 ms ramp, whose fine part lasts 60 ms. The model bench takes about 75 s a corner.
