@@ -964,7 +964,9 @@ battery allows; ``out`` stays defined near 0.22 to 0.24 V, and it is not back wi
 band in the 40 ms after the short.
 
 The ``vb_fvf`` shift is not rectified coupling. During the burst M1's gate current is 0.75 to
-0.87 nA at typical and 1.6 to 2.1 nA at fast, against 85 and 205 pA at idle, real charge that
+0.87 nA at typical and 1.6 to 2.1 nA at fast, against 85 and 205 pA at idle (a by-hand deck of
+a 1 kHz burst at 15 uA, extracted core; the figures in this paragraph come from such runs and
+from ``signoff sim`` of the overload, noise, psrr and idle benches by hand), real charge that
 the pseudo-resistor (biased at 110 pA against the idle leak) returns only slowly. A linear
 145 MOhm rhigh (245 strips of 0.5u by 200u) with Cfvf at 28 units, the unit that quieted the
 pseudo-resistor's gate moved onto it, left 0.8 mV at the end of the run at typical (26 mV

@@ -196,5 +196,6 @@ tools/nodeset.py` 1 to 3 minutes (the power-up seeds, then the state sweeps, ret
 hold target where one fails). `make overload-long` took 13 minutes for its 12 runs, eight at a
 time, because a 1.15 s transient with a 10 us step limit takes about 6 minutes. Alone at
 typical, the overload bench takes about 30 s with the 1 kHz burst and 17 s with the 50 Hz one,
-and short_mic about 15 s. The CI run prints its own wall time as its last line. The
+and short_mic about 15 s. These three times were taken on the circuit before this revision's
+release change and have not been timed again. The CI run prints its own wall time as its last line. The
 committed `doc/datasheet.md` was written by `make datasheet` in that run.
