@@ -85,8 +85,11 @@ def test_table_shows_failed_rows(tmp_path):
 
 def test_label_names_each_crossing():
     labels = [crossings.label(crossing) for crossing in crossings.nodeset.CROSSINGS]
-    assert labels == ["ff, 1.08 V, 70 C, bcs passives", "ss, 1.32 V, 0 C, wcs passives",
-                      "tt, 1.2 V, 27 C, wcs passives", "tt, 1.2 V, 27 C, bcs passives"]
+    assert labels[:4] == ["ff, 1.08 V, 70 C, bcs passives", "ss, 1.32 V, 0 C, wcs passives",
+                          "tt, 1.2 V, 27 C, wcs passives", "tt, 1.2 V, 27 C, bcs passives"]
+    assert labels[4] == "tt, 1.08 V, 0 C, typical passives"
+    assert labels[-1] == "ff, 1.32 V, 0 C, bcs passives"
+    assert len(set(labels)) == len(labels) == 12
 
 
 def test_report_marks_a_failed_run(tmp_path):

@@ -24,6 +24,12 @@ CASES = [
     (1.2, 4, "typ_bcs"),
     (1.32, 1, "fast_low"),
     (1.08, 2, "slow_high"),
+    (1.08, 5, "typ_low_cold"),
+    (1.08, 9, "slow_low_hot"),
+    (1.32, 10, "slow_high_hot"),
+    (1.08, 11, "fast_low_cold"),
+    (1.32, 12, "fast_high_cold"),
+    (1.2, 12, "fast_high_cold"),
 ]
 
 
@@ -82,6 +88,10 @@ def test_config_holds_each_crossing():
     assert corners["slow_high"] == {"name": "slow_high", "process": "ss", "vdd": 1.32, "temp": 0, "res": "wcs",
                                     "cap": "wcs", "hbt": "wcs", "params": {"crossing": 2}}
     assert (corners["typ_bcs"]["process"], corners["typ_bcs"]["res"], corners["typ_bcs"]["cap"]) == ("tt", "bcs", "bcs")
+    # typical transistors at the supply and temperature crossings keep the typical passives
+    assert corners["typ_low_hot"] == {"name": "typ_low_hot", "process": "tt", "vdd": 1.08, "temp": 70,
+                                      "params": {"crossing": 6}}
+    assert (corners["fast_low_cold"]["process"], corners["fast_low_cold"]["temp"], corners["fast_low_cold"]["res"]) == ("ff", 0, "bcs")
     conditions = dict(nodeset.conditions())
     for name, corner in corners.items():
         assert conditions[name] == f"nodeset_crossing == {corner['params']['crossing']}"

@@ -98,7 +98,7 @@ def table(rows):
 
 def label(crossing):
     _, _, process, vdd, temp, passives = crossing
-    return f"{process}, {vdd:g} V, {temp:g} C, {passives} passives"
+    return f"{process}, {vdd:g} V, {temp:g} C, {passives or 'typical'} passives"
 
 
 def run(config, crossing, current):
