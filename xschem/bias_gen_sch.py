@@ -31,8 +31,8 @@ def pmos(name, d, g, s, w, l, reason, m=1, b="vdd"):
     devices.append(("pmos", name, (d, g, s, b), dict(w=w, l=l, m=m), reason))
 
 
-def rppd(name, p, n, segments, reason, length=SEGMENT):
-    devices.append(("rppd", name, (p, n), dict(w="0.5u", l=length, b=segments - 1), reason))
+def rppd(name, p, n, segments, reason, length=SEGMENT, body="vss", kind="rppd"):
+    devices.append((kind, name, (p, n), dict(w="0.5u", l=length, b=segments - 1, body=body), reason))
 
 
 def cmim(name, top, side, count, reason, bottom="vss"):
@@ -117,7 +117,10 @@ stack("pbias_unit", "p", "pbias_raw", "pbias_raw", "vdd", 10, "8u", "8u", "core 
 # For a shift of pbias well below kT/q any element carrying that leak makes about the same
 # noise, 4kT times the leak over the shift, so the resistance is set by the shift we accept:
 # 40 MOhm lifts pbias 11 mV above pbias_raw at ff, 70 C and 5 mV at typical.
-rppd("Rpbias_filter", "pbias_raw", "pbias", 400, "40 MOhm, corner near 75 Hz at ff, 70 C")
+# The strips sit over an n-well on vdd. Over the substrate their 5 pF or so to vss, against
+# the 65 pF to vdd, let pbias follow only 0.94 of the supply ripple, and the load turned the
+# rest into the largest supply path at 5 uA.
+rppd("Rpbias_filter", "pbias_raw", "pbias", 400, "40 MOhm, corner near 75 Hz at ff, 70 C; body on vdd", body="vdd")
 cmim("Cpbias", "pbias", "60u", 12, "65 pF to vdd, the load's own reference; six units moved to Cnbias", bottom="vdd")
 
 group("vcasn: 10 unit cascodes in series plus 0.28 to 0.33 V PTAT")
@@ -135,7 +138,7 @@ ncopy("Mvcasp_snk", "vcasp", 2, "master copy 50 nA")
 # which keeps the balance of PMOS and NMOS copies that sets level over the corners.
 group("level 0.64 V, tap 0.57 V")
 pcopy("Mlevel_src", "level", "level_mid", 8, "network 100 nA plus replica 100 nA")
-rppd("Rlevel_top", "level", "tap", 4, "sets level - vref, half for 100 nA")
+rppd("Rlevel_top", "level", "tap", 7, "sets level - vref, half for 100 nA; mic 0.61 V at ff, 1.08 V, 0 C")
 rppd("Rlevel_bot", "tap", "level_foot", 16, "PTAT share of level, about half for 100 nA; the length trims for the vref filter bias that joins at tap", length="205.1u")
 stack("level_unit", "n", "level_foot", "level_foot", "vss", 10, "1u", "20u", "nbias unit Vgs, CTAT share, two per place for 100 nA", "vss", m=2)
 
@@ -152,13 +155,12 @@ pmos("Mitail", "itail", "psmall", "vdd", "2u", "8u", "one unit, 3 nA")
 pmos("Mtimer_src", "ntimer", "psmall", "vdd", "2u", "8u", "3 nA")
 nmos("Mtimer_diode", "ntimer", "ntimer", "vss", "4u", "32u", "keeps timer edges off ngate")
 
+# A linear rhigh, not a pseudo-resistor: M1's gate leaks 0.14 nA into vb_fvf at ff, 0 C, more
+# than a pseudo-resistor biased at 0.1 nA can carry when cold, and vb_fvf then ran 0.3 V high.
 group("vb_fvf filter")
-pmos("Mfvf_bias_src", "fvf_gate", "psmall", "vdd", "2u", "225u", "110 pA, sets R against M1 leak")
-cmim("Cfvf_gate", "fvf_gate", "60u", 1, "quiets pseudo-resistor gate; one unit moved to Cnbias_gate", bottom="fvf_raw")
-nmos("Mfvf_bias", "fvf_gate", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor replica")
-nmos("Mfvf_res", "vb_fvf", "fvf_gate", "fvf_raw", "1u", "10u", "pseudo-resistor")
+rppd("Rfvf_filter", "fvf_raw", "vb_fvf", 245, "132 MOhm at 27 C: 19 mV for the 0.14 nA leak at ff, 0 C, corner 8 Hz", kind="rhigh")
 nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge injection")
-cmim("Cfvf", "vb_fvf", "60u", 27, "145 pF, three times the first cut for a lower corner at 70 C")
+cmim("Cfvf", "vb_fvf", "60u", 28, "150 pF, with the unit that quieted the pseudo-resistor gate")
 
 group("nbias filter: the master's flicker would reach the input through Ib")
 pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "240u", "about 0.1 nA, a third of the first cut for a higher filter resistance")
@@ -222,7 +224,7 @@ nmos("Mbyp_inv_n", "bypass", "bypass_b", "vss", "0.5u", "0.5u", "logic")
 group("estimated wire loads")
 for node, value in [
     ("pgate", "30f"), ("ngate", "30f"), ("ncas", "20f"), ("kick", "10f"), ("started_b", "5f"), ("en_b", "20f"),
-    ("level", "20f"), ("tap", "10f"), ("fvf_raw", "20f"), ("fvf_gate", "5f"), ("ref_gate", "5f"),
+    ("level", "20f"), ("tap", "10f"), ("fvf_raw", "20f"), ("ref_gate", "5f"),
     ("psmall", "20f"), ("ntimer", "10f"), ("ramp_a", "10f"), ("ramp_b", "10f"), ("trip_a", "200f"), ("trip_b", "200f"),
     ("hold_a", "400f"), ("hold_b", "400f"), ("bypass", "10f"), ("bypass_b", "10f"), ("acquire", "50f"),
     ("acquire_b", "10f"),
@@ -241,6 +243,7 @@ SYMBOLS = {
     "hvnmos": "sg13g2_pr/sg13_hv_nmos.sym",
     "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "rppd": "sg13g2_pr/rppd.sym",
+    "rhigh": "sg13g2_pr/rhigh.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
     "capa": "capa.sym",
 }
@@ -249,6 +252,7 @@ OFFSETS = {
     "hvnmos": [(20, -30, 1), (-20, 0, 0), (20, 30, 1), (20, 0, 1)],
     "pmos": [(20, 30, 1), (-20, 0, 0), (20, -30, 1), (20, 0, 1)],
     "rppd": [(0, -30, 1), (0, 30, 1)],
+    "rhigh": [(0, -30, 1), (0, 30, 1)],
     "cmim": [(0, -30, 1), (0, 30, 1)],
     "capa": [(0, -30, 1), (0, 30, 1)],
 }
@@ -275,8 +279,8 @@ for entry in devices:
         model = "sg13_hv_nmos" if kind == "hvnmos" else f"sg13_lv_{kind}"
         attributes = (f"name={name} l={params['l']} w={params['w']} ng=1 m={params['m']} "
                       f"model={model} spiceprefix=X")
-    elif kind == "rppd":
-        attributes = (f"name={name} w={params['w']} l={params['l']} model=rppd body=vss "
+    elif kind in ("rppd", "rhigh"):
+        attributes = (f"name={name} w={params['w']} l={params['l']} model={kind} body={params['body']} "
                       f"spiceprefix=X b={params['b']} m=1")
     elif kind == "cmim":
         attributes = f"name={name} model=cap_cmim w={params['w']} l={params['l']} m=1 spiceprefix=X"

@@ -33,36 +33,36 @@ C {lab_pin.sym} 1080 100 0 0 {name=l10 lab=sense}
 C {lab_pin.sym} 1120 130 0 1 {name=l11 lab=sense_shift}
 C {lab_pin.sym} 1120 100 0 1 {name=l12 lab=vss}
 T {level shift, room for tail} 1040 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MFSB w=1u l=20u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MFSB w=1u l=20u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l13 lab=sense_shift}
 C {lab_pin.sym} 1380 100 0 0 {name=l14 lab=itail}
 C {lab_pin.sym} 1420 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l16 lab=vss}
-T {four units} 1340 150 0 0 0.2 0.2 {}
+T {eight units: 45 to 60 mV more shift than four, and less noise} 1340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=MFR w=0.5u l=160u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1680 100 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 1720 130 0 1 {name=l19 lab=vref_shift}
 C {lab_pin.sym} 1720 100 0 1 {name=l20 lab=vss}
 T {level shift, room for tail} 1640 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 350 0 0 {name=MFRB w=1u l=20u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 350 0 0 {name=MFRB w=1u l=20u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 320 0 1 {name=l21 lab=vref_shift}
 C {lab_pin.sym} 180 350 0 0 {name=l22 lab=itail}
 C {lab_pin.sym} 220 380 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 220 350 0 1 {name=l24 lab=vss}
-T {four units} 140 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=MIS w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MFSB} 140 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=MIS w=10u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 320 0 1 {name=l25 lab=servo_gate}
 C {lab_pin.sym} 480 350 0 0 {name=l26 lab=sense_shift}
 C {lab_pin.sym} 520 380 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 520 350 0 1 {name=l28 lab=vss}
-T {area for flicker} 440 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=MIR w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 1/4, tail 10 to 17 mV lower: with the followers, MIS saturated under 0.32 V at ss, 70 C} 440 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=MIR w=10u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 320 0 1 {name=l29 lab=mirror}
 C {lab_pin.sym} 780 350 0 0 {name=l30 lab=vref_shift}
 C {lab_pin.sym} 820 380 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 820 350 0 1 {name=l32 lab=vss}
-T {area for flicker} 740 400 0 0 0.2 0.2 {}
+T {matches MIS} 740 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 350 0 0 {name=MLD w=10u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 380 0 1 {name=l33 lab=mirror}
 C {lab_pin.sym} 1080 350 0 0 {name=l34 lab=mirror}
