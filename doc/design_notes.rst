@@ -133,7 +133,10 @@ analysis, dc_servo's development runs, schematic).
 
 The loop is of type 2. Both OTA inputs pass through NMOS source followers (gain a_f of about
 0.89), because at the slow corner the servo gate sits near 0.26 V and the OTA outputs need
-the lower common mode. Two subthreshold OTAs share the followers:
+the lower common mode. The followers run at eight itail units, and the proportional pair
+(MIS, MIR) is 10u/40u. Both set the tail low enough that MIS stays saturated under the servo
+gate at ss, 1.08 V, 70 C and 15 uA, where the gate sits at 0.33 V and ``vref`` is at its
+highest (supply rejection below). Two subthreshold OTAs share the followers:
 
 - the proportional path, a five-transistor OTA (gm_p, one itail unit of tail) whose output
   is the servo gate;
@@ -252,12 +255,9 @@ the follower bias devices (72, 70). MG2 and MG2D add 26 and 23 pA. Rs is at its 
 floor, so the next cut must lower the proportional OTA's share, for example with half its
 tail and a lower crossover, which the graded release now allows.
 
-After a 1 ms ramp ``out`` is within 10 mV of its DC value after 3.8 to 5.2 ms (this revision's
-sign-off run), but it is not yet at it: 60 ms after the ramp it is still 6.8 mV from the DC
-operating point at slow and 15 uA, and -2.9 to -3.4 mV at typical and fast at 15 uA
-(out_end_offset_mv of the start-up bench). Its cause was not simulated apart; the likely one
-is the pseudo-resistor filters of nbias and ``vb_fvf``, whose time constants after the bypass
-is released are tens of ms at 0 C. It is inside the 10 mV band of the start-up row.
+After a 1 ms ramp ``out`` is within 10 mV of its DC operating point after 1.7 to 3.1 ms, and
+175 ms after the ramp it is -0.23 to +0.60 mV from it (settle_op_ms and out_end_offset_mv of
+the start-up bench, the CI run of commit 78fa16d, extracted core).
 
 The start-up and restart benches run 175 ms past their origin (the end of the ramp, or the
 rising ``en``) and print more than the settling to the deck's own operating point
@@ -269,7 +269,7 @@ release_ms is the time from the origin after which it stays below 1.25 times tha
 the whole run if it never does, and tail_end_ratio is the ratio at the end. A run must go on
 20 ms past its last mode change (the end of ``acquire`` or of the filter bypass).
 
-.. list-table:: Start-up figures at typical and 15 uA (this revision's CI run, commit 13fed47,
+.. list-table:: Start-up figures at typical and 15 uA (the CI run of commit 78fa16d,
    extracted core)
    :header-rows: 1
 
@@ -279,24 +279,23 @@ the whole run if it never does, and tail_end_ratio is the ratio at the end. A ru
      - tail_end_ratio
      - out_end_offset_mv
    * - startup (1 ms ramp)
-     - 2.13, 1.98
+     - 2.42, 2.20
      - 99.3
      - 1.010
-     - -0.22
+     - -0.19
    * - startup_slow (50 ms ramp)
-     - 7.99, 6.16
-     - -10.9
+     - 4.30, 0.22
+     - -14.5
      - 0.9997
-     - -0.20
+     - -0.17
    * - restart
-     - 1.83, 1.36
-     - 103.5
+     - 1.47, 1.20
+     - 103.4
      - 1.013
-     - -0.07
+     - -0.05
 
 After a 1 ms ramp the tail comes within 1.25 times its idle value after 59 ms at slow, 74 ms at
-fast and 99 ms at typical (startup_release, at most 150 ms, met in the CI run of commit
-13fed47). A release that ends within the last 20 ms of a run is not seen to hold, so it would
+fast and 99 ms at typical (startup_release, at most 150 ms, met in the CI run of commit 78fa16d). A release that ends within the last 20 ms of a run is not seen to hold, so it would
 count as none and the figure would be the run's length. On the slow ramp
 ``acquire`` ends at 20 ms, with vdd near 0.5 V, and the tail is released before the ramp
 ends. By the end of the longer runs ``out`` is within 2 mV of the operating point.
@@ -325,12 +324,17 @@ source-drain voltage of the load units. ``vb_fvf`` is the gate of a replica of M
 (ten places of two 40 um by 10 um fingers in series at 100 nA, hence M1 is a single 40 um
 finger too) whose
 source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
-on the same level.
+on the same level. The level rises about 0.7 mV/K and about 60 mV from ff to ss, so ``mic``
+spans 0.61 V (ff, 0 C) to 0.73 V (ss, 70 C) over the corners and crossings (operating points
+of the supply-rejection runs by hand, extracted core). Rlevel_top, between the level and the
+``vref`` tap, is seven segments so that the low end stays above 0.6 V; the high end sets the
+servo's headroom at ss, 70 C.
 
 Because the lines are tenfold mirrors of 50 nA copies of the master, each carries ten times
 the copy's noise power into the core, and every line is filtered. At ff, 70 C most of that
 noise is the master's channel and gate-current noise, not its flicker, so a larger master
-current rather than more gate area lowers it (attempt 1 of this revision, noise below):
+current rather than more gate area lowers it (attempt 1 of the revision of commit 13fed47,
+noise below):
 
 .. list-table::
    :header-rows: 1
@@ -346,13 +350,17 @@ current rather than more gate area lowers it (attempt 1 of this revision, noise 
        of the noise deck at fast, 15 uA, schematic), which lowers its resistance, so about
        100 pA of the raw line's noise still reaches the input there
    * - pbias
-     - rppd of 40 MOhm (400 segments) into 65 pF to vdd, corner near 75 Hz at ff, 70 C
+     - rppd of 40 MOhm (400 segments) over an n-well on vdd, into 65 pF to vdd, corner near
+       75 Hz at ff, 70 C
      - the four load gates leak 0.29 nA at ff, 70 C (0.58 mV across the 2 MOhm of the
        previous revision, same operating point), which a pseudo-resistor would turn into tens
        of mV; 40 MOhm moves pbias by about 11 mV there and 5 mV at typical
    * - vb_fvf
-     - pseudo-resistor into 145 pF
-     - any voltage on ``vb_fvf`` reaches ``out`` one to one
+     - rhigh of 132 MOhm at 27 C (245 segments of 0.5 um by 200 um) into 150 pF, corner near
+       8 Hz
+     - any voltage on ``vb_fvf`` reaches ``out`` one to one. M1's gate leaks up to 0.2 nA into
+       this node, which a pseudo-resistor biased at 0.1 nA did not carry at 0 C; the linear
+       resistor turns it into 19 to 25 mV at ff
    * - vref
      - pseudo-resistor (3 nA bias) into 115 pF
      - the same for ``vref`` inside the servo's band
@@ -374,8 +382,8 @@ Noise
 
 The noise bench prints the input-referred share of each block and of the eight largest
 sources (each source's output density over the magnitude of Zt, integrated from 100 Hz to 10 kHz). The
-figures below come from this revision's by-hand ``signoff sim`` of the noise bench before its
-CI run, with the core extracted and the bias generator and servo as schematics.
+figures below come from the noise bench in the CI run of commit 78fa16d, with the core extracted and the bias
+generator and servo as schematics.
 
 .. list-table:: Input-referred noise, pA rms, 100 Hz to 10 kHz
    :header-rows: 1
@@ -386,43 +394,46 @@ CI run, with the core extracted and the bias generator and servo as schematics.
      - dc_servo
      - core
    * - typ, 5 uA
-     - 223
-     - 64
-     - 175
+     - 220
+     - 65
+     - 170
      - 123
    * - typ, 15 uA
-     - 267
-     - 75
-     - 205
+     - 262
+     - 77
+     - 198
      - 153
    * - slow, 5 uA
-     - 192
+     - 191
      - 45
-     - 149
-     - 112
+     - 147
+     - 113
    * - slow, 15 uA
-     - 229
+     - 226
      - 52
-     - 172
-     - 141
+     - 168
+     - 142
    * - fast, 5 uA
-     - 288
-     - 119
-     - 225
-     - 137
+     - 287
+     - 118
+     - 223
+     - 138
    * - fast, 15 uA
-     - 354
-     - 146
-     - 274
+     - 348
+     - 144
+     - 267
      - 170
 
 The row is met at typical and slow and missed at the fast corner, where the largest sources
-are the servo PMOS (127 pA), M1 (121), Rs (114) and the proportional OTA's loads (96 and 94).
-The previous revision gave 201 to 381 pA (its CI run). Before this revision, at fast and
-15 uA, the bias lines were quietened one at a time with 1 F from the line to its AC ground in
+are the servo PMOS (126 pA), M1 (119), Rs (114) and the proportional OTA's loads (98 and 96).
+The supply-rejection changes took the worst figure from 359 to 348 pA, mostly through the
+followers at eight units (79 and 78 pA before, in a noise run by hand on commit 060db29, and 71
+and 69 pA in the CI run of commit 78fa16d). Before the bias-generator change of attempt 1
+below the range was 201 to 381 pA (the CI run of that revision). Earlier, at fast and 15 uA, the bias lines were quietened one at a time with 1 F from the line to its AC ground in
 the noise deck (run by hand, schematic): that took 151 pA off with ``vref``, 115 with nbias,
 100 with pbias and 89 with ``vb_fvf``. With the bias lines noiseless the total would still have
-been sqrt(267^2 + 173^2) = 318 pA, so the row needs the servo's own share down as well. The changes before this revision:
+been sqrt(267^2 + 173^2) = 318 pA, so the row needs the servo's own share down as well. The changes before the revision of
+commit 13fed47:
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +457,7 @@ been sqrt(267^2 + 173^2) = 318 pA, so the row needs the servo's own share down a
        nbias, Ib of four units
      - 230 to 428 pA (the previous revision's sign-off run)
    * - 4
-     - this revision: a thick-oxide disable pull on nbias and 10 MOhm in the pbias filter,
+     - a thick-oxide disable pull on nbias and 10 MOhm in the pbias filter,
        with the load units at 8u/8u and the cascode levels of the saturation margins below
      - 201 to 381 pA; the bias share at fast and 15 uA fell from 287 to 210 pA
 
@@ -457,7 +468,7 @@ but moved the offset at fast and 5 uA to -5.9 mV. The remaining floors are the s
 filter at 70 C, and the ``vref`` filter, whose 3 nA bias keeps the servo's input leakage from
 moving ``vref``.
 
-Attempts of this revision, each with its runs (``signoff sim`` at fast and 15 uA unless
+Attempts of the revision of commit 13fed47, each with its runs (``signoff sim`` at fast and 15 uA unless
 named, extracted core):
 
 .. list-table::
@@ -505,8 +516,9 @@ nodesets, so attempt 2 kept a short sg13_lv MG2.
 
 Attempt 2 meets the noise row at every corner, and the revised plan's release (about 60 Hz at
 20 ms, then falling about as e^(-t/66 ms)) is what its start-up needs. Attempt 3 built that
-release but handed the integrator over too late or stalled the simulator, so this revision
-keeps the landed servo, and the noise row stays open at 354 pA with attempts 2 and 3 recorded.
+release but handed the integrator over too late or stalled the simulator, so that revision
+kept the landed servo, and the noise row stays open with attempts 2 and 3 recorded (348 pA at
+fast and 15 uA since the supply-rejection changes).
 
 Saturation margins
 ------------------
@@ -535,7 +547,7 @@ units at Vsd 0.171 V against vdsat 0.257 V and M2 at 0.173 V against 0.159 V; at
   0.16 V (ss, 1.08 V, 0 C to ff, 1.32 V, 70 C at 15 uA, the idle deck's operating point run by
   hand, schematic).
 
-The sign-off run of this revision gives at rest 103 to 119 mV for M2, 101 to 118 mV for M3
+The sign-off run of the revision that made these changes (schematic) gave at rest 103 to 119 mV for M2, 101 to 118 mV for M3
 and 69 to 75 mV for the load units, and at the signal peaks 74 to 91, 68 to 85 and 69 to 74 mV;
 at ff, 1.08 V, 70 C and 15 uA 74, 68 and 66 mV. The benches do not print the cascodes. At
 rest and 15 uA (the idle deck's operating point, run by hand, schematic) the load cascode has
@@ -562,7 +574,7 @@ Every deck that solves the preamplifier's operating point starts Newton from nod
 ``benches/nodeset_preamp.inc`` for the decks built on ``preamp`` and
 ``benches/nodeset_blocks.inc`` for the stability bench, which wires the blocks itself. Both
 are written by ``tools/nodeset.py`` from the state bench, which solves the operating point at
-10 uA at each sign-off corner and at each of the four crossings below. From zero, gmin and
+10 uA at each sign-off corner and at each of the twelve crossings below. From zero, gmin and
 source stepping no longer solved every corner once the bias generator's master was quadrupled
 (the integral OTA's outputs carry about 0.1 nA at slow, less than what gmin stepping adds to
 its node). So the state bench starts Newton from the end of a 2.5 ms power-up transient at the
@@ -571,9 +583,9 @@ reaches the operating point by a DC sweep of a conductance from the integrating 
 target voltage, from 100 nS down to zero, each point starting from the one before. Its last
 point, at zero conductance, is the circuit's own operating point, and ``tools/nodeset.py``
 checks that the sweep ended there. Where a sweep does not converge the tool tries other
-targets (0.5, 0.6, 0.45, 0.65 and 0.4 V); in this revision ss at 1.08 V needed 0.45 V and
-ss at 1.32 V 0.6 V. Both benches live in the scratch configuration, not in the sign-off. A deck picks the set by its ``crossing`` parameter. At its default of 0 the supply
-picks one of the three sign-off corners, and 1 to 4 pick a crossing's own set:
+targets (0.5, 0.6, 0.45, 0.65 and 0.4 V); for the circuit of commit 78fa16d ss at 0 C needed 0.6 V
+at both supplies. Both benches live in the scratch configuration, not in the sign-off. A deck picks the set by its ``crossing`` parameter. At its default of 0 the supply
+picks one of the three sign-off corners, and 1 to 12 pick a crossing's own set:
 
 .. list-table::
    :header-rows: 1
@@ -608,11 +620,37 @@ picks one of the three sign-off corners, and 1 to 4 pick a crossing's own set:
      - 1.2
      - 27
      - bcs
+   * - 5, 6
+     - tt
+     - 1.08
+     - 0, 70
+     - typical
+   * - 7, 8
+     - tt
+     - 1.32
+     - 0, 70
+     - typical
+   * - 9
+     - ss
+     - 1.08
+     - 70
+     - wcs
+   * - 10
+     - ss
+     - 1.32
+     - 70
+     - wcs
+   * - 11, 12
+     - ff
+     - 1.08, 1.32
+     - 0
+     - bcs
 
 A deck's ``.if`` sees the supply and the row's parameters but not the process or the
 temperature, so a run at a crossing must name it. Without ``crossing`` it starts from the
 state of the sign-off corner with the same supply. The row thd_fast_low_supply sets
-``crossing = 1``. The include holds the default and a copy of the parameter,
+``crossing = 1``, and each supply-rejection row at a crossing of supply and temperature sets
+its own number. The include holds the default and a copy of the parameter,
 ``nodeset_crossing``, which the ``.if`` lines read, because signoff counts a row's parameter as
 used only where it stands in braces and ``.if`` takes none. ``tests/test_nodeset.py`` runs both
 include files in ngspice with the parameters appended after the deck, as signoff appends
@@ -634,7 +672,7 @@ mattered was its stacks of ten in series and its timer. Nodesets of every node f
 nominal operating point at 10 uA at the same supply solved, in the revision before the
 saturation-margin changes below, all 20 slow samples at 15 uA, six at 5 uA, four each at
 typical and fast, the nominal corners at both currents and both supply crossings (44 of 44
-operating points of the idle deck, run by hand). With this revision's circuit the sign-off
+operating points of the idle deck, run by hand). With the circuit of commit 78fa16d its CI
 run solves every corner and all 60 samples of each mismatch row, and every crossing solves
 from its own set (crossings below). A run started from the nodesets takes a few Newton steps, so
 those runs are also shorter.
@@ -643,70 +681,191 @@ Crossings and mismatch
 ----------------------
 
 ``make crossings`` (``tools/crossings.py``) runs each block's shortest benches (idle, ac,
-stability and thd) at the four crossings that the three corners miss, at 5 and 15 uA, each
-from its own nodesets. The two crossings of passives against transistors need corners of their
-own, so ``tools/nodeset.py`` writes all four into a scratch configuration,
+stability and thd) at the twelve crossings that the three corners miss (the table of
+operating points above), at 5 and 15 uA, each from its own nodesets. The crossings need
+corners of their own, so ``tools/nodeset.py`` writes them into a scratch configuration,
 ``build/crossings.toml``, which includes ``signoff/preamp.toml`` and is not committed. Each case
 is one ``signoff sim`` of that configuration with ``vdd``, ``crossing`` and ``imic`` given on
 the command line, and a run that gives no figures is printed as failed and fails the target.
-The figures below come from that target on this revision (run by hand before its CI run), on
-the extracted core (bias generator and servo as schematics). Every one of the 32 runs solved.
+The figures below come from that target on the circuit of commit 78fa16d (run by hand before
+its CI run), on the extracted core (bias generator and servo as schematics). Every one of the
+96 runs solved.
 
 .. list-table::
    :header-rows: 1
 
-   * - crossing
+   * - crossing (transistors, supply, temperature, passives)
      - transimpedance (dBOhm)
      - low, high corner
      - THD (%)
      - offset (mV)
      - least margins at fb, y, servo (deg)
      - servo crossover (Hz), f_z / f_c
-   * - ff, 1.08 V, 70 C
+   * - ff, 1.08 V, 70 C, bcs
      - 99.1
-     - 81 to 94 Hz, 157 to 214 kHz
-     - 0.25 to 0.34
-     - -2.2 to -1.4
-     - 72.6, 57.9, 76.7
-     - 100 to 121, 0.23 to 0.27
-   * - ss, 1.32 V, 0 C
+     - 79 to 92 Hz, 162 to 215 kHz
+     - 0.22 to 0.28
+     - -2.8 to -1.5
+     - 72.7, 58.0, 77.6
+     - 96 to 117, 0.22 to 0.25
+   * - ss, 1.32 V, 0 C, wcs
      - 100.8
-     - 56 to 62 Hz, 106 to 158 kHz
+     - 54 to 60 Hz, 106 to 158 kHz
+     - 0.18 to 0.21
+     - -1.1 to -0.4
+     - 78.6, 65.1, 83.2
+     - 58 to 68, 0.09 to 0.12
+   * - tt, 1.2 V, 27 C, wcs
+     - 100.8
+     - 50 to 56 Hz, 100 to 152 kHz
+     - 0.17 to 0.20
+     - -1.9 to -1.0
+     - 78.5, 64.9, 79.3
+     - 58 to 69, 0.16 to 0.20
+   * - tt, 1.2 V, 27 C, bcs
+     - 99.1
+     - 73 to 84 Hz, 172 to 226 kHz
+     - 0.21 to 0.26
+     - -1.6 to -1.0
+     - 73.0, 58.4, 80.9
+     - 84 to 100, 0.14 to 0.17
+   * - tt, 1.08 V, 0 C
+     - 99.9
+     - 59 to 66 Hz, 131 to 186 kHz
      - 0.20 to 0.24
-     - -0.2 to -0.1
-     - 78.4, 64.9, 82.0
-     - 62 to 72, 0.11 to 0.14
-   * - tt, wcs passives
-     - 100.8
-     - 53 to 58 Hz, 99 to 151 kHz
-     - 0.19 to 0.23
-     - -1.8 to -0.9
-     - 78.5, 64.9, 78.5
-     - 63 to 73, 0.16 to 0.22
-   * - tt, bcs passives
-     - 99.1
-     - 78 to 89 Hz, 171 to 225 kHz
-     - 0.24 to 0.31
-     - -1.5 to -0.9
-     - 73.1, 58.4, 80.1
-     - 91 to 107, 0.15 to 0.18
+     - -1.4 to -0.7
+     - 76.2, 62.2, 79.3
+     - 69 to 81, 0.16 to 0.20
+   * - tt, 1.08 V, 70 C
+     - 100.0
+     - 60 to 70 Hz, 128 to 184 kHz
+     - 0.17 to 0.21
+     - -2.1 to -1.3
+     - 75.7, 61.5, 79.6
+     - 71 to 85, 0.16 to 0.20
+   * - tt, 1.32 V, 0 C
+     - 99.9
+     - 61 to 69 Hz, 132 to 186 kHz
+     - 0.20 to 0.24
+     - -1.5 to -0.8
+     - 76.2, 62.2, 80.7
+     - 70 to 82, 0.13 to 0.17
+   * - tt, 1.32 V, 70 C
+     - 100.0
+     - 63 to 73 Hz, 130 to 184 kHz
+     - 0.17 to 0.21
+     - -2.3 to -1.4
+     - 75.6, 61.5, 81.0
+     - 71 to 86, 0.14 to 0.17
+   * - ss, 1.08 V, 70 C, wcs
+     - 100.9
+     - 52 to 58 Hz, 98 to 156 kHz
+     - 0.15 to 0.18
+     - -1.5 to -0.6
+     - 78.1, 64.5, 82.0
+     - 58 to 68, 0.11 to 0.15
+   * - ss, 1.32 V, 70 C, wcs
+     - 100.9
+     - 54 to 62 Hz, 104 to 156 kHz
+     - 0.15 to 0.19
+     - -1.6 to -0.8
+     - 78.1, 64.4, 83.3
+     - 59 to 70, 0.10 to 0.12
+   * - ff, 1.08 V, 0 C, bcs
+     - 99.0
+     - 64 to 73 Hz, 161 to 216 kHz
+     - 0.22 to 0.26
+     - -1.8 to -1.0
+     - 73.4, 58.8, 74.4
+     - 83 to 99, 0.26 to 0.30
+   * - ff, 1.32 V, 0 C, bcs
+     - 99.0
+     - 67 to 77 Hz, 162 to 216 kHz
+     - 0.22 to 0.27
+     - -2.1 to -1.2
+     - 73.4, 58.8, 76.7
+     - 83 to 99, 0.21 to 0.26
 
-The rows output_offset_fast_low_supply, servo_zero_ratio_fast_low_supply and
+Every figure holds the limit of its row at the corners but one: at ff, 1.08 V, 0 C and 15 uA
+the servo's zero sits at 0.302 of its crossover, against the 0.3 that the zero-ratio rows
+hold at the corners and at crossings 1 and 2, with 74.4 degrees of servo margin. Before the
+supply-rejection changes that crossing had no working servo at all (``mic`` 0.3 V high, MS in
+triode). The rows output_offset_fast_low_supply, servo_zero_ratio_fast_low_supply and
 servo_zero_ratio_slow_high_supply hold the first two crossings in every sign-off run, each
-passing its own ``crossing`` in ``at``. The ff, 1.08 V case is kept as the row thd_fast_low_supply. Its saturation margins at the
-peaks were 74 mV (M2), 68 mV (M3) and 66 mV (load) on the schematics, and on the extracted core
-the least drain voltages there are 303 mV (M2), 297 mV (M3) and 225 mV (load) in the same run.
-ss, 1.32 V, 0 C found no DC operating point at 5 uA and in the stability bench while its decks
-took the fast corner's nodesets (design failures below). From its own state every run there
-solves.
+passing its own ``crossing`` in ``at``, and the supply-rejection rows hold crossings 1, 2 and
+5 to 12 (supply rejection below). The ff, 1.08 V, 70 C case is kept as the row
+thd_fast_low_supply. Its saturation margins at the peaks were 74 mV (M2), 68 mV (M3) and
+66 mV (load) on the schematics, and on the extracted core the least drain voltages there are
+319 mV (M2), 312 mV (M3) and 250 mV (load) in the CI run of commit 78fa16d. ss, 1.32 V, 0 C
+found no DC operating point at 5 uA and in the stability bench while its decks took the fast
+corner's nodesets (design failures below). From its own state every run there solves.
 
-Mismatch (this revision's sign-off run, 20 samples at each corner, schematic): every sample
-now solves at DC. The small-signal transimpedance spans 99.03 to 100.73 dBOhm over the 60 ac
-samples, and the output offset at 15 uA -7.3 to +3.9 mV over the 60 idle samples. THD was run
-once at the two worst offset samples, with the thd deck of the sign-off run and the mismatch
-header of that sample (run by hand, schematic): fast sample 11 (-7.3 mV) gives 0.29 % against
-0.30 % nominal, with margins of 70 (M2), 58 (M3) and 66 mV (load) at the peaks; slow sample 13
-(+3.9 mV) gives 0.23 % against 0.25 %.
+Mismatch (the CI run of commit 78fa16d, 20 samples at each corner, extracted core): every
+sample solves at DC. The small-signal transimpedance spans 99.10 to 100.79 dBOhm over the 60
+ac samples, and the output offset at 15 uA -4.8 to +3.9 mV over the 60 idle samples. In an
+earlier revision THD was run once at the two worst offset samples of that time, with the thd
+deck of the sign-off run and the mismatch header of the sample (run by hand, schematic): fast
+sample 11 (-7.3 mV) gave 0.29 % against 0.30 % nominal, with margins of 70 (M2), 58 (M3) and
+66 mV (load) at the peaks, and slow sample 13 (+3.9 mV) 0.23 % against 0.25 %.
+
+Supply rejection
+----------------
+
+The supply reaches ``out`` by three paths, which we find by feeding each block's ``vdd`` pin
+from a source of its own (the three responses add up to the whole) and by breaking the servo
+loop at ``sense`` with 1 GH and 1 F. The capsule gives about 2 V/V at ``out`` at 5 uA and 8 V/V
+at 15 uA, so 36 dB allows 32 and 130 mV/V.
+
+- The output load. Its gates sit on pbias, which reaches them through 40 MOhm of rppd into
+  65 pF to vdd. The core's supply pin alone and the bias generator's alone each give about
+  0.6 V/V at ``out``, and they cancel as far as pbias follows vdd. Over the substrate the
+  filter strips carry about 5 pF to vss, pbias followed only 0.94 of the ripple, and the
+  rest gave 33 to 38 dB at 5 uA. Over an n-well on vdd pbias follows within 0.05 %, and the
+  load no longer shows.
+- The servo's output resistance. MS carries the microphone current and 1.7 uA with its gate
+  held to vdd by CI, so ripple reaches ``mic`` through its output resistance: 0.12 uA/V at
+  typical and fast with 5 uA, and 1 uA/V at ss, 1.08 V, 70 C and 15 uA, where ``mic`` is at the
+  top of its range and MS keeps 0.13 V of Vsd. There it sets the least figure, 37.5 dB.
+- Currents into the servo gate. CI integrates any ripple current into ``servo_gate``, and the
+  loop turns it into an input error of that current over a_f gm_p (about 50 nS). MS's own gate
+  current changes 2.3 nA per volt of its Vds at ff, 70 C (a device sweep of the kit's model,
+  1000 um wide, the same at any length), which sets the figure at ff and 5 uA (38.2 and
+  38.4 dB at 1.08 V). The subthreshold leak of MOFF, whose gate is ``en``, cancels part of it
+  while ``en`` is quiet. With MIS in triode at ss, 70 C, 13 nA/V came through MIS and MLO
+  before the servo's pair and followers were changed.
+
+All three paths were found at the crossings of supply and temperature, not at the corners,
+where the least figure had been 36.2 dB because at ff, 1.32 V, 70 C the servo's path happened
+to cancel part of the load's. The supply-rejection rows at those crossings (CI run of commit
+78fa16d, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors
+     - 1.08 V, 0 C
+     - 1.08 V, 70 C
+     - 1.32 V, 0 C
+     - 1.32 V, 70 C
+   * - tt, typical passives
+     - 45.1 to 48.0
+     - 44.2 to 44.3
+     - 48.0 to 52.5
+     - 48.1 to 51.9
+   * - ss, wcs passives
+     - 45.5 to 46.8 (slow corner)
+     - 37.5 to 45.2
+     - 49.8 to 54.1
+     - 49.3 to 53.4
+   * - ff, bcs passives
+     - 38.2 to 43.9
+     - 38.4 to 43.3
+     - 42.4 to 44.6
+     - 44.1 to 46.4 (fast corner)
+
+Figures are dB, gain-normalised, the least from 100 Hz to 10 kHz over 5 and 15 uA. The
+typical corner (1.2 V, 27 C) gives 46.1 to 50.4 dB. The figures hold with ``en`` on a
+quiet source, as the bench drives it.
 
 Layout of the core
 ------------------
@@ -751,7 +910,7 @@ Substrate ties: a p+ rail under and over the NMOS rows and p+ strips at both end
 so no n+ diffusion is more than 20 um from a tie (LU.b), and p+ strips beside Rf for its
 dummies. Wide metal (the Cc plates, the tie rails, the gate straps) is spaced generously
 from other metal of its layer, 0.6 um or more for the Cc plates; signoff's drc with the kit's
-deck finds no M1.e, M1.f or Mn.e violation (this revision's CI run).
+deck finds no M1.e, M1.f or Mn.e violation (the CI run of commit 78fa16d).
 
 Two nets leave the core in two pins each, which the level above joins: ``fb`` meets ``mic``
 (Rf's far end, as before), and ``y_gate`` (the unit gates and Cc) meets ``y`` (Ib and M1's
@@ -766,10 +925,10 @@ common-centroid row, and lvs fails it. ``tests/faults/mirror_units.patch``, the 
 that wires three M3 units as dummies in the schematic, was judged by the typical function row
 while the rows ran on the schematics; the rows now simulate the extracted layout, which the
 slip does not change, so it is judged by lvs against the drawn core. Both fail in the faults
-check of this revision's CI run.
+check of the CI run of commit 78fa16d.
 
 Extraction (Magic through signoff, capacitance only): 363.5 fF of wiring in all (signoff's
-figure tia_core.wiring_fF in this revision's CI run; the split by net below is read from
+figure tia_core.wiring_fF in the CI run of commit 78fa16d; the split by net below is read from
 ``build/extracted/tia_core.spice`` of ``make pex`` on the same layout).
 The largest are ``y_gate`` 87 fF (73 fF of it to ``vss``, mostly the Cc bottom plates over the
 substrate), ``mic`` 58 fF (44 fF to ``vb_fvf`` inside M1's well), ``vb_fvf`` 49 fF, ``out``
@@ -841,7 +1000,8 @@ parameter is taken from that ac run. The bench also prints the circuit's band ed
 same run beside the model's, which no row judges.
 
 .. list-table:: Model against the transistors at 10 uA (``make sweep``'s model bench runs,
-   ``signoff sim signoff/preamp.toml model --corner typ,slow,fast``, extracted core)
+   ``signoff sim signoff/preamp.toml model --corner typ,slow,fast``, on commit 78fa16d,
+   extracted core)
    :header-rows: 1
 
    * - corner
@@ -851,39 +1011,42 @@ same run beside the model's, which no row judges.
      - high corner, model and circuit (kHz)
      - THD at 1 uA, model (%)
    * - typ
-     - 100.03, 99.97
-     - 0.063
-     - 69.7, 69.3
-     - 152, 155
-     - 0.24
+     - 99.93, 99.97
+     - 0.049
+     - 65.5, 65.9
+     - 153, 157
+     - 0.21
    * - slow
-     - 100.82, 100.76
-     - 0.060
-     - 59.0, 58.6
+     - 100.72, 100.76
+     - 0.044
+     - 56.4, 56.7
      - 133, 129
-     - 0.23
+     - 0.20
    * - fast
-     - 99.06, 99.10
-     - 0.038
-     - 88.7, 89.3
-     - 175, 183
-     - 0.28
+     - 99.06, 99.11
+     - 0.050
+     - 92.1, 92.9
+     - 179, 191
+     - 0.27
 
-The error of about 0.06 dB is the core's finite loop gain, which R_m0 = Rf alpha / (1 + alpha)
-leaves out. The extracted parameters at typical are Rf 124.9 kOhm, alpha 3.998, G_s 57.6 uS,
-g_p 43.5 nS, C_I 486 pF, f_z 13.5 Hz, f_l 1.1 Hz, f_n 122 kHz with a damping of 0.52, a white
-density of 1.24 pA per root hertz with its corner at 7.4 kHz, k2 0.024 per V, k3 0.85 per V^2,
-an output window of 0.144 to 0.885 V and a supply gain of 0.0064.
+The error of about 0.05 dB is the core's finite loop gain, which R_m0 = Rf alpha / (1 + alpha)
+leaves out. The extracted parameters at typical are Rf 124.9 kOhm, alpha 3.998, G_s 57.3 uS,
+g_p 41.1 nS, C_I 486 pF, f_z 11.8 Hz, f_l 0.98 Hz, f_n 122 kHz with a damping of 0.52, a white
+density of 1.29 pA per root hertz with its corner at 5.6 kHz, k2 0.016 per V, k3 0.79 per V^2,
+an output window of 0.144 to 0.882 V and a supply gain of 0.0136. The supply gain was 0.026
+before the supply-rejection changes (CI run of commit 60f28ca); with the output load's path
+gone, what remains is mostly the servo's.
 
 Records on the model (``make sweep`` and ``make dynamic-range``, committed in
-``doc/records/``): THD at 1 kHz reaches 1 % at 2.2 uA peak at typical, 2.2 uA at slow and
-2.0 uA at fast, and the dynamic range (output rms at 1 % THD over the output noise from 100 Hz
-to 10 kHz) is 76.2, 77.5 and 72.6 dB. Above about 3 uA the output window clips and THD climbs
+``doc/records/``, on commit 78fa16d): THD at 1 kHz reaches 1 % at 2.2 uA peak at typical,
+2.3 uA at slow and 2.1 uA at fast, and the dynamic range (output rms at 1 % THD over the output
+noise from 100 Hz to 10 kHz) is 76.4, 77.5 and 73.3 dB. Above about 3 uA the output window clips and THD climbs
 to 30 to 60 % at 10 uA. The distortion coefficients are fitted at the 1 uA peak alone, so the
 sweep between 1 uA and the clipping level is an extrapolation: most of the third harmonic
 comes from the servo's OTA, whose input sees the whole output swing.
-The sign-off thd deck run once by hand at typical and 10 uA with a 2.154 uA peak (extracted
-core) gives 0.29 % (third harmonic 0.26 %, second 0.10 %), where the model gives 0.98 %: the
+The sign-off thd deck run once by hand at typical and 10 uA with a 2.154 uA peak (commit
+78fa16d, extracted core) gives 0.28 % (third harmonic 0.27 %, second 0.10 %), where the model
+gives 0.96 %: the
 OTA saturates, so its share of the third harmonic stops growing as the square of the signal.
 The model's THD above 1 uA and its full scale of about 2 uA are therefore pessimistic, and the
 circuit's 1 % point lies nearer the clipping level. This is kept as a limit of the model rather
@@ -922,7 +1085,7 @@ Departures from the plan
      - current_amp has no ``en`` pin, and dc_servo has both ``en`` and ``sense``
 
 Overload and a shorted microphone
---------------------------------
+---------------------------------
 
 A hearing instrument meets sounds ten times the rated 1 uA peak every day. The overload bench
 injects 10 uA peak bursts at ``mic`` (``burst`` 1: 1 kHz for 10 ms; ``burst`` 2: 50 Hz for three
@@ -935,8 +1098,8 @@ over 100 us, and prints the supply current during the short and the settling aft
 (seeded PWL) at the three corners and both currents, outside CI. Both sign-off benches are
 listed without rows: their rows come with the circuit that meets them.
 
-.. list-table:: Overload recovery on the landed circuit (``signoff sim`` of the overload bench
-   before this revision's CI run, extracted core)
+.. list-table:: Overload recovery (``signoff sim`` of the overload bench on the circuit of commit
+   13fed47, extracted core; not run again since)
    :header-rows: 1
 
    * - corner
@@ -967,16 +1130,17 @@ The ``vb_fvf`` shift is not rectified coupling. During the burst M1's gate curre
 0.87 nA at typical and 1.6 to 2.1 nA at fast, against 85 and 205 pA at idle (a by-hand deck of
 a 1 kHz burst at 15 uA, extracted core; the figures in this paragraph come from such runs and
 from ``signoff sim`` of the overload, noise, psrr and idle benches by hand), real charge that
-the pseudo-resistor (biased at 110 pA against the idle leak) returns only slowly. A linear
-145 MOhm rhigh (245 strips of 0.5u by 200u) with Cfvf at 28 units, the unit that quieted the
-pseudo-resistor's gate moved onto it, left 0.8 mV at the end of the run at typical (26 mV
-before) with the input noise at fast and 15 uA at 358.3 pA (358.7 before) and supply rejection
-at fast and 5 uA at 36.2 dB. Its ``vb_fvf`` sits 13.6 mV (typical) and 22.1 mV (fast) above
-the raw line from M1's leak. It is not kept yet, because the start-up deck's operating point at
-slow and 5 uA found no solution with it, while the idle bench's did; the recovery did not
-change with it (47.9 and 37.0 ms at typical, 15 uA).
+the pseudo-resistor (biased at 110 pA against the idle leak) returned only slowly. The linear
+rhigh filter that replaced it for supply rejection (bias generator above) returns it: at
+typical and 10 uA the shift at the end of the run is 1.0 mV against 26 mV before, with a
+peak of 55 mV during the 1 kHz burst, and the recovery is 48.1 ms, unchanged (``signoff sim``
+of the overload bench on commit 78fa16d, extracted core). In a first trial of that filter on
+the circuit of commit 13fed47 the start-up deck's operating point at slow and 5 uA found no
+solution; with the nodesets regenerated for the changed circuit every start-up run of the CI
+run of commit 78fa16d solves.
 
-Attempts at the overload rows in this revision (``signoff sim`` by hand, extracted core):
+Attempts at the overload rows in the revision of commit 60f28ca (``signoff sim`` by hand,
+extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -1022,7 +1186,7 @@ Area
 bias generator estimated from their netlists (gate and diffusion, resistor strips with their
 heads, cap_cmim with its Metal5 margin; no wells, ties or wiring).
 
-.. list-table:: Area of each block (``make area`` before this revision's CI run)
+.. list-table:: Area of each block (``make area`` in the CI run of commit 78fa16d)
    :header-rows: 1
 
    * - block
@@ -1051,31 +1215,33 @@ heads, cap_cmim with its Metal5 margin; no wells, ties or wiring).
      - 70.7 %
    * - dc_servo
      - schematic estimate
-     - 10,698
+     - 11,463
      - 723
      - 415,694
-     - 427,115
-     - 0.4271
-     - 97.3 %
+     - 427,881
+     - 0.4279
+     - 97.2 %
    * - bias_gen
      - schematic estimate
-     - 31,823
-     - 71,247
+     - 31,350
+     - 104,939
      - 324,621
-     - 427,690
-     - 0.4277
-     - 75.9 %
+     - 460,910
+     - 0.4609
+     - 70.4 %
    * - preamp
      - drawn core and the two estimates
      -  
      -  
      - 743,927
-     - 865,940
-     - 0.8659
-     - 85.9 %
+     - 899,926
+     - 0.8999
+     - 82.7 %
 
 The MIM plates cover 0.72 mm2, four times what the kit recommends at most on a whole chip
-(MIM.gR). The release cut CB from 59 to 29 pF; no capacitance was added in this revision.
+(MIM.gR). The release cut CB from 59 to 29 pF. The supply-rejection changes added no
+capacitance; the vb_fvf filter's rhigh (245 strips of 0.5 um by 200 um) adds about 34,000 um2
+to the bias generator's resistors.
 
 Design failures met on the way
 ------------------------------
@@ -1168,7 +1334,7 @@ Each entry is a failure seen in simulation, its cause and the fix.
   at typical and 40 ms at slow (first cut's sign-off run, schematic). Cause: the fixed
   microphone model's gate charge, which a first-order servo at 62 to 97 Hz lags. Fix: the
   type-2 servo with a graded release of ``acquire``; 3.9 to 5.3 ms at every corner and both
-  currents (this revision's sign-off run, schematic).
+  currents (that revision's sign-off run, schematic).
 - **Integrator railed by its own mirrors.** The first type-2 cut held ``out`` 8 to 22 mV high
   at fast with ``integrator`` at 0.13 V. Cause: the diode sides of both output mirrors had
   Vds below 4 kT/q at ff, 70 C (0.05 V with 4u/10u NMOS), so the mirror gain was 1.4 and the
@@ -1276,7 +1442,7 @@ Each entry is a failure seen in simulation, its cause and the fix.
   point at reltol 1e-4 solved at all six corner cases (tried by hand on copies of the
   sign-off decks), so the deck now starts from it, drops ``en`` at 1 ms and runs 60 ms past
   the rising edge, in 63 ms in place of 122 ms; power-up from 0 stays the start-up benches'
-  part. Restart settles in 0.77 to 1.17 ms (this revision's CI run, extracted core).
+  part. Restart settled in 0.77 to 1.17 ms (that revision's CI run, extracted core).
 
 - **Held core without a DC solution.** The first model bench swept the mirror gates and fb
   of the held core with ``.dc``, and the second point never converged; with the sweeps in one
@@ -1331,20 +1497,36 @@ Each entry is a failure seen in simulation, its cause and the fix.
   rshunt also passed the edges but left the start-up deck's operating point at slow, 15 uA
   without a solution, so it was taken back.
 
+- **Supply rejection at the crossings.** With rows at the crossings of 1.08 and 1.32 V with
+  0 and 70 C, four of the ten failed (signoff run of the spec check by hand, commit abd24fe,
+  extracted core): 30.5 dB at ss, 1.08 V, 70 C, 15 uA; -0.6 and 28.6 dB at ff, 1.08 V, 0 C;
+  32.9 dB at ff, 1.08 V, 70 C, 5 uA; 33.4 dB at ff, 1.32 V, 0 C, 5 uA. The corners had given
+  36.2 dB at the least. Cause (supply rejection above): pbias followed 0.94 of the ripple
+  through the filter strips' capacitance to vss; at ff, 0 C M1's gate leak (0.14 nA) overran
+  the 0.1 nA pseudo-resistor on ``vb_fvf``, so ``mic`` sat 0.3 V high and MS kept 7 mV of Vsd;
+  at ss, 70 C MIS had 49 mV of Vds under the 0.33 V servo gate. Fix: the strips over an
+  n-well on vdd; a 132 MOhm rhigh for the ``vb_fvf`` filter, with Rlevel_top at seven segments,
+  since a filter that carries the leak left ``mic`` at 0.59 V at ff, 1.08 V, 0 C; MIS and MIR
+  at 10u/40u and the followers at eight units. Every row is met there now, least 37.5 dB (CI
+  run of commit 78fa16d). Tried on copies of the sign-off decks with patched netlists and not
+  kept: Rs 11 % shorter (41.7 dB at ss, 70 C, but 371 pA of noise at fast, 15 uA against
+  348.5); MIS and MIR at 40u/10u, which raised the tail and railed the servo at ss, 70 C; a
+  thick-oxide MOFF, whose leak had cancelled part of MS's gate current (37.3 dB at fast, 5 uA,
+  against 44.6).
+
 Budgets the blocks miss
 -----------------------
 
 These are block budgets of the plan, not rows of the specification, and the rows they feed
 are met; they are kept here so that the next revision starts from them.
 
-- The servo's output resistance is 6 to 12 MOhm at 15 uA against the 20 MOhm budget, and it
-  passes 90 to 220 nA/V of supply ripple into ``mic`` against 50 nA/V (ac runs of dc_servo's
-  development bench, schematic). A cascode raised the
-  output resistance past 200 MOhm but doubled the gate leakage at the fast corner. Supply
-  rejection measures 38.8 to 49.5 dB against 36 dB (sign-off run, schematic).
-- The cascoded output load passes 5 nA/V of ripple per unit at 100 Hz but 31 nA/V at 1 kHz and
-  122 nA/V at 10 kHz, because the bias master follows vdd at audio frequencies (ac runs of the bias generator's
-  development bench, schematic).
+- The servo passes 0.12 to 1 uA/V of supply ripple into ``mic`` against the 50 nA/V budget, an
+  output resistance of 1 to 8 MOhm against 20 MOhm, the most at ss, 1.08 V, 70 C and 15 uA
+  (the servo's supply alone driven, its loop broken at ``sense``, on copies of the sign-off
+  psrr decks, extracted core). A cascode raised the output resistance past 200 MOhm in an
+  early cut but doubled the gate leakage at the fast corner, and there is no room for one
+  under ``mic`` at ss, 70 C. Supply rejection measures 37.5 to 54.1 dB against 36 dB over the
+  corners and the crossings of supply and temperature (CI run of commit 78fa16d).
 - ``vb_fvf`` and ``vref`` carry about 8 uV rms of noise at the fast corner against 3 uV (noise
   runs of the bias generator's development bench, schematic).
 - **No operating point from zero after the bias change.** With the master quadrupled, the

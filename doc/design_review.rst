@@ -308,3 +308,10 @@ area) is covered by ``make area``.
        estimated from their netlists), kept in the README and the datasheet: 0.87 mm2, 86 %
        of it cap_cmim. CB fell from 59 to 29 pF with the release; no capacitance was added.
      - ``make area``
+   * - 27
+     - Supply rejection at supply and temperature crossings: 30.5 to 33.4 dB, -0.6 dB at ff,
+       1.08 V, 0 C.
+     - major
+     - pbias filter over a vdd n-well, linear vb_fvf filter, ``mic`` raised, servo pair W/L 1/4,
+       followers doubled.
+     - psrr crossing rows

@@ -26,14 +26,16 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 ## Results
 
 All figures come from `signoff run signoff/preamp.toml` and `signoff run signoff/tia_core.toml`
-in this revision's CI run (`.ci/run` in a fresh clone with an empty HOME, commit 13fed47, SIGNOFF
-OPEN for preamp, SIGNOFF PASS for tia_core). The transimpedance core (`tia_core`: M1, Ib, the mirror,
+in the CI run of commit 78fa16d (`.ci/run` in a fresh clone with an empty HOME, SIGNOFF OPEN for
+preamp, SIGNOFF PASS for tia_core). The transimpedance core (`tia_core`: M1, Ib, the mirror,
 the load, Cc and Rf) is simulated as extracted from its layout (Magic, capacitance only);
 the bias generator and the DC servo are transistor schematics. Signoff's own tables call every
 row of preamp "on the schematic", because those two blocks are not drawn. The corners are the
 specification's (typ: tt, 1.2 V, 27 C; slow: ss, wcs resistors and capacitors, 1.08 V, 0 C;
 fast: ff, bcs, 1.32 V, 70 C), at 5 and 15 uA of microphone current; the range is the least and
-greatest value over those runs. The model rows run at 10 uA.
+greatest value over those runs. The model rows run at 10 uA. The supply-rejection rows also run
+at the crossings of 1.08 and 1.32 V with 0 and 70 C that the corners miss, for typical, slow
+and fast transistors (typical, wcs and bcs passives), each from its own operating point.
 
 | row | limit | view | range | status |
 |---|---|---|---|---|
@@ -42,50 +44,54 @@ greatest value over those runs. The model rows run at 10 uA.
 | small-signal transimpedance at 1 kHz | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
 | transimpedance under mismatch, 20 samples a corner | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
 | the drawn core alone (tia_core's core_ac bench) | 97 to 103 dBOhm | extracted core | 99.1 to 100.8 | met |
-| low corner | at most 150 Hz | extracted core | 53 to 104 | met |
-| high corner into 5 pF | at least 12 kHz | extracted core | 106 to 217 kHz | met |
-| input noise, 100 Hz to 10 kHz | at most 300 pA rms | extracted core | 192 to 359 (typical 222 and 266) | missed at fast, open |
-| THD, 1 uA peak at 1 kHz | at most 1 % | extracted core | 0.20 to 0.33 | met |
-| THD at ff, 1.08 V, 70 C, 15 uA | at most 1 % | extracted core | 0.34 | met |
-| supply rejection, 100 Hz to 10 kHz | at least 36 dB | extracted core | 36.2 to 46.4 | met (stretch 50 dB missed) |
-| power at idle, typical | at most 12 uW | extracted core | 5.13 to 5.14 | met |
-| mic node | at least 0.6 V | extracted core | 0.64 to 0.66 | met |
-| output offset from vref | within 5 mV | extracted core | -3.8 to 0.0 | met |
-| the same at ff, 1.08 V, 70 C | within 5 mV | extracted core | -2.3 to -1.5 | met |
-| output offset under mismatch, 15 uA | within 20 mV | extracted core | -7.1 to 5.6 | met |
-| transimpedance loop margin (`fb`) | at least 55 deg | extracted core | 72.2 to 86.1 | met |
-| loop margin at `y` | at least 55 deg | extracted core | 57.5 to 73.7 | met |
-| servo loop margin | at least 60 deg | extracted core | 79.4 to 83.2 | met |
-| servo zero over crossover, f_z / f_c | at most 0.3 | extracted core | 0.13 to 0.20 | met |
-| the same at ff, 1.08 V, 70 C and at ss, 1.32 V, 0 C | at most 0.3 | extracted core | 0.10 to 0.24 | met |
-| settling after a 1 ms supply ramp, to its operating point and to vref | at most 20 ms | extracted core | 1.76 to 3.14 | met |
+| low corner | at most 150 Hz | extracted core | 52 to 97 | met |
+| high corner into 5 pF | at least 12 kHz | extracted core | 105 to 216 kHz | met |
+| input noise, 100 Hz to 10 kHz | at most 300 pA rms | extracted core | 191 to 348 (typical 220 and 262) | missed at fast, open |
+| THD, 1 uA peak at 1 kHz | at most 1 % | extracted core | 0.18 to 0.28 | met |
+| THD at ff, 1.08 V, 70 C, 15 uA | at most 1 % | extracted core | 0.28 | met |
+| supply rejection, 100 Hz to 10 kHz | at least 36 dB | extracted core | 44.1 to 50.4 | met (stretch 50 dB missed) |
+| the same at the ten crossings of supply and temperature | at least 36 dB | extracted core | 37.5 to 54.1 | met |
+| power at idle, typical | at most 12 uW | extracted core | 5.26 to 5.27 | met |
+| mic node | at least 0.6 V | extracted core | 0.67 to 0.68 | met |
+| output offset from vref | within 5 mV | extracted core | -3.9 to -0.1 | met |
+| the same at ff, 1.08 V, 70 C | within 5 mV | extracted core | -2.8 to -1.5 | met |
+| output offset under mismatch, 15 uA | within 20 mV | extracted core | -4.8 to 3.9 | met |
+| transimpedance loop margin (`fb`) | at least 55 deg | extracted core | 72.7 to 86.2 | met |
+| loop margin at `y` | at least 55 deg | extracted core | 58.0 to 74.0 | met |
+| servo loop margin | at least 60 deg | extracted core | 79.8 to 84.2 | met |
+| servo zero over crossover, f_z / f_c | at most 0.3 | extracted core | 0.11 to 0.21 | met |
+| the same at ff, 1.08 V, 70 C and at ss, 1.32 V, 0 C | at most 0.3 | extracted core | 0.09 to 0.25 | met |
+| settling after a 1 ms supply ramp, to its operating point and to vref | at most 20 ms | extracted core | 1.66 to 3.10 | met |
 | servo tail within 1.25 times its idle value after the ramp | at most 150 ms | extracted core | 59 to 99 | met |
-| settling after a 50 ms supply ramp, from its end | at most 20 ms | extracted core | -15.9 to 8.0 | met |
-| settling after `en` low for 2 ms | at most 20 ms | extracted core | 1.34 to 3.04 | met |
-| model against transistors, transimpedance at 1 kHz | at most 0.5 dB | model and extracted core | 0.041 to 0.063 | met |
-| the model's transimpedance at 1 kHz | 97 to 103 dBOhm | model | 99.05 to 100.82 | met |
-| the model's low corner | at most 150 Hz | model | 58 to 99 | met |
-| the model's high corner | at least 12 kHz | model | 132 to 179 kHz | met |
+| settling after a 50 ms supply ramp, from its end | at most 20 ms | extracted core | -18.9 to 8.3 | met |
+| settling after `en` low for 2 ms | at most 20 ms | extracted core | 1.07 to 1.94 | met |
+| model against transistors, transimpedance at 1 kHz | at most 0.5 dB | model and extracted core | 0.044 to 0.050 | met |
+| the model's transimpedance at 1 kHz | 97 to 103 dBOhm | model | 99.06 to 100.72 | met |
+| the model's low corner | at most 150 Hz | model | 56 to 92 | met |
+| the model's high corner | at least 12 kHz | model | 133 to 179 kHz | met |
 
-Area of each block (`make area`; the drawn core by signoff's LVS figure, the others estimated
-from their netlists, before this revision's CI run):
+Area of each block (`make area` in the CI run of commit 78fa16d; the drawn core by signoff's
+LVS figure, the others estimated from their netlists):
 
 | block | view | MOS (um2) | resistors (um2) | cap_cmim (um2) | sum (um2) | sum (mm2) | cap_cmim share |
 |---|---|---|---|---|---|---|---|
 | tia_core | layout, signoff's figure |  |  |  | 11,135 | 0.0111 |  |
 | tia_core | schematic estimate | 1,015 | 484 | 3,612 | 5,111 | 0.0051 | 70.7 % |
-| dc_servo | schematic estimate | 10,698 | 723 | 415,694 | 427,115 | 0.4271 | 97.3 % |
-| bias_gen | schematic estimate | 31,823 | 71,247 | 324,621 | 427,690 | 0.4277 | 75.9 % |
-| preamp | drawn core and the two estimates |  |  | 743,927 | 865,940 | 0.8659 | 85.9 % |
+| dc_servo | schematic estimate | 11,463 | 723 | 415,694 | 427,881 | 0.4279 | 97.2 % |
+| bias_gen | schematic estimate | 31,350 | 104,939 | 324,621 | 460,910 | 0.4609 | 70.4 % |
+| preamp | drawn core and the two estimates |  |  | 743,927 | 899,926 | 0.8999 | 82.7 % |
 
 The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff's figures
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
 an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
 benches print the least drain voltage of M2, M3 and the load units: at the 1 uA peaks at least
-265 mV for M2 and M3 and 199 mV for the load. `make crossings` runs the idle, ac, stability and
-thd benches outside CI at the four crossings that the corners miss (fast transistors at 1.08 V,
-slow ones at 1.32 V, and typical transistors with wcs and with bcs passives), each from its own
-nodesets, and every run there solves. The design, the layout, the noise shares, the model, the
+263 mV for M2 and M3 and 199 mV for the load. `make crossings` runs the idle, ac, stability and
+thd benches outside CI at twelve crossings that the corners miss (fast transistors at 1.08 V and
+70 C, slow ones at 1.32 V and 0 C, typical transistors with wcs and with bcs passives, and the
+eight crossings of the supply-rejection rows: typical transistors at 1.08 and 1.32 V with 0 and
+70 C, slow ones at 70 C, fast ones at 0 C), each from its own nodesets. Every run there solves
+and meets the limits of the corner rows, but for the servo's zero ratio at ff, 1.08 V, 0 C and
+15 uA, 0.302 against 0.3, with 74 degrees of servo margin (design notes, crossings). The design, the layout, the noise shares, the model, the
 crossings and the reasons for the sizes are in `doc/design_notes.rst`, the reviews of the plan
 in `doc/design_review.rst`, and the port from the 0.35 um original in `doc/porting.rst`.
 `doc/datasheet.md` is the datasheet, written by `make datasheet`.
@@ -99,23 +105,26 @@ pair, the input-referred noise density with its flicker corner, second and third
 distortion, the output window and a supply gain. The model bench (`model/bench.py`) takes every
 parameter from block runs at the corner it runs at and compares the model's transimpedance at
 1 kHz with the whole circuit's from an ac run of its own. On the model (`make sweep` and
-`make dynamic-range`, records in `doc/records/`), THD reaches 1 % at about 2.0 to 2.2 uA peak
-and the dynamic range is 72.6 to 77.5 dB. The distortion coefficients are fitted at the 1 uA
-peak, and a run of the circuit at 2.15 uA gives 0.29 % where the model gives 0.98 %, so these
+`make dynamic-range`, records in `doc/records/`), THD reaches 1 % at about 2.1 to 2.3 uA peak
+and the dynamic range is 73.3 to 77.5 dB. The distortion coefficients are fitted at the 1 uA
+peak, and a run of the circuit at 2.15 uA gives 0.28 % where the model gives 0.96 %, so these
 two records are pessimistic (design notes, Real-number model).
 
 ### Open items
 
 `signoff/pending` holds what is not met:
 
-- the input noise at the fast corner (192 to 359 pA against 300 in the CI run of commit 13fed47,
+- the input noise at the fast corner (191 to 348 pA against 300 in the CI run of commit 78fa16d,
   three recorded attempts, design notes, noise); a servo with a four times slower idle loop met
   the row everywhere but failed the start-up rows and is not kept;
 - the overload recovery (6 to 90 ms against 20 ms, missed at typical and slow), the shorted
   microphone's supply current (35 to 71 uA against 30 uA) and the planted servo fault that
   would guard the rescue's qualification: the two-part rescue and the current limit were built
   but found no operating point at the slow corner, so neither their rows nor the fault are in
-  (design notes, overload and a shorted microphone).
+  (design notes, overload and a shorted microphone);
+- the microphone bench model, whose JFET is a behavioural square law and not ngspice's NJF
+  element, because the level-1 JFET stalled the start-up transients at the logic edges
+  (design notes, design failures).
 
 The model's distortion above the 1 uA peak is not a row of the specification and is kept as a
 limit of the model in the design notes. The overload and shorted-microphone benches (`overload`,
@@ -184,18 +193,19 @@ for anything else that signoff checks.
 
 ## Run time
 
-On this machine (8 cores), in this revision's CI run (`.ci/run` in a fresh clone with an empty
-HOME, commit 60f28ca), the whole `.ci/run` (installs, unit tests, preamp's and tia_core's
-checks, the area report and the datasheet) took 608 s, within the 25 minute aim; in the run of
-commit 13fed47 preamp's rows took 369 s and its planted fault 56 s as signoff printed them. The longest single runs are the start-up
+On this machine (8 cores), in the CI run of commit 78fa16d (`.ci/run` in a fresh clone with an
+empty HOME), the whole `.ci/run` (installs, unit tests, preamp's and tia_core's checks, the
+area report and the datasheet) took 429 s, within the 25 minute aim; preamp's rows took 294 s
+and its planted fault 57 s as signoff printed them. The longest single runs are the start-up
 benches, which now run 175 ms past their origin with a 1 us step limit through the timer and
 ngspice's own steps after it: about 1 minute after a 1 ms ramp or a restart and about 4 minutes
 with the 50 ms ramp, whose fine part lasts 60 ms. The model bench takes about 75 s a corner.
-Outside CI, `make crossings` takes about 75 s (32 runs, eight at a time), and `python3
-tools/nodeset.py` 1 to 3 minutes (the power-up seeds, then the state sweeps, retried at another
-hold target where one fails). `make overload-long` took 13 minutes for its 12 runs, eight at a
+Outside CI, `make crossings` takes about 160 s (96 runs, eight at a time), and `python3
+tools/nodeset.py` 2.5 to 3.5 minutes (the power-up seeds, then the state sweeps of the three
+corners and twelve crossings, retried at another hold target where one fails). `make overload-long` took 13 minutes for its 12 runs, eight at a
 time, because a 1.15 s transient with a 10 us step limit takes about 6 minutes. Alone at
 typical, the overload bench takes about 30 s with the 1 kHz burst and 17 s with the 50 Hz one,
-and short_mic about 15 s. These three times were taken on the circuit before this revision's
-release change and have not been timed again. The CI run prints its own wall time as its last line. The
+and short_mic about 15 s. These three times were taken on the circuit of commit 13fed47 and
+have not been timed again, but for the overload bench with the 1 kHz burst, 31 s on commit
+78fa16d. The CI run prints its own wall time as its last line. The
 committed `doc/datasheet.md` was written by `make datasheet` in that run.

@@ -30,40 +30,50 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 
 | row | limit | least | greatest | worst at | status | view | runs |
 |---|---|---|---|---|---|---|---|
-| `function_typ` | 97 to 103 dBohm | 99.97 | 99.97 | typ | met on the schematic | extracted core | `spec/function`, 1 run (schematic) |
-| `function` | 97 to 103 dBohm | 99.11 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/function`, 6 runs (schematic) |
-| `transimpedance` | 97 to 103 dBohm | 99.09 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `transimpedance_mismatch` | 97 to 103 dBohm | 99.08 | 100.8 | fast sample 2 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
-| `low_corner` | at most 150 Hz | 53.25 | 103.9 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `high_corner` | at least 12000 Hz | 105888 | 216551 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `noise` | at most 300 pA rms | 191.6 | 358.8 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
-| `noise_stretch` (stretch) | at most 200 pA rms | 191.6 | 358.8 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
-| `thd` | at most 1 % | 0.1974 | 0.3315 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
-| `psrr` | at least 36 dB | 36.16 | 46.42 | fast imic=5u | met on the schematic | extracted core | `spec/psrr`, 6 runs (schematic) |
-| `psrr_stretch` (stretch) | at least 50 dB | 36.16 | 46.42 | fast imic=5u | **missed on the schematic (stretch)** | extracted core | `spec/psrr`, 6 runs (schematic) |
-| `power` | at most 12 uW | 5.127 | 5.135 | typ imic=5u | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
-| `mic_node` | at least 0.6 V | 0.6393 | 0.6621 | fast imic=15u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `tia_phase_margin` | at least 55 deg | 72.2 | 86.08 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `fvf_phase_margin` | at least 55 deg | 57.5 | 73.74 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `servo_phase_margin` | at least 60 deg | 79.45 | 83.18 | typ imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `startup` | at most 20 ms | 1.758 | 3.138 | fast imic=15u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model` | at most 0.5 dB | 0.04123 | 0.06295 | typ | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `startup_slow_ramp` | at most 20 ms | -15.92 | 7.992 | typ imic=15u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
-| `restart` | at most 20 ms | 1.342 | 3.044 | fast imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
-| `thd_fast_low_supply` | at most 1 % | 0.3387 | 0.3387 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
-| `output_offset` | -5 to 5 mV | -3.799 | 0.03197 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `output_offset_mismatch` | -20 to 20 mV | -7.056 | 5.589 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
-| `output_offset_fast_low_supply` | -5 to 5 mV | -2.259 | -1.455 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
-| `servo_zero_ratio` | at most 0.3 | 0.1257 | 0.1964 | typ imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
-| `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.21 | 0.2392 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.1042 | 0.1415 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `startup_release` | at most 150 ms | 58.95 | 99.38 | typ imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model_transimpedance` | 97 to 103 dBohm | 99.05 | 100.8 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_low_corner` | at most 150 Hz | 58.09 | 98.62 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_high_corner` | at least 12000 Hz | 132437 | 179134 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `function_typ` | 97 to 103 dBohm | 99.98 | 99.98 | typ | met on the schematic | extracted core | `spec/function`, 1 run (schematic) |
+| `function` | 97 to 103 dBohm | 99.12 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/function`, 6 runs (schematic) |
+| `transimpedance` | 97 to 103 dBohm | 99.11 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `transimpedance_mismatch` | 97 to 103 dBohm | 99.1 | 100.8 | fast sample 9 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
+| `low_corner` | at most 150 Hz | 52.13 | 97.05 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `high_corner` | at least 12000 Hz | 105223 | 216176 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `noise` | at most 300 pA rms | 190.5 | 348.2 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
+| `noise_stretch` (stretch) | at most 200 pA rms | 190.5 | 348.2 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
+| `thd` | at most 1 % | 0.1825 | 0.2801 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
+| `psrr` | at least 36 dB | 44.05 | 50.35 | fast imic=15u | met on the schematic | extracted core | `spec/psrr`, 6 runs (schematic) |
+| `psrr_stretch` (stretch) | at least 50 dB | 44.05 | 50.35 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/psrr`, 6 runs (schematic) |
+| `power` | at most 12 uW | 5.265 | 5.273 | typ imic=5u | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `mic_node` | at least 0.6 V | 0.6674 | 0.676 | typ imic=15u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `tia_phase_margin` | at least 55 deg | 72.65 | 86.23 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `fvf_phase_margin` | at least 55 deg | 58.01 | 74.01 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `servo_phase_margin` | at least 60 deg | 79.8 | 84.16 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `startup` | at most 20 ms | 1.663 | 3.099 | slow imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
+| `model` | at most 0.5 dB | 0.04448 | 0.0501 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `startup_slow_ramp` | at most 20 ms | -18.85 | 8.295 | slow imic=5u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
+| `restart` | at most 20 ms | 1.068 | 1.945 | slow imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
+| `thd_fast_low_supply` | at most 1 % | 0.2776 | 0.2776 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
+| `output_offset` | -5 to 5 mV | -3.948 | -0.05864 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `output_offset_mismatch` | -20 to 20 mV | -4.848 | 3.877 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
+| `output_offset_fast_low_supply` | -5 to 5 mV | -2.834 | -1.54 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `servo_zero_ratio` | at most 0.3 | 0.1067 | 0.2052 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
+| `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.2196 | 0.2457 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.09025 | 0.1219 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `startup_release` | at most 150 ms | 58.97 | 99.27 | typ imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
+| `psrr_typ_low_cold` | at least 36 dB | 45.12 | 48 | typ crossing=5 imic=5u temp=0 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_typ_low_hot` | at least 36 dB | 44.16 | 44.33 | typ crossing=6 imic=5u temp=70 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_typ_high_cold` | at least 36 dB | 48.04 | 52.49 | typ crossing=7 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_typ_high_hot` | at least 36 dB | 48.11 | 51.9 | typ crossing=8 imic=5u temp=70 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_slow_low_hot` | at least 36 dB | 37.46 | 45.18 | slow crossing=9 imic=15u temp=70 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_slow_high_cold` | at least 36 dB | 49.77 | 54.08 | slow crossing=2 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_slow_high_hot` | at least 36 dB | 49.27 | 53.37 | slow crossing=10 imic=5u temp=70 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_fast_low_cold` | at least 36 dB | 38.15 | 43.91 | fast crossing=11 imic=5u temp=0 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_fast_low_hot` | at least 36 dB | 38.42 | 43.31 | fast crossing=1 imic=5u temp=70 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_fast_high_cold` | at least 36 dB | 42.39 | 44.58 | fast crossing=12 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `model_transimpedance` | 97 to 103 dBohm | 99.06 | 100.7 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_low_corner` | at most 150 Hz | 56.41 | 92.1 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_high_corner` | at least 12000 Hz | 132583 | 179479 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 
 The binding row that is not met is `noise` (missed at fast imic=15u).
-The stretch goals that are not met are `noise_stretch` (missed at fast imic=15u) and `psrr_stretch` (missed at fast imic=5u).
+The stretch goals that are not met are `noise_stretch` (missed at fast imic=15u) and `psrr_stretch` (missed at fast imic=15u).
 
 Each row judges one figure that a testbench prints, under these conditions:
 
@@ -97,6 +107,16 @@ Each row judges one figure that a testbench prints, under these conditions:
 | `servo_zero_ratio_fast_low_supply` | `stability.servo_zero_ratio` | fast; crossing 1; imic 5u, 15u; vdd 1.08 | the servo's zero over its crossover with fast transistors and bcs passives at 70 C on the lowest supply |
 | `servo_zero_ratio_slow_high_supply` | `stability.servo_zero_ratio` | slow; crossing 2; imic 5u, 15u; vdd 1.32 | the servo's zero over its crossover with slow transistors and wcs passives at 0 C on the highest supply |
 | `startup_release` | `startup.release_ms` | typ, slow, fast; imic 5u, 15u | time from the end of the supply ramp until the servo's proportional tail stays within 1.25 times its idle value |
+| `psrr_typ_low_cold` | `psrr.psrr_min_db` | typ; crossing 5; imic 5u, 15u; temp 0; vdd 1.08 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with typical transistors and passives at 1.08 V and 0 C |
+| `psrr_typ_low_hot` | `psrr.psrr_min_db` | typ; crossing 6; imic 5u, 15u; temp 70; vdd 1.08 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with typical transistors and passives at 1.08 V and 70 C |
+| `psrr_typ_high_cold` | `psrr.psrr_min_db` | typ; crossing 7; imic 5u, 15u; temp 0; vdd 1.32 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with typical transistors and passives at 1.32 V and 0 C |
+| `psrr_typ_high_hot` | `psrr.psrr_min_db` | typ; crossing 8; imic 5u, 15u; temp 70; vdd 1.32 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with typical transistors and passives at 1.32 V and 70 C |
+| `psrr_slow_low_hot` | `psrr.psrr_min_db` | slow; crossing 9; imic 5u, 15u; temp 70; vdd 1.08 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with slow transistors and wcs passives at 1.08 V and 70 C |
+| `psrr_slow_high_cold` | `psrr.psrr_min_db` | slow; crossing 2; imic 5u, 15u; temp 0; vdd 1.32 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with slow transistors and wcs passives at 1.32 V and 0 C |
+| `psrr_slow_high_hot` | `psrr.psrr_min_db` | slow; crossing 10; imic 5u, 15u; temp 70; vdd 1.32 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with slow transistors and wcs passives at 1.32 V and 70 C |
+| `psrr_fast_low_cold` | `psrr.psrr_min_db` | fast; crossing 11; imic 5u, 15u; temp 0; vdd 1.08 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with fast transistors and bcs passives at 1.08 V and 0 C |
+| `psrr_fast_low_hot` | `psrr.psrr_min_db` | fast; crossing 1; imic 5u, 15u; temp 70; vdd 1.08 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with fast transistors and bcs passives at 1.08 V and 70 C |
+| `psrr_fast_high_cold` | `psrr.psrr_min_db` | fast; crossing 12; imic 5u, 15u; temp 0; vdd 1.32 | supply rejection, gain-normalised, worst point from 100 Hz to 10 kHz, with fast transistors and bcs passives at 1.32 V and 0 C |
 | `model_transimpedance` | `model.transimpedance_db` | typ, slow, fast | the real-number model's transimpedance at 1 kHz, 1 uA peak tone in Icarus |
 | `model_low_corner` | `model.low_corner_hz` | typ, slow, fast | the real-number model's -3 dB low corner, from tone runs in Icarus |
 | `model_high_corner` | `model.high_corner_hz` | typ, slow, fast | the real-number model's -3 dB high corner, from tone runs in Icarus |
@@ -107,34 +127,34 @@ At each corner the model bench of the same run (`spec/model/CORNER`) takes the m
 
 | model figure | typ | slow | fast |
 |---|---|---|---|
-| transimpedance at 1 kHz (dBohm) | 100 | 100.8 | 99.05 |
-| difference from the transistors at 1 kHz (dB) | 0.06295 | 0.06028 | 0.04123 |
-| low corner (-3 dB) (Hz) | 69.12 | 58.09 | 98.62 |
-| high corner (-3 dB) (Hz) | 153430 | 132437 | 179134 |
-| THD (%) | 0.2369 | 0.221 | 0.3075 |
+| transimpedance at 1 kHz (dBohm) | 99.93 | 100.7 | 99.06 |
+| difference from the transistors at 1 kHz (dB) | 0.04852 | 0.04448 | 0.0501 |
+| low corner (-3 dB) (Hz) | 65.49 | 56.41 | 92.1 |
+| high corner (-3 dB) (Hz) | 152879 | 132583 | 179479 |
+| THD (%) | 0.2139 | 0.2034 | 0.2678 |
 
 The parameters that the bench took from the transistors are:
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| `output_level_v` | 0.59563 | 0.608 | 0.58787 |
+| `output_level_v` | 0.59181 | 0.60478 | 0.58194 |
 | `feedback_resistance_ohm` | 1.2493e+05 | 1.3678e+05 | 1.1339e+05 |
-| `mirror_ratio` | 3.9985 | 3.9988 | 3.9989 |
-| `servo_source_transconductance_s` | 5.7194e-05 | 5.3741e-05 | 5.9973e-05 |
-| `servo_transconductance_s` | 4.3389e-08 | 3.802e-08 | 5.8825e-08 |
+| `mirror_ratio` | 3.9983 | 3.9983 | 3.9981 |
+| `servo_source_transconductance_s` | 5.727e-05 | 5.3855e-05 | 6.037e-05 |
+| `servo_transconductance_s` | 4.1139e-08 | 3.6435e-08 | 5.4835e-08 |
 | `servo_gate_capacitance_f` | 4.8584e-10 | 5.343e-10 | 4.374e-10 |
-| `servo_integral_transconductance_s` | 7.327e-09 | 5.5791e-09 | 8.9973e-09 |
+| `servo_integral_transconductance_s` | 6.5465e-09 | 4.5234e-09 | 8.8588e-09 |
 | `servo_integrator_capacitance_f` | 8.8336e-11 | 9.7147e-11 | 7.9529e-11 |
-| `servo_integrator_conductance_s` | 6.2645e-10 | 3.8001e-10 | 1.8011e-09 |
-| `core_natural_frequency_hz` | 1.2201e+05 | 1.095e+05 | 1.3332e+05 |
-| `core_damping` | 0.51114 | 0.55085 | 0.43703 |
-| `noise_density_a_per_rthz` | 1.2816e-12 | 1.2169e-12 | 1.3151e-12 |
-| `noise_corner_hz` | 5950.8 | 4466.7 | 11693 |
-| `second_order_per_v` | 0.022942 | 0.020608 | -0.042948 |
-| `third_order_per_v2` | 0.84193 | 0.64279 | -1.1581 |
-| `output_floor_v` | 0.14281 | 0.12543 | 0.16491 |
-| `output_ceiling_v` | 0.87541 | 0.84854 | 0.8427 |
-| `supply_gain` | 0.025946 | 0.020117 | 0.029469 |
+| `servo_integrator_conductance_s` | 5.4424e-10 | 3.1386e-10 | 1.8075e-09 |
+| `core_natural_frequency_hz` | 1.2201e+05 | 1.1094e+05 | 1.3461e+05 |
+| `core_damping` | 0.51864 | 0.56585 | 0.44674 |
+| `noise_density_a_per_rthz` | 1.2937e-12 | 1.2273e-12 | 1.3417e-12 |
+| `noise_corner_hz` | 5586.7 | 4243.6 | 10442 |
+| `second_order_per_v` | 0.015894 | 0.014134 | 0.034478 |
+| `third_order_per_v2` | -0.79369 | -0.6268 | -1.0578 |
+| `output_floor_v` | 0.14356 | 0.12772 | 0.16964 |
+| `output_ceiling_v` | 0.88227 | 0.86088 | 0.87259 |
+| `supply_gain` | 0.013598 | 0.018952 | 0.011428 |
 
 ### THD sweep
 
@@ -200,9 +220,9 @@ From `make area` (build/area.md): the drawn core by signoff's LVS figure, the se
 |---|---|---|---|---|---|---|---|
 | tia_core | layout, signoff's figure |  |  |  | 11,135 | 0.0111 |  |
 | tia_core | schematic estimate | 1,015 | 484 | 3,612 | 5,111 | 0.0051 | 70.7 % |
-| dc_servo | schematic estimate | 10,698 | 723 | 415,694 | 427,115 | 0.4271 | 97.3 % |
-| bias_gen | schematic estimate | 31,823 | 71,247 | 324,621 | 427,690 | 0.4277 | 75.9 % |
-| preamp | drawn core and the two estimates |  |  | 743,927 | 865,940 | 0.8659 | 85.9 % |
+| dc_servo | schematic estimate | 11,463 | 723 | 415,694 | 427,881 | 0.4279 | 97.2 % |
+| bias_gen | schematic estimate | 31,350 | 104,939 | 324,621 | 460,910 | 0.4609 | 70.4 % |
+| preamp | drawn core and the two estimates |  |  | 743,927 | 899,926 | 0.8999 | 82.7 % |
 
 The drawn core (tia_core.area_um2 from the LVS check of `signoff run signoff/tia_core.toml`) is 2.2
 times its own schematic estimate. An estimate adds up the device footprints in the block's netlist
