@@ -136,7 +136,7 @@ ncopy("Mvcasp_snk", "vcasp", 2, "master copy 50 nA")
 # The copies' noise current reaches level through the network's resistance, so the network
 # runs at twice the current through half the resistance. Everything here doubles together,
 # which keeps the balance of PMOS and NMOS copies that sets level over the corners.
-group("level 0.64 V, tap 0.57 V")
+group("level 0.66 V, tap 0.59 V at typical")
 pcopy("Mlevel_src", "level", "level_mid", 8, "network 100 nA plus replica 100 nA")
 rppd("Rlevel_top", "level", "tap", 7, "sets level - vref, half for 100 nA; mic 0.61 V at ff, 1.08 V, 0 C")
 rppd("Rlevel_bot", "tap", "level_foot", 16, "PTAT share of level, about half for 100 nA; the length trims for the vref filter bias that joins at tap", length="205.1u")
