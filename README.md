@@ -208,4 +208,6 @@ typical, the overload bench takes about 30 s with the 1 kHz burst and 17 s with 
 and short_mic about 15 s. These three times were taken on the circuit of commit 13fed47 and
 have not been timed again, but for the overload bench with the 1 kHz burst, 31 s on commit
 78fa16d. The CI run prints its own wall time as its last line. The
-committed `doc/datasheet.md` was written by `make datasheet` in that run.
+committed `doc/datasheet.md` was written by `make datasheet` in the CI run of commit d1053e1
+(451 s), whose sign-off figures are those of commit 78fa16d, with the model's records of
+`make sweep` and `make dynamic-range` on the same circuit.
