@@ -326,7 +326,7 @@ finger too) whose
 source sits on a ground-referenced level of a unit Vgs plus a PTAT drop, and ``vref`` is a tap
 on the same level. The level rises about 0.7 mV/K and about 60 mV from ff to ss, so ``mic``
 spans 0.61 V (ff, 0 C) to 0.73 V (ss, 70 C) over the corners and crossings (operating points
-of the supply-rejection runs by hand, extracted core). Rlevel_top, between the level and the
+of the supply-rejection runs by hand on the circuit of commit 78fa16d, extracted core). Rlevel_top, between the level and the
 ``vref`` tap, is seven segments so that the low end stays above 0.6 V; the high end sets the
 servo's headroom at ss, 70 C.
 
@@ -426,9 +426,10 @@ generator and servo as schematics.
 
 The row is met at typical and slow and missed at the fast corner, where the largest sources
 are the servo PMOS (126 pA), M1 (119), Rs (114) and the proportional OTA's loads (98 and 96).
-The supply-rejection changes took the worst figure from 359 to 348 pA, mostly through the
-followers at eight units (79 and 78 pA before, in a noise run by hand on commit 060db29, and 71
-and 69 pA in the CI run of commit 78fa16d). Before the bias-generator change of attempt 1
+The supply-rejection changes took the worst figure from 359 to 348 pA (noise run by hand on
+commit 060db29, and the CI run of commit 78fa16d). About a third of that noise power came off
+the followers at eight units (79 and 78 pA before, 71 and 69 pA after) and about a quarter off the
+bias lines (150 to 144 pA). Before the bias-generator change of attempt 1
 below the range was 201 to 381 pA (the CI run of that revision). Earlier, at fast and 15 uA, the bias lines were quietened one at a time with 1 F from the line to its AC ground in
 the noise deck (run by hand, schematic): that took 151 pA off with ``vref``, 115 with nbias,
 100 with pbias and 89 with ``vb_fvf``. With the bias lines noiseless the total would still have
@@ -829,7 +830,7 @@ at 15 uA, so 36 dB allows 32 and 130 mV/V.
 - Currents into the servo gate. CI integrates any ripple current into ``servo_gate``, and the
   loop turns it into an input error of that current over a_f gm_p (about 50 nS). MS's own gate
   current changes 2.3 nA per volt of its Vds at ff, 70 C (a device sweep of the kit's model,
-  1000 um wide, the same at any length), which sets the figure at ff and 5 uA (38.2 and
+  1000 um wide, the same at lengths of 0.5 to 2 um), which sets the figure at ff and 5 uA (38.2 and
   38.4 dB at 1.08 V). The subthreshold leak of MOFF, whose gate is ``en``, cancels part of it
   while ``en`` is quiet. With MIS in triode at ss, 70 C, 13 nA/V came through MIS and MLO
   before the servo's pair and followers were changed.

@@ -160,7 +160,7 @@ nmos("Mtimer_diode", "ntimer", "ntimer", "vss", "4u", "32u", "keeps timer edges 
 group("vb_fvf filter")
 rppd("Rfvf_filter", "fvf_raw", "vb_fvf", 245, "132 MOhm at 27 C: 19 mV for the 0.14 nA leak at ff, 0 C, corner 8 Hz", kind="rhigh")
 nmos("Mfvf_bypass", "vb_fvf", "bypass", "fvf_raw", "1u", "0.5u", "small charge injection")
-cmim("Cfvf", "vb_fvf", "60u", 28, "150 pF, with the unit that quieted the pseudo-resistor gate")
+cmim("Cfvf", "vb_fvf", "60u", 28, "150 pF, corner 8 Hz with Rfvf_filter")
 
 group("nbias filter: the master's flicker would reach the input through Ib")
 pmos("Mnbf_bias_src", "nbias_gate", "psmall", "vdd", "2u", "240u", "about 0.1 nA, a third of the first cut for a higher filter resistance")
