@@ -87,7 +87,7 @@ LONG_CORNERS ?= typ slow fast
 overload-long: netlists layout
 	$(PYTHON) tools/overload_long.py $(LONG_CORNERS)
 
-unit:
+unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout

@@ -374,8 +374,10 @@ the filtered node. The thick-oxide device leaks 0.14 pA there and still sinks 2.
 0 C with 1.08 V on its gate.
 
 The timer is two ramps charged with 2 nA each and compared with the level. The shorter one
-releases the filter bypass at two thirds of the window, the longer one ends ``acquire``. The
-bias schematic is written by ``xschem/bias_gen_sch.py`` from its device table.
+releases the filter bypass at two thirds of the window, the longer one ends ``acquire``. Each
+comparator's latch nodes carry cap_cmim, 200 fF on ``trip`` and 400 fF on ``hold``, which
+slow the latch's flip (design failures, below: the stalls at the logic edges). The bias
+schematic is written by ``xschem/bias_gen_sch.py`` from its device table.
 
 Noise
 -----
@@ -1514,6 +1516,17 @@ Each entry is a failure seen in simulation, its cause and the fix.
   348.5); MIS and MIR at 40u/10u, which raised the tail and railed the servo at ss, 70 C; a
   thick-oxide MOFF, whose leak had cancelled part of MS's gate current (37.3 dB at fast, 5 uA,
   against 44.6).
+- **Ideal capacitors as wire loads.** The timer latch nodes ``trip_a``, ``trip_b``, ``hold_a``
+  and ``hold_b`` carried 200 and 400 fF as plain capacitors in the bias generator's list of
+  estimated wire loads, put there against the stalls at the logic edges (above). A wire of
+  such a node is 10 fF or so, so a chip built from the schematic would not have had them, and
+  the area estimate took them as wiring. Fix: each is a cap_cmim of the same value (11.5 and
+  16.3 um a side) beside a 10 fF wire load, and the area estimate refuses a plain capacitor
+  above 50 fF, one side of the bias generator in minimum-width Metal2, so that the unit tests
+  fail on such a netlist. With 10 fF alone on those nodes the startup bench ran through at
+  typical and fast at both currents in a run by hand (``signoff sim``, schematic bias
+  generator), acquire ending 0.14 ms earlier; the plates stay, since a flip that fast has
+  stalled these transients before.
 
 Budgets the blocks miss
 -----------------------

@@ -315,3 +315,8 @@ area) is covered by ``make area``.
      - pbias filter over a vdd n-well, linear vb_fvf filter, ``mic`` raised, servo pair W/L 1/4,
        followers doubled.
      - psrr crossing rows
+   * - 28
+     - The bias timer's latch nodes carried ideal 200 and 400 fF capacitors listed as wire loads.
+     - minor
+     - cap_cmim of the same values; the area estimate refuses a plain capacitor above 50 fF.
+     - ``make unit``, start-up rows

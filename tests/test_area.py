@@ -125,6 +125,52 @@ def test_bad_structure_fails(tmp_path, old, new):
         area.block_area(str(path))
 
 
+# A plain capacitor stands for a wire, of at most 50 fF; a larger one must be a kit device.
+
+@pytest.mark.parametrize("line", [
+    "CW9 a vss 50f m=1",
+    "CW9 a vss 5e-14",
+    "CW9 a vss 25f m=2",
+    "CW9 a vss 0.049p m=1",
+], ids=["50f", "exponent", "two_copies", "pico"])
+def test_wire_load_within_the_estimate(tmp_path, line):
+    assert area.block_area(edited(tmp_path, FIRST, line))["capacitors"] == pytest.approx(474.88)
+
+
+@pytest.mark.parametrize("line", [
+    "CW9 a vss 51f m=1",
+    "CW9 a vss 200f m=1",
+    "CW9 a vss 0.4p",
+    "CW9 a vss 30f m=2",
+    "CW9 a vss 1e-13",
+    "CW9 a vss 0 m=1",
+    "CW9 a vss -10f m=1",
+    "CW9 a vss 10f m=0",
+    "CW9 a vss 10f m=1.5",
+    "CW9 a vss 10q m=1",
+], ids=["51f", "200f", "0.4p", "two_copies_60f", "exponent_100f", "zero", "negative", "no_copies",
+        "half_copy", "garbled_unit"])
+def test_plain_capacitor_beyond_a_wire_load_fails(tmp_path, line):
+    with pytest.raises(MeasureError):
+        area.block_area(edited(tmp_path, FIRST, line))
+
+
+def test_large_capacitor_named_in_either_order(tmp_path):
+    for first, second in (("CW8 a vss 20f", "CW9 b vss 400f"), ("CW9 b vss 400f", "CW8 a vss 20f")):
+        with pytest.raises(MeasureError, match="CW9 is a plain capacitor of 400 fF"):
+            area.block_area(edited(tmp_path, FIRST, f"{first}\n{second}"))
+
+
+# The product's blocks as their schematics netlist them (make netlists builds them; a block
+# that is missing fails): every capacitance beyond a wire load is a kit device.
+
+@pytest.mark.parametrize("block", ("tia_core",) + area.ESTIMATED)
+def test_product_block_has_no_capacitor_beyond_a_wire_load(block):
+    path = os.path.join(ROOT, area.NETLISTS, f"{block}.spice")
+    assert os.path.isfile(path), f"{path}: no netlist (make netlists writes it)"
+    area.block_area(path)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError):
         area.block_area(str(tmp_path / "dc_servo.spice"))

@@ -26,6 +26,10 @@ BEND_SPACING = 0.18
 MIM_MARGIN = 0.60
 # MIM.gR, the most MIM the kit recommends on one chip
 MIM_RECOMMENDED = 174800.0
+# The largest wire load that a plain capacitor may stand for: one side of the bias generator's
+# estimate (0.46 mm2, 680 um) in minimum-width Metal2 over substrate at 73 aF/um (the kit's Magic
+# extraction table: 18.18 aF/um2 of area and 34.8 aF/um an edge). More is a device, drawn from the kit.
+WIRE_LOAD_MOST = 50e-15
 
 # model: kind, pins
 DEVICES = {
@@ -201,7 +205,13 @@ def subcircuit_area(subcircuits, name, stack=()):
             # capacitors. They stand for wiring, not devices, so they add no area.
             if len(positional) != 4 or set(parameters) - {"m"}:
                 raise MeasureError(f"{where}: garbled wire load")
-            spice_value(positional[3], where)
+            copies = spice_value(parameters.get("m", "1"), where)
+            load = copies * spice_value(positional[3], where)
+            if copies < 1 or copies != int(copies) or load <= 0:
+                raise MeasureError(f"{where}: {element} is not a wire load of a positive value")
+            if load > WIRE_LOAD_MOST * (1 + 1e-9):
+                raise MeasureError(f"{where}: {element} is a plain capacitor of {load * 1e15:.4g} fF, beyond "
+                                   f"any wire load ({WIRE_LOAD_MOST * 1e15:.0f} fF at most); build it from the kit")
 
         else:
             raise MeasureError(f"{where}: {element} is not a kit device")

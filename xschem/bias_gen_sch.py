@@ -199,6 +199,10 @@ def timer(tag, caps, side, text):
     pmos(f"Mhold_{tag}_p", hold, trip, "vdd", "0.5u", "1u", "trips near vdd - 0.4 V")
     nmos(f"Mhold_{tag}_n", hold, "ntimer", "vss", "4u", "32u", "3 nA pull-down")
     pmos(f"Mhold_{tag}_off", hold, "kick", "vdd", "0.3u", "0.5u", "defined until started")
+    # Two MIM plates slow the latch's flip, which with a few fF of wire alone has stalled the
+    # start-up transients with 'timestep too small' (design notes, stalls at the logic edges).
+    cmim(f"Ctrip_{tag}", trip, "11.5u", 1, "200 fF at 1.5 fF/um2, slewed by the comparator's 3 nA tail")
+    cmim(f"Chold_{tag}", hold, "16.3u", 1, "400 fF, slewed by the 3 nA pull-down")
 
 
 timer("a", 4, "50u", "acquire window, 15 pF")
@@ -218,15 +222,14 @@ nmos("Mbyp_nand_n2", "byp_mid", "hold_b", "vss", "0.5u", "0.5u", "logic")
 pmos("Mbyp_inv_p", "bypass", "bypass_b", "vdd", "0.5u", "0.5u", "logic")
 nmos("Mbyp_inv_n", "bypass", "bypass_b", "vss", "0.5u", "0.5u", "logic")
 
-# The timer latch nodes (trip, hold) get 0.2 to 0.4 pF on top of their wiring so that the
-# latch flips in several microseconds; ngspice stalls with 'timestep too small' on a faster flip
-# (at 50 to 100 fF it still did at the end of acquire). acquire runs to the servo, about 50 fF.
+# Each plain capacitor is a wire load, estimated from its route; acquire runs to the servo, about
+# 50 fF. Larger capacitances are kit devices above.
 group("estimated wire loads")
 for node, value in [
     ("pgate", "30f"), ("ngate", "30f"), ("ncas", "20f"), ("kick", "10f"), ("started_b", "5f"), ("en_b", "20f"),
     ("level", "20f"), ("tap", "10f"), ("fvf_raw", "20f"), ("ref_gate", "5f"),
-    ("psmall", "20f"), ("ntimer", "10f"), ("ramp_a", "10f"), ("ramp_b", "10f"), ("trip_a", "200f"), ("trip_b", "200f"),
-    ("hold_a", "400f"), ("hold_b", "400f"), ("bypass", "10f"), ("bypass_b", "10f"), ("acquire", "50f"),
+    ("psmall", "20f"), ("ntimer", "10f"), ("ramp_a", "10f"), ("ramp_b", "10f"), ("trip_a", "10f"), ("trip_b", "10f"),
+    ("hold_a", "10f"), ("hold_b", "10f"), ("bypass", "10f"), ("bypass_b", "10f"), ("acquire", "50f"),
     ("acquire_b", "10f"),
     ("master_res", "10f"), ("vcasn_foot", "10f"), ("vcasp_head", "10f"), ("level_foot", "10f"),
     ("p1_mid", "5f"), ("p2_mid", "5f"), ("nbias_mid", "5f"), ("nbias_raw", "10f"), ("nbias_gate", "5f"), ("vcasn_mid", "5f"), ("level_mid", "5f"),
