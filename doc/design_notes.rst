@@ -803,9 +803,14 @@ thd_fast_low_supply. Its saturation margins at the peaks were 74 mV (M2), 68 mV 
 found no DC operating point at 5 uA and in the stability bench while its decks took the fast
 corner's nodesets (design failures below). From its own state every run there solves.
 
-Mismatch (the CI run of commit 78fa16d, 20 samples at each corner, extracted core): every
+Mismatch (the CI run of commit e4ada31, 20 samples at each corner, extracted core): every
 sample solves at DC. The small-signal transimpedance spans 99.10 to 100.79 dBOhm over the 60
-ac samples, and the output offset at 15 uA -4.8 to +3.9 mV over the 60 idle samples. In an
+ac samples, and the output offset at 15 uA -9.5 to +5.4 mV over the 60 idle samples (sigma
+3.0 mV at fast). Each sample draws its devices in netlist order, and the timer's four
+cap_cmim draw their own mismatch, so the samples are another draw than before them: the same
+idle bench at fast with 10 fF in place of the plates gives -4.8 to +3.0 mV (sigma 2.2 mV),
+its worst the -4.85 mV of fast sample 11 that was the worst of the CI run of commit 78fa16d
+(``signoff sim`` of the idle bench with sign-off's seed, schematic bias generator). In an
 earlier revision THD was run once at the two worst offset samples of that time, with the thd
 deck of the sign-off run and the mismatch header of the sample (run by hand, schematic): fast
 sample 11 (-7.3 mV) gave 0.29 % against 0.30 % nominal, with margins of 70 (M2), 58 (M3) and
@@ -1003,7 +1008,7 @@ parameter is taken from that ac run. The bench also prints the circuit's band ed
 same run beside the model's, which no row judges.
 
 .. list-table:: Model against the transistors at 10 uA (``make sweep``'s model bench runs,
-   ``signoff sim signoff/preamp.toml model --corner typ,slow,fast``, on commit 78fa16d,
+   ``signoff sim signoff/preamp.toml model --corner typ,slow,fast``, on commit e4ada31,
    extracted core)
    :header-rows: 1
 
@@ -1041,7 +1046,7 @@ before the supply-rejection changes (CI run of commit 60f28ca); with the output 
 gone, what remains is mostly the servo's.
 
 Records on the model (``make sweep`` and ``make dynamic-range``, committed in
-``doc/records/``, on commit 78fa16d): THD at 1 kHz reaches 1 % at 2.2 uA peak at typical,
+``doc/records/``, on commit e4ada31): THD at 1 kHz reaches 1 % at 2.2 uA peak at typical,
 2.3 uA at slow and 2.1 uA at fast, and the dynamic range (output rms at 1 % THD over the output
 noise from 100 Hz to 10 kHz) is 76.4, 77.5 and 73.3 dB. Above about 3 uA the output window clips and THD climbs
 to 30 to 60 % at 10 uA. The distortion coefficients are fitted at the 1 uA peak alone, so the
@@ -1189,7 +1194,7 @@ Area
 bias generator estimated from their netlists (gate and diffusion, resistor strips with their
 heads, cap_cmim with its Metal5 margin; no wells, ties or wiring).
 
-.. list-table:: Area of each block (``make area`` in the CI run of commit 78fa16d)
+.. list-table:: Area of each block (``make area`` in the CI run of commit e4ada31)
    :header-rows: 1
 
    * - block
@@ -1228,23 +1233,23 @@ heads, cap_cmim with its Metal5 margin; no wells, ties or wiring).
      - schematic estimate
      - 31,350
      - 104,939
-     - 324,621
-     - 460,910
-     - 0.4609
-     - 70.4 %
+     - 325,556
+     - 461,845
+     - 0.4618
+     - 70.5 %
    * - preamp
      - drawn core and the two estimates
      -  
      -  
-     - 743,927
-     - 899,926
-     - 0.8999
+     - 744,862
+     - 900,861
+     - 0.9009
      - 82.7 %
 
 The MIM plates cover 0.72 mm2, four times what the kit recommends at most on a whole chip
 (MIM.gR). The release cut CB from 59 to 29 pF. The supply-rejection changes added no
 capacitance; the vb_fvf filter's rhigh (245 strips of 0.5 um by 200 um) adds about 34,000 um2
-to the bias generator's resistors.
+to the bias generator's resistors. The timer's four latch plates add 935 um2 of cap_cmim.
 
 Design failures met on the way
 ------------------------------
@@ -1526,7 +1531,9 @@ Each entry is a failure seen in simulation, its cause and the fix.
   fail on such a netlist. With 10 fF alone on those nodes the startup bench ran through at
   typical and fast at both currents in a run by hand (``signoff sim``, schematic bias
   generator), acquire ending 0.14 ms earlier; the plates stay, since a flip that fast has
-  stalled these transients before.
+  stalled these transients before. In the CI run of commit e4ada31 every row holds where it
+  held, with noise at 190.5 to 348.2 pA as before; the offset under mismatch is a new draw
+  (mismatch, above).
 
 Budgets the blocks miss
 -----------------------

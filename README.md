@@ -26,7 +26,7 @@ and turns it into a voltage with a 100 dBOhm transimpedance. It runs from 1.08 t
 ## Results
 
 All figures come from `signoff run signoff/preamp.toml` and `signoff run signoff/tia_core.toml`
-in the CI run of commit 78fa16d (`.ci/run` in a fresh clone with an empty HOME, SIGNOFF OPEN for
+in the CI run of commit e4ada31 (`.ci/run` in a fresh clone with an empty HOME, SIGNOFF OPEN for
 preamp, SIGNOFF PASS for tia_core). The transimpedance core (`tia_core`: M1, Ib, the mirror,
 the load, Cc and Rf) is simulated as extracted from its layout (Magic, capacitance only);
 the bias generator and the DC servo are transistor schematics. Signoff's own tables call every
@@ -55,7 +55,7 @@ and fast transistors (typical, wcs and bcs passives), each from its own operatin
 | mic node | at least 0.6 V | extracted core | 0.67 to 0.68 | met |
 | output offset from vref | within 5 mV | extracted core | -3.9 to -0.1 | met |
 | the same at ff, 1.08 V, 70 C | within 5 mV | extracted core | -2.8 to -1.5 | met |
-| output offset under mismatch, 15 uA | within 20 mV | extracted core | -4.8 to 3.9 | met |
+| output offset under mismatch, 15 uA | within 20 mV | extracted core | -9.5 to 5.4 | met |
 | transimpedance loop margin (`fb`) | at least 55 deg | extracted core | 72.7 to 86.2 | met |
 | loop margin at `y` | at least 55 deg | extracted core | 58.0 to 74.0 | met |
 | servo loop margin | at least 60 deg | extracted core | 79.8 to 84.2 | met |
@@ -70,7 +70,7 @@ and fast transistors (typical, wcs and bcs passives), each from its own operatin
 | the model's low corner | at most 150 Hz | model | 56 to 92 | met |
 | the model's high corner | at least 12 kHz | model | 133 to 179 kHz | met |
 
-Area of each block (`make area` in the CI run of commit 78fa16d; the drawn core by signoff's
+Area of each block (`make area` in the CI run of commit e4ada31; the drawn core by signoff's
 LVS figure, the others estimated from their netlists):
 
 | block | view | MOS (um2) | resistors (um2) | cap_cmim (um2) | sum (um2) | sum (mm2) | cap_cmim share |
@@ -78,8 +78,8 @@ LVS figure, the others estimated from their netlists):
 | tia_core | layout, signoff's figure |  |  |  | 11,135 | 0.0111 |  |
 | tia_core | schematic estimate | 1,015 | 484 | 3,612 | 5,111 | 0.0051 | 70.7 % |
 | dc_servo | schematic estimate | 11,463 | 723 | 415,694 | 427,881 | 0.4279 | 97.2 % |
-| bias_gen | schematic estimate | 31,350 | 104,939 | 324,621 | 460,910 | 0.4609 | 70.4 % |
-| preamp | drawn core and the two estimates |  |  | 743,927 | 899,926 | 0.8999 | 82.7 % |
+| bias_gen | schematic estimate | 31,350 | 104,939 | 325,556 | 461,845 | 0.4618 | 70.5 % |
+| preamp | drawn core and the two estimates |  |  | 744,862 | 900,861 | 0.9009 | 82.7 % |
 
 The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff's figures
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
@@ -114,7 +114,7 @@ two records are pessimistic (design notes, Real-number model).
 
 `signoff/pending` holds what is not met:
 
-- the input noise at the fast corner (191 to 348 pA against 300 in the CI run of commit 78fa16d,
+- the input noise at the fast corner (191 to 348 pA against 300 in the CI run of commit e4ada31,
   three recorded attempts, design notes, noise); a servo with a four times slower idle loop met
   the row everywhere but failed the start-up rows and is not kept;
 - the overload recovery (6 to 90 ms against 20 ms, missed at typical and slow), the shorted
@@ -194,10 +194,10 @@ for anything else that signoff checks.
 
 ## Run time
 
-On this machine (8 cores), in the CI run of commit 78fa16d (`.ci/run` in a fresh clone with an
+On this machine (8 cores), in the CI run of commit e4ada31 (`.ci/run` in a fresh clone with an
 empty HOME), the whole `.ci/run` (installs, unit tests, preamp's and tia_core's checks, the
-area report and the datasheet) took 429 s, within the 25 minute aim; preamp's rows took 294 s
-and its planted fault 57 s as signoff printed them. The longest single runs are the start-up
+area report and the datasheet) took 416 s, within the 25 minute aim; preamp's rows took 274 s
+and its planted fault 63 s as signoff printed them. The longest single runs are the start-up
 benches, which now run 175 ms past their origin with a 1 us step limit through the timer and
 ngspice's own steps after it: about 1 minute after a 1 ms ramp or a restart and about 4 minutes
 with the 50 ms ramp, whose fine part lasts 60 ms. The model bench takes about 75 s a corner.
@@ -209,6 +209,6 @@ typical, the overload bench takes about 30 s with the 1 kHz burst and 17 s with 
 and short_mic about 15 s. These three times were taken on the circuit of commit 13fed47 and
 have not been timed again, but for the overload bench with the 1 kHz burst, 31 s on commit
 78fa16d. The CI run prints its own wall time as its last line. The
-committed `doc/datasheet.md` was written by `make datasheet` in the CI run of commit d1053e1
-(451 s), whose sign-off figures are those of commit 78fa16d, with the model's records of
-`make sweep` and `make dynamic-range` on the same circuit.
+committed `doc/datasheet.md` was written by `make datasheet`'s generator from the sign-off run
+of the CI run of commit e4ada31, with the model's records of `make sweep` and `make
+dynamic-range` on the same circuit.

@@ -33,9 +33,9 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 | `function_typ` | 97 to 103 dBohm | 99.98 | 99.98 | typ | met on the schematic | extracted core | `spec/function`, 1 run (schematic) |
 | `function` | 97 to 103 dBohm | 99.12 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/function`, 6 runs (schematic) |
 | `transimpedance` | 97 to 103 dBohm | 99.11 | 100.8 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `transimpedance_mismatch` | 97 to 103 dBohm | 99.1 | 100.8 | fast sample 9 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
+| `transimpedance_mismatch` | 97 to 103 dBohm | 99.1 | 100.8 | fast sample 18 | met on the schematic | extracted core | `spec/ac`, 60 runs (schematic) |
 | `low_corner` | at most 150 Hz | 52.13 | 97.05 | fast imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
-| `high_corner` | at least 12000 Hz | 105223 | 216176 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
+| `high_corner` | at least 12000 Hz | 105221 | 216177 | slow imic=15u | met on the schematic | extracted core | `spec/ac`, 6 runs (schematic) |
 | `noise` | at most 300 pA rms | 190.5 | 348.2 | fast imic=15u | **missed on the schematic** | extracted core | `spec/noise`, 6 runs (schematic) |
 | `noise_stretch` (stretch) | at most 200 pA rms | 190.5 | 348.2 | fast imic=15u | **missed on the schematic (stretch)** | extracted core | `spec/noise`, 6 runs (schematic) |
 | `thd` | at most 1 % | 0.1825 | 0.2801 | fast imic=15u | met on the schematic | extracted core | `spec/thd`, 6 runs (schematic) |
@@ -47,29 +47,29 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 | `fvf_phase_margin` | at least 55 deg | 58.01 | 74.01 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
 | `servo_phase_margin` | at least 60 deg | 79.8 | 84.16 | fast imic=15u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
 | `startup` | at most 20 ms | 1.663 | 3.099 | slow imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
-| `model` | at most 0.5 dB | 0.04448 | 0.0501 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `startup_slow_ramp` | at most 20 ms | -18.85 | 8.295 | slow imic=5u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
+| `model` | at most 0.5 dB | 0.04447 | 0.05009 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `startup_slow_ramp` | at most 20 ms | -18.85 | 8.273 | slow imic=5u | met on the schematic | extracted core | `spec/startup_slow`, 6 runs (schematic) |
 | `restart` | at most 20 ms | 1.068 | 1.945 | slow imic=15u | met on the schematic | extracted core | `spec/restart`, 6 runs (schematic) |
 | `thd_fast_low_supply` | at most 1 % | 0.2776 | 0.2776 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/thd`, 1 run (schematic) |
-| `output_offset` | -5 to 5 mV | -3.948 | -0.05864 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
-| `output_offset_mismatch` | -20 to 20 mV | -4.848 | 3.877 | fast imic=15u sample 11 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
-| `output_offset_fast_low_supply` | -5 to 5 mV | -2.834 | -1.54 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
+| `output_offset` | -5 to 5 mV | -3.946 | -0.05773 | fast imic=5u | met on the schematic | extracted core | `spec/idle`, 6 runs (schematic) |
+| `output_offset_mismatch` | -20 to 20 mV | -9.492 | 5.39 | fast imic=15u sample 4 | met on the schematic | extracted core | `spec/idle`, 60 runs (schematic) |
+| `output_offset_fast_low_supply` | -5 to 5 mV | -2.834 | -1.541 | fast crossing=1 imic=5u vdd=1.08 | met on the schematic | extracted core | `spec/idle`, 2 runs (schematic) |
 | `servo_zero_ratio` | at most 0.3 | 0.1067 | 0.2052 | fast imic=5u | met on the schematic | extracted core | `spec/stability`, 6 runs (schematic) |
 | `servo_zero_ratio_fast_low_supply` | at most 0.3 | 0.2196 | 0.2457 | fast crossing=1 imic=15u vdd=1.08 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.09025 | 0.1219 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
-| `startup_release` | at most 150 ms | 58.97 | 99.27 | typ imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
+| `servo_zero_ratio_slow_high_supply` | at most 0.3 | 0.09035 | 0.1218 | slow crossing=2 imic=15u vdd=1.32 | met on the schematic | extracted core | `spec/stability`, 2 runs (schematic) |
+| `startup_release` | at most 150 ms | 58.99 | 99.27 | typ imic=5u | met on the schematic | extracted core | `spec/startup`, 6 runs (schematic) |
 | `psrr_typ_low_cold` | at least 36 dB | 45.12 | 48 | typ crossing=5 imic=5u temp=0 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_typ_low_hot` | at least 36 dB | 44.16 | 44.33 | typ crossing=6 imic=5u temp=70 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_typ_high_cold` | at least 36 dB | 48.04 | 52.49 | typ crossing=7 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_typ_high_hot` | at least 36 dB | 48.11 | 51.9 | typ crossing=8 imic=5u temp=70 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_slow_low_hot` | at least 36 dB | 37.46 | 45.18 | slow crossing=9 imic=15u temp=70 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
-| `psrr_slow_high_cold` | at least 36 dB | 49.77 | 54.08 | slow crossing=2 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
+| `psrr_slow_high_cold` | at least 36 dB | 49.8 | 54.09 | slow crossing=2 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_slow_high_hot` | at least 36 dB | 49.27 | 53.37 | slow crossing=10 imic=5u temp=70 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_fast_low_cold` | at least 36 dB | 38.15 | 43.91 | fast crossing=11 imic=5u temp=0 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_fast_low_hot` | at least 36 dB | 38.42 | 43.31 | fast crossing=1 imic=5u temp=70 vdd=1.08 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `psrr_fast_high_cold` | at least 36 dB | 42.39 | 44.58 | fast crossing=12 imic=5u temp=0 vdd=1.32 | met on the schematic | extracted core | `spec/psrr`, 2 runs (schematic) |
 | `model_transimpedance` | 97 to 103 dBohm | 99.06 | 100.7 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
-| `model_low_corner` | at most 150 Hz | 56.41 | 92.1 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
+| `model_low_corner` | at most 150 Hz | 56.4 | 92.1 | fast | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 | `model_high_corner` | at least 12000 Hz | 132583 | 179479 | slow | met on the schematic | model | `spec/model`, 3 runs (schematic) |
 
 The binding row that is not met is `noise` (missed at fast imic=15u).
@@ -128,8 +128,8 @@ At each corner the model bench of the same run (`spec/model/CORNER`) takes the m
 | model figure | typ | slow | fast |
 |---|---|---|---|
 | transimpedance at 1 kHz (dBohm) | 99.93 | 100.7 | 99.06 |
-| difference from the transistors at 1 kHz (dB) | 0.04852 | 0.04448 | 0.0501 |
-| low corner (-3 dB) (Hz) | 65.49 | 56.41 | 92.1 |
+| difference from the transistors at 1 kHz (dB) | 0.04852 | 0.04447 | 0.05009 |
+| low corner (-3 dB) (Hz) | 65.49 | 56.4 | 92.1 |
 | high corner (-3 dB) (Hz) | 152879 | 132583 | 179479 |
 | THD (%) | 0.2139 | 0.2034 | 0.2678 |
 
@@ -143,17 +143,17 @@ The parameters that the bench took from the transistors are:
 | `servo_source_transconductance_s` | 5.727e-05 | 5.3855e-05 | 6.037e-05 |
 | `servo_transconductance_s` | 4.1139e-08 | 3.6435e-08 | 5.4835e-08 |
 | `servo_gate_capacitance_f` | 4.8584e-10 | 5.343e-10 | 4.374e-10 |
-| `servo_integral_transconductance_s` | 6.5465e-09 | 4.5234e-09 | 8.8588e-09 |
+| `servo_integral_transconductance_s` | 6.5467e-09 | 4.525e-09 | 8.8586e-09 |
 | `servo_integrator_capacitance_f` | 8.8336e-11 | 9.7147e-11 | 7.9529e-11 |
-| `servo_integrator_conductance_s` | 5.4424e-10 | 3.1386e-10 | 1.8075e-09 |
+| `servo_integrator_conductance_s` | 5.4423e-10 | 3.1384e-10 | 1.8076e-09 |
 | `core_natural_frequency_hz` | 1.2201e+05 | 1.1094e+05 | 1.3461e+05 |
 | `core_damping` | 0.51864 | 0.56585 | 0.44674 |
 | `noise_density_a_per_rthz` | 1.2937e-12 | 1.2273e-12 | 1.3417e-12 |
 | `noise_corner_hz` | 5586.7 | 4243.6 | 10442 |
-| `second_order_per_v` | 0.015894 | 0.014134 | 0.034478 |
-| `third_order_per_v2` | -0.79369 | -0.6268 | -1.0578 |
+| `second_order_per_v` | 0.015897 | 0.014135 | 0.034478 |
+| `third_order_per_v2` | -0.79371 | -0.62681 | -1.0578 |
 | `output_floor_v` | 0.14356 | 0.12772 | 0.16964 |
-| `output_ceiling_v` | 0.88227 | 0.86088 | 0.87259 |
+| `output_ceiling_v` | 0.88227 | 0.86084 | 0.87259 |
 | `supply_gain` | 0.013598 | 0.018952 | 0.011428 |
 
 ### THD sweep
@@ -162,15 +162,15 @@ The THD sweep runs on the model. Its record is `doc/records/thd_sweep.csv`, whos
 
 | corner | input peak (uA) | THD (%) | transimpedance (dBohm) | status |
 |---|---|---|---|---|
-| typ | 0.1 | 0.008167 | 99.98 | ok |
+| typ | 0.1 | 0.008169 | 99.98 | ok |
 | typ | 0.1468 | 0.01239 | 99.98 | ok |
 | typ | 0.2154 | 0.01938 | 99.97 | ok |
-| typ | 0.3162 | 0.03191 | 99.97 | ok |
-| typ | 0.4642 | 0.05628 | 99.97 | ok |
+| typ | 0.3162 | 0.03192 | 99.97 | ok |
+| typ | 0.4642 | 0.05629 | 99.97 | ok |
 | typ | 0.6813 | 0.1066 | 99.95 | ok |
 | typ | 1 | 0.2139 | 99.92 | ok |
 | typ | 1.468 | 0.4464 | 99.86 | ok |
-| typ | 2.154 | 0.9578 | 99.73 | ok |
+| typ | 2.154 | 0.9579 | 99.73 | ok |
 | typ | 3.162 | 2.138 | 99.44 | ok |
 | typ | 4.642 | 12.22 | 98.06 | ok |
 | typ | 6.813 | 20.77 | 95.84 | ok |
@@ -178,14 +178,14 @@ The THD sweep runs on the model. Its record is `doc/records/thd_sweep.csv`, whos
 | slow | 0.1 | 0.007943 | 100.8 | ok |
 | slow | 0.1468 | 0.01203 | 100.8 | ok |
 | slow | 0.2154 | 0.01876 | 100.8 | ok |
-| slow | 0.3162 | 0.03076 | 100.8 | ok |
+| slow | 0.3162 | 0.03077 | 100.8 | ok |
 | slow | 0.4642 | 0.05397 | 100.8 | ok |
 | slow | 0.6813 | 0.1017 | 100.8 | ok |
 | slow | 1 | 0.2034 | 100.7 | ok |
 | slow | 1.468 | 0.4235 | 100.7 | ok |
 | slow | 2.154 | 0.9071 | 100.5 | ok |
-| slow | 3.162 | 8.298 | 99.77 | ok |
-| slow | 4.642 | 17.42 | 98.19 | ok |
+| slow | 3.162 | 8.302 | 99.77 | ok |
+| slow | 4.642 | 17.43 | 98.19 | ok |
 | slow | 6.813 | 23.89 | 96.03 | ok |
 | slow | 10 | 42.28 | 91.91 | ok |
 | fast | 0.1 | 0.01572 | 99.12 | ok |
@@ -221,14 +221,14 @@ From `make area` (build/area.md): the drawn core by signoff's LVS figure, the se
 | tia_core | layout, signoff's figure |  |  |  | 11,135 | 0.0111 |  |
 | tia_core | schematic estimate | 1,015 | 484 | 3,612 | 5,111 | 0.0051 | 70.7 % |
 | dc_servo | schematic estimate | 11,463 | 723 | 415,694 | 427,881 | 0.4279 | 97.2 % |
-| bias_gen | schematic estimate | 31,350 | 104,939 | 324,621 | 460,910 | 0.4609 | 70.4 % |
-| preamp | drawn core and the two estimates |  |  | 743,927 | 899,926 | 0.8999 | 82.7 % |
+| bias_gen | schematic estimate | 31,350 | 104,939 | 325,556 | 461,845 | 0.4618 | 70.5 % |
+| preamp | drawn core and the two estimates |  |  | 744,862 | 900,861 | 0.9009 | 82.7 % |
 
 The drawn core (tia_core.area_um2 from the LVS check of `signoff run signoff/tia_core.toml`) is 2.2
 times its own schematic estimate. An estimate adds up the device footprints in the block's netlist
 (gate and diffusion, resistor strips with their heads, cap_cmim with its Metal5 margin) and leaves
 out wells, ties, spacing and wiring. The preamplifier's cap_cmim counts the core's Cc from its
-schematic, which the layout draws at the same size. The MIM plates alone cover 717,057 um2, 4.1
+schematic, which the layout draws at the same size. The MIM plates alone cover 717,853 um2, 4.1
 times the 174,800 um2 that the kit recommends at most on a whole chip (MIM.gR).
 
 ## Plots
