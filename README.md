@@ -142,7 +142,7 @@ make pex            # the extracted netlist that the rows simulate (build/extrac
 make model-check    # the model bench at one corner (CORNER=typ): parameters, model, comparison
 make sweep          # THD against input peak on the model at the three corners (doc/records/)
 make dynamic-range  # noise to the 1 % THD input on the model at the three corners (doc/records/)
-make crossings      # idle, ac, stability and thd at the four crossings, as one table (build/sim/crossings)
+make crossings      # idle, ac, stability and thd at the twelve crossings, as one table (build/sim/crossings)
 make overload-long  # 20 Hz and noise bursts of 0.5 and 1 s at the corners and both currents (build/overload_long.md)
 make datasheet      # doc/datasheet.md and its plots from the last sign-off run (one first if none)
 make area           # each block's area, the core's from signoff and the others estimated (build/area.md);
