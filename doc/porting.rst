@@ -47,7 +47,8 @@ microphone preamplifier, Operating point and headroom).
      - level
      - what bounds it
    * - ``mic``
-     - 0.62 to 0.66 V planned, 0.64 to 0.66 V measured (README, Results, extracted)
+     - 0.62 to 0.66 V planned; held at or above 0.6 V, as measured at the corners in the README's
+       Results (mic node row)
      - at least 0.6 V, at most vdd - 0.41 V so that the servo PMOS keeps 0.2 V of Vsd under its
        11.7 kOhm source resistor (0.21 V at 16 uA, wcs)
    * - ``y``

@@ -106,6 +106,16 @@ def test_model_and_records(case):
     assert "| `model` | at most 0.5 dB | 0.021 | 0.073 | fast | met | model |" in text
 
 
+def test_pin_table_and_the_source_of_en(case):
+    assert generate(case) == 0
+    lines = (case / "doc" / "datasheet.md").read_text().splitlines()
+    assert "| `mic` | inout | JFET drain, held at or above 0.6 V |" in lines
+    en = next(line for line in lines if line.startswith("| `en` |"))
+    assert en.endswith("drive it from a quiet source, since ripple on `en` is not rejected |")
+    sentence = lines.index("The supply-rejection figures hold with `en` on a quiet source.")
+    assert lines.index("## Results") < sentence < lines.index("## Model")
+
+
 def test_record_that_failed_to_load_is_shown(case):
     with open(case / "records" / "dynamic_range.csv", "a") as handle:
         handle.write('slow,,,,,,"failed: slow.json: no such file"\n')

@@ -33,8 +33,9 @@ SETTLE_BAND = 10e-3
 PINS = [
     ("vdd", "supply", "1.08 to 1.32 V"),
     ("vss", "ground", "also the microphone's ground"),
-    ("en", "input", "high enables; low turns every branch off and pulls `out` to vss"),
-    ("mic", "inout", "JFET drain, held at 0.62 to 0.66 V"),
+    ("en", "input", "high enables; low turns every branch off and pulls `out` to vss; drive it from a quiet "
+                    "source, since ripple on `en` is not rejected"),
+    ("mic", "inout", "JFET drain, held at or above 0.6 V"),
     ("out", "output", "voltage output, DC at `vref` (about 0.57 V), into 5 pF and the AGC input"),
 ]
 
@@ -639,6 +640,9 @@ def document(inputs):
     out.append(listed(binding, "binding row") if binding else "Every binding row is met.")
     if stretch:
         out.append(listed(stretch, "stretch goal"))
+    if any(bench_of(entry["spec"]) == "psrr" for entry in entries):
+        # the psrr bench drives en from its own quiet source; en's ripple is not rejected
+        out.append("The supply-rejection figures hold with `en` on a quiet source.")
     out.append("")
     out.append("Each row judges one figure that a testbench prints, under these conditions:")
     out.append("")

@@ -86,7 +86,7 @@ tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLa
 an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
 benches print the least drain voltage of M2, M3 and the load units: at the 1 uA peaks at least
 263 mV for M2 and M3 and 199 mV for the load. `make crossings` runs the idle, ac, stability and
-thd benches outside CI at twelve crossings that the corners miss (fast transistors at 1.08 V and
+thd benches outside CI at twelve of the crossings that the corners miss (fast transistors at 1.08 V and
 70 C, slow ones at 1.32 V and 0 C, typical transistors with wcs and with bcs passives, and the
 eight crossings of the supply-rejection rows: typical transistors at 1.08 and 1.32 V with 0 and
 70 C, slow ones at 70 C, fast ones at 0 C), each from its own nodesets. Every run there solves

@@ -10,8 +10,8 @@ The preamplifier powers an electret microphone's JFET, holds its drain (`mic`) a
 |---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | also the microphone's ground |
-| `en` | input | high enables; low turns every branch off and pulls `out` to vss |
-| `mic` | inout | JFET drain, held at 0.62 to 0.66 V |
+| `en` | input | high enables; low turns every branch off and pulls `out` to vss; drive it from a quiet source, since ripple on `en` is not rejected |
+| `mic` | inout | JFET drain, held at or above 0.6 V |
 | `out` | output | voltage output, DC at `vref` (about 0.57 V), into 5 pF and the AGC input |
 
 ## Operating conditions
@@ -74,6 +74,7 @@ The figures come from the sign-off run `build/signoff/preamp`, whose verdict was
 
 The binding row that is not met is `noise` (missed at fast imic=15u).
 The stretch goals that are not met are `noise_stretch` (missed at fast imic=15u) and `psrr_stretch` (missed at fast imic=15u).
+The supply-rejection figures hold with `en` on a quiet source.
 
 Each row judges one figure that a testbench prints, under these conditions:
 
