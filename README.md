@@ -85,13 +85,14 @@ The drawn core is 11,135 um2 and carries 363.5 fF of wiring capacitance (signoff
 tia_core.area_um2 and tia_core.wiring_fF), with zero DRC errors in the kit's KLayout deck and
 an LVS match (Magic and Netgen). Its picture is `doc/tia_core_layout.png`. The idle and thd
 benches print the least drain voltage of M2, M3 and the load units: at the 1 uA peaks at least
-263 mV for M2 and M3 and 199 mV for the load. `make crossings` runs the idle, ac, stability and
-thd benches outside CI at twelve of the crossings that the corners miss (fast transistors at 1.08 V and
-70 C, slow ones at 1.32 V and 0 C, typical transistors with wcs and with bcs passives, and the
-eight crossings of the supply-rejection rows: typical transistors at 1.08 and 1.32 V with 0 and
-70 C, slow ones at 70 C, fast ones at 0 C), each from its own nodesets. Every run there solves
-and meets the limits of the corner rows, but for the servo's zero ratio at ff, 1.08 V, 0 C and
-15 uA, 0.302 against 0.3, with 74 degrees of servo margin (design notes, crossings). The design, the layout, the noise shares, the model, the
+263 mV for M2 and M3 and 199 mV for the load. `make crossings` runs the idle, ac, stability
+and thd benches outside CI at twelve of the crossings that the corners miss (fast transistors
+at 1.08 V and 70 C, slow ones at 1.32 V and 0 C, typical transistors with wcs and with bcs
+passives, and the eight crossings of the supply-rejection rows: typical transistors at 1.08
+and 1.32 V with 0 and 70 C, slow ones at 70 C, fast ones at 0 C), each from its own nodesets.
+Every run there solves and meets the limits of the corner rows, but for the servo's zero
+ratio at ff, 1.08 V, 0 C and 15 uA, 0.302 against 0.3, with 74 degrees of servo margin
+(design notes, crossings). The design, the layout, the noise shares, the model, the
 crossings and the reasons for the sizes are in `doc/design_notes.rst`, the reviews of the plan
 in `doc/design_review.rst`, and the port from the 0.35 um original in `doc/porting.rst`.
 `doc/datasheet.md` is the datasheet, written by `make datasheet`.
@@ -210,5 +211,5 @@ and short_mic about 15 s. These three times were taken on the circuit of commit 
 have not been timed again, but for the overload bench with the 1 kHz burst, 31 s on commit
 78fa16d. The CI run prints its own wall time as its last line. The
 committed `doc/datasheet.md` was written by `make datasheet`'s generator from the sign-off run
-of the CI run of commit e4ada31, with the model's records of `make sweep` and `make
-dynamic-range` on the same circuit.
+of the CI run of commit 6ed4a8b, whose figures are those of commit e4ada31 (the same circuit),
+with the model's records of `make sweep` and `make dynamic-range` on that circuit.
